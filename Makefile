@@ -1,0 +1,79 @@
+# weft-cml flow
+
+export PDK := ihp-sg13g2
+export WEFT_ROOT := $(CURDIR)
+MAKEFLAGS += --jobs=$(shell nproc)
+
+CELLS := cml_bias cml_buf
+SITE := weft_cml
+BUILD := build
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+GENERATOR := gen/weft.tcl gen/template.tcl gen/sizing.tcl gen/schematic.tcl
+LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
+
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+.PHONY: all size schematic netlist layout lef site extract views check test signoff clean $(CELLS)
+
+all: $(CELLS) site
+
+$(CELLS): %: $(BUILD)/netlist/%.spice $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/sch/%.sch
+
+size: $(CELLS:%=$(BUILD)/size/%.tcl)
+schematic: $(CELLS:%=$(BUILD)/sch/%.sch)
+netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
+layout: $(CELLS:%=$(BUILD)/gds/%.gds)
+lef: $(CELLS:%=$(BUILD)/lef/%.lef) site
+site: $(BUILD)/lef/$(SITE)_site.lef
+
+# sizes
+$(BUILD)/size/%.tcl: $(GENERATOR) gen/cells/%.tcl
+	tclsh gen/weft.tcl size $*
+
+# schematic and symbol
+$(BUILD)/sch/%.sch $(BUILD)/sch/%.sym &: $(BUILD)/size/%.tcl $(GENERATOR) gen/cells/%.tcl
+	tclsh gen/weft.tcl schematic $*
+
+# site LEF
+$(BUILD)/lef/$(SITE)_site.lef: $(GENERATOR)
+	tclsh gen/weft.tcl site
+
+# netlist of the committed schematic, the source that LVS reads
+$(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	rm -rf $(BUILD)/run/xschem_$* && mkdir -p $(BUILD)/run/xschem_$*/home/.xschem $(BUILD)/netlist
+	cd $(BUILD)/run/xschem_$* && HOME=$$PWD/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(WEFT_ROOT)/$(BUILD)/netlist -N $*.spice $(WEFT_ROOT)/cells/$*/$*.sch > xschem.log 2>&1
+	test -s $@ && grep -q '^\.subckt $* ' $@
+
+# layout, GDS and LEF
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB) $(BUILD)/size/%.tcl gen/template.tcl
+	rm -rf $(BUILD)/run/magic_$* && mkdir -p $(BUILD)/run/magic_$* $(BUILD)/gds $(BUILD)/lef
+	cd $(BUILD)/run/magic_$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(WEFT_ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
+	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
+
+# extracted netlists, as signoff writes them for characterisation
+extract: all
+	signoff extract signoff/weft_cml.toml $(CELLS)
+
+# copy the built views over the committed ones
+views: all
+	for cell in $(CELLS); do \
+	    mkdir -p cells/$$cell && cp $(BUILD)/sch/$$cell.sch $(BUILD)/sch/$$cell.sym cells/$$cell/ ; \
+	    cp $(BUILD)/lef/$$cell.lef lef/ ; \
+	done
+	cp $(BUILD)/lef/$(SITE)_site.lef lef/
+
+test:
+	python3 -m pytest -v tests
+
+signoff: all
+	signoff run signoff/weft_cml.toml
+
+check: all
+	$(MAKE) test
+	$(MAKE) signoff
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,130 @@
+#!/usr/bin/env tclsh
+# weft-cml generator
+
+set gen_dir [file dirname [file normalize [info script]]]
+source [file join $gen_dir template.tcl]
+source [file join $gen_dir sizing.tcl]
+source [file join $gen_dir schematic.tcl]
+foreach path [lsort [glob -directory [file join $gen_dir cells] *.tcl]] {
+    source $path
+}
+
+namespace eval weft {
+    variable cells {cml_bias cml_buf}
+    variable build build
+}
+
+# Stop with a message and a non-zero exit
+proc weft::fail {message} {
+    puts stderr "weft: $message"
+    exit 1
+}
+
+# Refuse a cell that the generator does not know
+proc weft::check_cell {cell} {
+    variable cells
+    if {$cell ni $cells} {
+        fail "unknown cell '$cell' (known: [join $cells {, }])"
+    }
+}
+
+# Refuse a kit other than IHP SG13G2, or one that is not installed
+proc weft::check_kit {} {
+    global env
+    if {![info exists env(PDK)] || $env(PDK) ne "ihp-sg13g2"} {
+        set name [expr {[info exists env(PDK)] ? $env(PDK) : "(unset)"}]
+        fail "PDK is $name, and this library is drawn for ihp-sg13g2 only"
+    }
+    if {![info exists env(PDK_ROOT)] || ![file isdirectory [file join $env(PDK_ROOT) ihp-sg13g2]]} {
+        fail "the kit ihp-sg13g2 is not installed under PDK_ROOT"
+    }
+}
+
+# Write a file through a temporary name, so a failure leaves nothing behind
+proc weft::write_file {path text} {
+    file mkdir [file dirname $path]
+    set temporary "$path.partial"
+    set channel [open $temporary w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $temporary $path
+}
+
+# Return the path of a cell's size file
+proc weft::size_path {cell} {
+    variable build
+    return [file join $build size $cell.tcl]
+}
+
+# Size a cell and write build/size/CELL.tcl
+proc weft::size {cell} {
+    set size [sizing::$cell]
+    set text "# Written by gen/weft.tcl size $cell\nset size \[dict create \\\n"
+    dict for {key value} $size {
+        append text "    $key [list $value] \\\n"
+    }
+    append text "\]\n"
+    write_file [size_path $cell] $text
+    puts "weft: wrote [size_path $cell]"
+}
+
+# Read a cell's size file
+proc weft::read_size {cell} {
+    set path [size_path $cell]
+    if {![file readable $path]} {
+        fail "no size file $path (run 'gen/weft.tcl size $cell' first)"
+    }
+    if {[catch {source $path} message] || ![info exists size]} {
+        fail "size file $path cannot be read: $message"
+    }
+    return $size
+}
+
+# Write a cell's schematic and symbol under build/sch
+proc weft::schematic {cell} {
+    variable build
+    set size [read_size $cell]
+    set ports [set cells::${cell}::ports]
+    set devices [cells::${cell}::devices $size]
+    set sch [schematic::sch $cell $ports $devices]
+    set sym [schematic::sym $cell $ports]
+    set folder [file join $build sch]
+    write_file [file join $folder $cell.sym] $sym
+    write_file [file join $folder $cell.sch] $sch
+    puts "weft: wrote [file join $folder $cell.sch] and $cell.sym"
+}
+
+# Write the site LEF under build/lef
+proc weft::site {} {
+    variable build
+    set path [file join $build lef $::template::site\_site.lef]
+    set text "# Written by gen/weft.tcl site\n"
+    append text "VERSION 5.8 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+    append text "SITE $::template::site\n"
+    append text "  CLASS CORE ;\n  SYMMETRY X ;\n"
+    append text [format "  SIZE %.2f BY %.2f ;\n" $::template::pitch $::template::height]
+    append text "END $::template::site\n\nEND LIBRARY\n"
+    write_file $path $text
+    puts "weft: wrote $path"
+}
+
+# Run one command
+proc weft::main {argv} {
+    set usage "usage: weft.tcl size|schematic CELL, or weft.tcl site"
+    lassign $argv command cell
+    if {$command eq "site" && [llength $argv] == 1} {
+        check_kit
+        site
+        return
+    }
+    if {[llength $argv] != 2 || $command ni {size schematic}} {
+        fail $usage
+    }
+    check_kit
+    check_cell $cell
+    if {[catch {$command $cell} message]} {
+        fail $message
+    }
+}
+
+weft::main $argv
