@@ -14,7 +14,7 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: all size schematic netlist layout lef site extract views check test signoff clean $(CELLS)
+.PHONY: review all size schematic netlist layout lef site extract views check test signoff clean $(CELLS)
 
 all: $(CELLS) site
 
@@ -64,6 +64,13 @@ views: all
 	    cp $(BUILD)/lef/$$cell.lef lef/ ; \
 	done
 	cp $(BUILD)/lef/$(SITE)_site.lef lef/
+
+# schematic runs behind the design review table
+review: netlist
+	rm -rf $(BUILD)/run/review && mkdir -p $(BUILD)/run/review
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit benches/review/term_follower.sp $(BUILD)/run/review/
+	cd $(BUILD)/run/review && ngspice -b term_follower.sp 2>&1 | grep '^rterm'
+	tclsh benches/review/cml_buf_swing_points.tcl
 
 test:
 	python3 -m pytest -v tests

@@ -1,0 +1,142 @@
+# Wires, vias and pins
+
+namespace eval weft {
+    # cut sizes as Magic paints them, and their pitch in a row
+    variable via_cut   0.20
+    variable via_pitch 0.41
+    variable cont_cut  0.16
+    variable cont_pitch 0.34
+    variable port_order {}
+
+    # space kept between wide Metal1 and the strip ends of a transistor
+    variable strip_space 0.22
+}
+
+# Paint a horizontal wire between two x positions
+proc weft::hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# Paint a vertical wire between two y positions
+proc weft::vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Return how many cuts of a pitch fit along a length
+proc weft::cut_count {length cut pitch} {
+    return [expr {max(1, int(floor(($length - $cut) / $pitch + 1e-6)) + 1)}]
+}
+
+# Paint a column of single Via1 cuts centred on x
+proc weft::via1_column {x y1 y2} {
+    variable via_cut
+    variable via_pitch
+    set count [cut_count [expr {$y2 - $y1}] $via_cut $via_pitch]
+    set start [expr {($y1 + $y2) / 2.0 - ($count - 1) * $via_pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        centred via1 $x [expr {$start + $i * $via_pitch}] $via_cut $via_cut
+    }
+    return $count
+}
+
+# Paint a row of single Via1 cuts centred on y
+proc weft::via1_row {x1 x2 y} {
+    variable via_cut
+    variable via_pitch
+    set count [cut_count [expr {$x2 - $x1}] $via_cut $via_pitch]
+    set start [expr {($x1 + $x2) / 2.0 - ($count - 1) * $via_pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        centred via1 [expr {$start + $i * $via_pitch}] $y $via_cut $via_cut
+    }
+    return $count
+}
+
+# Paint a row of substrate contacts centred on y
+proc weft::tie_row {x1 x2 y} {
+    variable cont_cut
+    variable cont_pitch
+    set count [cut_count [expr {$x2 - $x1}] $cont_cut $cont_pitch]
+    set start [expr {($x1 + $x2) / 2.0 - ($count - 1) * $cont_pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        centred psc [expr {$start + $i * $cont_pitch}] $y $cont_cut $cont_cut
+    }
+    return $count
+}
+
+# Paint a column of substrate contacts centred on x
+proc weft::tie_column {x y1 y2} {
+    variable cont_cut
+    variable cont_pitch
+    set count [cut_count [expr {$y2 - $y1}] $cont_cut $cont_pitch]
+    set start [expr {($y1 + $y2) / 2.0 - ($count - 1) * $cont_pitch / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        centred psc $x [expr {$start + $i * $cont_pitch}] $cont_cut $cont_cut
+    }
+    return $count
+}
+
+# Take the ports and their directions from the cell's topology
+proc weft::ports {list} {
+    variable port_order $list
+}
+
+# Label a port on metal and make it a Magic port
+proc weft::label_port {net layer x1 y1 x2 y2 {use signal}} {
+    variable port_order
+    set names [dict keys $port_order]
+    set index [lsearch -exact $names $net]
+    if {$index < 0} {
+        fail "$net is no port of the cell"
+    }
+    set direction [dict get {in input out output inout inout} [dict get $port_order $net]]
+    at $x1 $y1 $x2 $y2
+    label $net c $layer
+    select clear
+    select area label
+    port make [expr {$index + 1}]
+    port use $use
+    port class $direction
+    select clear
+}
+
+# Draw a vertical Metal2 signal pin on a site track
+proc weft::signal_pin {net track y1 y2} {
+    set x [expr {$track * $template::pitch}]
+    if {$y1 < $template::pin_bottom - 1e-6 || $y2 > $template::pin_top + 1e-6} {
+        fail "pin $net from $y1 to $y2 leaves the pin band"
+    }
+    vwire m2 $x $y1 $y2 $template::pin_width
+    set half [expr {$template::pin_width / 2.0}]
+    label_port $net metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    return $x
+}
+
+# Run the given diffusion strips of an nmos down into the VEE rail
+proc weft::strips_to_vee {mos strips} {
+    variable strip_space
+    set width [dict get $mos strip]
+    set bottom [dict get $mos metal_bottom]
+    set top [expr {$bottom - $strip_space}]
+    rect m1 [expr {[lindex $strips 0] - $width / 2.0}] [expr {$template::rail_width / 2.0}] \
+        [expr {[lindex $strips end] + $width / 2.0}] $top
+    foreach x $strips {
+        vwire m1 $x [expr {$top - 0.01}] [expr {$bottom + 0.01}] $width
+    }
+}
+
+# Join the top gate contacts of an nmos with Metal1, out to x if given, and return the bar
+proc weft::join_gates {mos {reach {}}} {
+    set strips [dict get $mos strips]
+    set half [expr {[dict get $mos pitch] / 2.0}]
+    set first [expr {[lindex $strips 0] + $half - [dict get $mos gate_half]}]
+    set last [expr {[lindex $strips end] - $half + [dict get $mos gate_half]}]
+    if {$reach ne ""} {
+        set last [expr {max($last, $reach)}]
+    }
+    set bottom [expr {[dict get $mos gate] - 0.08}]
+    set top [expr {$bottom + 0.22}]
+    rect m1 $first $bottom $last $top
+    return [list $first $bottom $last $top]
+}

@@ -1,0 +1,79 @@
+# weft-cml
+
+weft-cml is a current-mode logic (CML) cell library for the SiGe HBT process IHP SG13G2. Its cells are built for the serial paths of optical-link transceivers: buffers, latches, dividers and simple gates that run at tens of gigabits per second from a 2.5 V supply. Every signal is a differential pair, every cell sits on one row template, and a block built from the cells can be placed and routed by OpenROAD.
+
+A Tcl generator sizes each cell, writes its xschem schematic, and draws its layout with Magic Tcl scripts. The library ships the schematic, the layout script, the LEF view and, as they are characterised, the Liberty, Verilog and datasheet views of every cell.
+
+## Cells
+
+| Cell | Function | Status |
+|---|---|---|
+| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn, DRC and LVS clean |
+| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | drawn, DRC and LVS clean |
+| cml_dlatch | Q follows D while CK is high | planned |
+| cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
+| cml_and2, cml_xor2, cml_mux2 | two-level gates | planned |
+| ecl_efbuf_1, ecl_efbuf_2, ecl_efbuf_4 | emitter followers, L1 to L2 | planned |
+| cml_term | rppd termination pair to VCC | planned |
+
+The planned cells follow these rules, found by reviewing the plan before they are drawn:
+
+- cml_term terminates an L1 input of the block. It must be driven only by an L1 source that has no loads of its own, never by an ecl_efbuf, because the termination current holds the follower's emitter near VCC and no signal passes.
+- cml_div2 gives I ahead of Q by a quarter output period. The loop's inversion lies between master and slave, and the I/Q skew is measured from I rising to the next Q rising.
+- Each ecl_efbuf size bounds the fall time of each output leg at its rated load, and its full single-ended swing is checked at the stated maximum toggle rate.
+- The swing and divider benches of every cell run at 2.375 V and 2.625 V and at -40 °C and 125 °C within each corner.
+
+## Levels and pins
+
+The supply is VCC = 2.5 V (2.375 V to 2.625 V) over VEE = 0 V, which is the substrate. An L1 signal is high at VCC and low at VCC - ΔV, with ΔV = 300 mV nominal. An L2 signal is L1 shifted down by one VBE. Every CML output and every upper-pair input is at L1.
+
+| Pin | Direction | Meaning |
+|---|---|---|
+| A, A_N | input | data pair, L1 |
+| Y, Y_N | output | output pair, L1 |
+| VBN | input (output of cml_bias) | gate voltage of every tail NMOS in the row |
+| VCC, VEE | supply | 2.5 V and 0 V rails |
+
+## Template
+
+Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so one cml_bias serves the cells that abut it. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in doc/template.rst.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6 | the generator (gen/weft.tcl) and the review runs |
+| Magic 8.3 with the kit's ihp-sg13g2 tech files | layout, GDS and LEF |
+| KLayout | the kit's npn13G2 PCell for devices with more than one emitter |
+| xschem with the kit's xschemrc | the schematic netlist that LVS reads |
+| ngspice with the kit's models and .spiceinit | simulation |
+| Netgen | LVS, run by signoff |
+| GNU Make | the flow |
+| signoff | the sign-off |
+| Python 3 with pytest | the test harness only |
+
+The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. Every step sets `PDK=ihp-sg13g2`, because the machine's default kit is another one.
+
+Everything that you run is Tcl. Python serves only the pytest harness in tests/. One step is not Tcl: an npn13G2 with more than one emitter is written by the kit's KLayout PCell through a short KLayout Ruby script, because Magic's own npn13G2 generator writes a buried layer that the kit's DRC deck refuses (NBL.a, NBL.b, NBL.e and NBL.f on an Nx = 2 device). The Nx = 1 device is the kit's own cell from its primitive-device GDS, placed as a read-only instance. The cells drawn so far use only Nx = 1.
+
+## Set-up and use
+
+Two commands set up and check the library on a fresh machine:
+
+    make
+    make check
+
+`make` builds the views of every listed cell under build/. `make check` builds whatever is out of date, runs the pytest tests, and then runs `signoff run signoff/weft_cml.toml` whole.
+
+The flow for one cell is:
+
+1. `tclsh gen/weft.tcl size CELL` writes build/size/CELL.tcl.
+2. `tclsh gen/weft.tcl schematic CELL` writes build/sch/CELL.sch and CELL.sym.
+3. xschem netlists the committed cells/CELL/CELL.sch into build/netlist/CELL.spice, the schematic that LVS reads.
+4. Magic runs layout/CELL.tcl, which reads only build/size/CELL.tcl, and writes build/gds/CELL.gds and build/lef/CELL.lef.
+
+Each cell is a Make target (`make cml_buf`), and every Magic and xschem process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result.
+
+## Sign-off
+
+`signoff` is the project's sign-off command. The library is signed off only when the last line of `signoff run signoff/weft_cml.toml` is SIGNOFF PASS. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, the list of what is not met yet. CI prints that list on every run.
