@@ -60,7 +60,33 @@ Signal pins are vertical Metal2 strips, 0.24 µm wide, centred on multiples of 0
 Wells and substrate
 -------------------
 
-VEE is the substrate. The ptap1 strip under the VEE rail runs the full width of every cell. Each npn13G2 keeps the substrate ring of its device cell, and the ring is tied to VEE on Metal1. No point of Activ is farther than 10 µm from a ptap1.
+VEE is the substrate. The ptap1 strip under the VEE rail runs the full width of every cell, 0.78 µm of p+ Activ centred on the bottom edge. Its pSD crosses each side edge by 0.03 µm to merge with the neighbour's, as the rails do. Its contacts sit in one row centred 0.21 µm above the edge and keep 0.30 µm from the side edges. The first abutment run placed them on the edge itself, and flipped rows that met at other x positions then failed Cnt.b and the CntB rules, so the row was moved inside the cell.
+
+The Metal1 and Metal3 halves of each rail are joined by Via1 and Via2 stacks on a 0.96 µm pitch, 0.85 µm inside the cell edge, where a flipped row cannot meet them.
+
+Each npn13G2 keeps the substrate ring of its device cell, and the ring is tied to VEE on Metal1 through contacts on three of its sides. The side towards the loads is left bare for the collector wire. No point of Activ is farther than 10 µm from a ptap1.
+
+Side edges
+----------
+
+Every layer keeps at least half its own spacing from the side edges. The rules between two layers that the half-spacing rule does not cover are kept by these keep-outs, measured inwards from the side edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Keep-out
+     - Rule
+   * - pSD (not the ptap1 strip)
+     - 0.21 µm
+     - pSD.j asks 0.30 µm between cells
+   * - TRANS of an npn13G2
+     - 1.11 µm
+     - npnG2.d asks 1.21 µm from TRANS to N+ Activ, and a neighbour's Activ may come within 0.105 µm of the edge
+
+The plan gave 0.61 µm for TRANS, which holds only where the neighbour keeps its N+ Activ 0.60 µm from the edge. The template lets Activ come within half its spacing of the edge, so the keep-out is 1.11 µm. It never binds with the kit's npn13G2, whose pSD ring reaches 0.90 µm past TRANS, so the pSD keep-out alone puts TRANS at least 1.11 µm in.
+
+The abutment check of signoff places every pair of cells side by side in every flip, in rows that share their rails, and runs the kit's maximal deck (sg13g2_maximal.drc, flat) on the array. Its log of the run below lists pSD.b, pSD.j, EXTB.a to EXTB.c, the npnG2.d rules and the Rppd rules, each with 0 errors, so the rules between layers that reach across a cell edge are run. No own check stands in for them. The per-cell drc check runs the same decks on each cell alone.
 
 Current in device wiring
 ------------------------
@@ -69,4 +95,28 @@ Wires and contacts are sized for half the 105 °C ratings of the process specifi
 
     n = ceil(I / 0.15 mA),  w = n · 0.34 µm - 0.04 µm
 
-which is n contacts of 0.16 µm at 0.18 µm spacing with 0.07 µm of enclosure at each side. The generator writes the count into build/size/CELL.tcl.
+which is n contacts of 0.16 µm at 0.18 µm spacing with 0.07 µm of enclosure at each side. The generator writes the count into build/size/CELL.tcl, and the layout script stops if Magic's rppd head holds fewer.
+
+Cells on the template
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Sites
+     - rppd heads
+     - Closest TRANS to a side edge
+   * - cml_bias
+     - 9.60 µm
+     - 20
+     - RR1, RR2: 7 contacts each for 1.0 mA
+     - no npn13G2
+   * - cml_buf
+     - 15.84 µm
+     - 33
+     - RL1, RL2, RD: 7 contacts each for 1.0 mA
+     - 2.57 µm
+
+The contact counts were read from build/gds/CELL.gds and the widths from the LEF views of commit 52e7dd0. The same layouts passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original in ``signoff run signoff/weft_cml.toml`` on a clean clone of that commit (2026-12-22, 8 cores).

@@ -8,7 +8,6 @@ namespace eval template {
 
     # supply rails, Metal1 and Metal3 stacked, centred on the cell edges
     variable rail_width 2.40
-    variable rail_layers {Metal1 Metal3}
 
     # bias rail on its own Metal2 track
     variable vbn_centre 2.64
@@ -18,10 +17,6 @@ namespace eval template {
     variable pin_width  0.24
     variable pin_bottom 3.09
     variable pin_top    17.70
-
-    # side-edge keep-outs, measured from the cell edge inwards
-    variable psd_keepout   0.21
-    variable trans_keepout 0.61
 
     # layout limits on rppd head contacts
     variable contact_size    0.16
