@@ -109,14 +109,77 @@ Cells on the template
      - rppd heads
      - Closest TRANS to a side edge
    * - cml_bias
-     - 9.60 µm
-     - 20
+     - 12.48 µm
+     - 26
      - RR1, RR2: 7 contacts each for 1.0 mA
      - no npn13G2
    * - cml_buf
-     - 15.84 µm
-     - 33
+     - 19.20 µm
+     - 40
      - RL1, RL2, RD: 7 contacts each for 1.0 mA
-     - 2.57 µm
+     - 4.25 µm
 
-The contact counts were read from build/gds/CELL.gds and the widths from the LEF views of commit 52e7dd0. The same layouts passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original in ``signoff run signoff/weft_cml.toml`` on a clean clone of that commit (2026-12-22, 8 cores).
+The contact counts and TRANS distances were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of the commit that the CI run in doc/flow.rst names. That run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original.
+
+Current paths
+~~~~~~~~~~~~~
+
+Both cells carry a 1.0 mA tail current. The table gives the narrowest drawn width, or the cut count, of each path that carries it, read with KLayout from build/gds/CELL.gds of the same commit, against the limits above. The npn13G2 ring tie, the VBN strap, the gate bars and the pin vias carry no DC current and are left out, and so does the wiring inside the kit's npn13G2 cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Path
+     - Layer
+     - Drawn
+     - Worst current
+     - Limit
+   * - cml_buf
+     - collectors of Q1 and Q2 to RL1 and RL2
+     - Metal1
+     - 2.40 µm
+     - 1.0 mA
+     - 1.2 mA
+   * - cml_buf
+     - emitter bar and its route to RD, tail drain bus to RD
+     - Metal2
+     - 1.40 µm
+     - 1.0 mA
+     - 1.4 mA
+   * - cml_buf
+     - RD heads into Metal2
+     - Via1
+     - 10 a head
+     - 0.10 mA a cut
+     - 0.2 mA
+   * - both
+     - each rppd head
+     - Cont
+     - 7
+     - 0.143 mA a cut
+     - 0.15 mA
+   * - both
+     - each of the 4 drain strips of MT and MM
+     - Metal1 and Metal2
+     - 0.60 µm each
+     - 0.25 mA
+     - 0.30 mA on Metal1 alone
+   * - both
+     - each inner source strip of MT and MM
+     - Metal1
+     - 0.60 µm
+     - 0.25 mA
+     - 0.30 mA
+   * - cml_bias
+     - VCC feed into RR1, join of RR1 and RR2
+     - Metal1
+     - 2.20 µm
+     - 1.0 mA
+     - 1.1 mA
+   * - cml_bias
+     - RR2 head into Metal2, and its drop to the master
+     - Via1, Metal2
+     - 10 cuts, 1.40 µm
+     - 1.0 mA
+     - 2.0 mA, 1.4 mA

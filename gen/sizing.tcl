@@ -5,7 +5,7 @@ namespace eval sizing {
     variable tail_ma     1.0
     variable swing_mv    300.0
     variable drop_mv     600.0
-    variable tail_nmos   {w 20.0 l 1.0 ng 4}
+    variable tail_nmos   {w 20.0 l 1.0 ng 8}
     variable npn_nx      1
 
     # rppd as the kit's model writes it: sheet, width bias and head resistance

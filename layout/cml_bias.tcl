@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 foreach part {setup routes rails devices output} {
     source [file join $here lib $part.tcl]
 }
-weft::begin cml_bias 9.60
+weft::begin cml_bias 12.48
 weft::ports $cells::cml_bias::ports
 set ref [dict get $weft::size ref]
 set master [dict get $weft::size master]
@@ -20,8 +20,10 @@ set rr2y 13.15
 set mmx $centre
 set mmy 5.36
 
-# Give each 1 mA wire 1 um of metal
-set wire 1.0
+# Wire widths for 1 mA
+# Metal1 may carry 0.5 mA per um and Metal2 1 mA per um at 125 degC.
+set wire 1.4
+set feed 2.2
 
 # Draw rails
 weft::rails
@@ -32,31 +34,39 @@ weft::rppd RR2 $centre $rr2y $ref 90 1
 lassign [weft::rppd_heads $ref $centre] left right
 set head_half [expr {[dict get $ref w] / 2.0 - 0.02}]
 
+# Find where each head's poly meets the resistor body
+# Feed and join Metal1 stop 0.03 um short of it and widen outwards from there.
+set left_inner [expr {$left + $weft::rppd_contact - 0.03}]
+set right_inner [expr {$right - $weft::rppd_contact + 0.03}]
+
 # Feed RR1 from VCC
-weft::vwire m1 $left [expr {$rr1y - $head_half}] [expr {$template::height - $template::rail_width / 2.0}] $wire
+weft::rect m1 [expr {$left_inner - $feed}] [expr {$rr1y - $head_half}] \
+    $left_inner [expr {$template::height - $template::rail_width / 2.0}]
 
 # Join the two rows at R1
-weft::vwire m1 $right [expr {$rr2y - $head_half}] [expr {$rr1y + $head_half}] $wire
+weft::rect m1 $right_inner [expr {$rr2y - $head_half}] [expr {$right_inner + $feed}] [expr {$rr1y + $head_half}]
 
-# Place the master with two contact columns, so each strip carries its current
-set mm [weft::nmos MM $mmx $mmy $master {ccols 2 viadrn 0 viasrc 100}]
-lassign [dict get $mm strips] vee_left vbn_left vee_middle vbn_right vee_right
+# Place the master, sources on the even strips
+set mm [weft::nmos MM $mmx $mmy $master]
+set metal [dict get $mm metal]
 
 # Run the master sources down into VEE
-weft::strips_to_vee $mm [list $vee_left $vee_middle $vee_right]
+weft::strips_to_vee $mm
 
 # Run the master drains down into the VBN rail
-foreach x [list $vbn_left $vbn_right] {
-    weft::vwire m2 $x $template::vbn_centre [expr {[dict get $mm metal_bottom] + 1.0}] 0.40
+foreach x [dict get $mm drains] {
+    weft::vwire m2 $x $template::vbn_centre [expr {[dict get $mm metal_bottom] + 0.01}] $metal
 }
+
+# Bring VBN down from RR2 over both of its via rows
+set vbn_x [expr {$left - ($weft::rppd_via_reach - $weft::rppd_inner) / 2.0}]
+set bar_bottom [expr {[dict get $mm metal_top] - 0.50}]
+weft::vwire m2 $vbn_x $bar_bottom [expr {$rr2y + $head_half}] $wire
 
 # Join the gates and tie them to the drains over Metal2
 lassign [weft::join_gates $mm] gate_left gate_bottom gate_right gate_top
-set bar_bottom [expr {[dict get $mm metal_top] - 0.50}]
-weft::rect m2 [expr {$left - $wire / 2.0}] $bar_bottom [expr {$gate_right + 0.05}] [expr {$bar_bottom + $wire}]
+set bar_left [expr {min($vbn_x - $wire / 2.0, $gate_left - 0.05)}]
+weft::rect m2 $bar_left $bar_bottom [expr {$gate_right + 0.05}] [expr {$bar_bottom + $wire}]
 weft::via1_row [expr {$gate_left + 0.05}] [expr {$gate_right - 0.05}] [expr {($gate_bottom + $gate_top) / 2.0}]
-
-# Bring VBN from RR2 down to the master
-weft::vwire m2 $left $bar_bottom [expr {$rr2y + 1.10}] $wire
 
 weft::finish

@@ -4,29 +4,33 @@ set here [file dirname [file normalize [info script]]]
 foreach part {setup routes rails devices output} {
     source [file join $here lib $part.tcl]
 }
-weft::begin cml_buf 15.84
+weft::begin cml_buf 19.20
 weft::ports $cells::cml_buf::ports
 set load [dict get $weft::size load]
 set drop [dict get $weft::size drop]
 set tail [dict get $weft::size tail]
 set sites [expr {int(round($weft::width / $template::pitch))}]
 
-# Give each 1 mA wire 1 um of metal
-set wire 1.0
+# Wire widths for 1 mA
+# Metal2 may carry 1 mA per um and Metal1 0.5 mA per um at 125 degC.
+set wire 1.4
+set collector_width 2.4
 
 # Floor plan
 # The pair shares its middle ring side, and its centre line is the cell's.
 # The rppd poly keeps 0.9 um from TRANS, and the load's EXTBlock stays 0.155 um under the top edge.
+# RD stands right of Q2 with its pSD 0.25 um inside the edge, which leaves its EXTBlock 0.38 um from the ring's pSD.
 set centre [expr {$weft::width / 2.0}]
 set q1x [expr {$centre - [weft::npn_pitch] / 2.0}]
 set q2x [expr {$centre + [weft::npn_pitch] / 2.0}]
 set qy 11.47
 set rly 16.91
-set rdy 6.45
-set mtx 4.06
+set rdx [expr {$weft::width - 1.60}]
+set rdy 6.52
+set mtx [expr {0.30 + [weft::nmos_half $tail]}]
 set mty 5.36
-set jog_y 8.60
-set bus_y 3.80
+set jog_y 7.50
+set bus_y 3.85
 
 # Draw rails
 weft::rails
@@ -42,67 +46,62 @@ weft::say "npn13G2 rings tied with [expr {[dict get $tie1 contacts] + [dict get 
 weft::rppd RL1 $q1x $rly $load
 weft::rppd RL2 $q2x $rly $load
 
-# Place the tail with two contact columns, so each strip carries its current
-set mt [weft::nmos MT $mtx $mty $tail {ccols 2 viadrn 0 viasrc -90}]
-lassign [dict get $mt strips] vee_left t_left vee_middle t_right vee_right
-set strip [dict get $mt strip]
+# Place the tail, sources on the even strips
+set mt [weft::nmos MT $mtx $mty $tail]
+set sources [dict get $mt sources]
+set drains [dict get $mt drains]
+set metal [dict get $mt metal]
 
-# Place RD beside the tail, its E head clear of the gate strap
-set strap_x [expr {[dict get $mt right] + 0.37}]
-set e_head [expr {$strap_x + 0.15 + 0.20 + $weft::rppd_outer + 0.025}]
-set rdx [expr {$e_head + [weft::rppd_half $drop] + $weft::rppd_contact}]
-weft::rppd RD $rdx $rdy $drop 90 1
-lassign [weft::rppd_heads $drop $rdx] e_head t_head
-set head_bottom [expr {$rdy - 1.10}]
-set head_top [expr {$rdy + 1.10}]
+# Place RD upright beside Q2, T head down and E head up, with two via rows in each head
+weft::rppd RD $rdx $rdy $drop 0 1
+lassign [weft::rppd_heads $drop $rdy] t_head e_head
+set head_across [expr {[dict get $drop w] / 2.0 - 0.02}]
 
 # Wire collectors to the loads
-lassign $weft::npn_collector collector_left collector_bottom collector_right
-set collector_width [expr {$collector_right - $collector_left}]
-set collector_bottom [expr {$qy + $collector_bottom}]
+# The wire is wider than the kit's 1.85 um collector bar and covers the load's whole head.
+set collector_bottom [expr {$qy + [lindex $weft::npn_collector 1]}]
 set collector_top [expr {[lindex [weft::rppd_heads $load $rly] 0] + 0.08}]
 foreach x [list $q1x $q2x] {
     weft::vwire m1 $x $collector_bottom $collector_top $collector_width
 }
 
-# Join the emitters and take the node from the centre line down to RD
+# Join the emitters and take the node from the centre line over to RD
+# The jog runs under the A_N pin and clear of the tail's drain strips.
 weft::hwire m2 $q1x $q2x $qy $wire
 weft::vwire m2 $centre [expr {$jog_y - $wire / 2.0}] $qy $wire
-weft::hwire m2 [expr {$centre - $wire / 2.0}] [expr {$e_head + $wire / 2.0}] $jog_y $wire
-weft::vwire m2 $e_head $head_bottom [expr {$jog_y + $wire / 2.0}] $wire
+weft::hwire m2 [expr {$centre - $wire / 2.0}] [expr {$rdx + $wire / 2.0}] $jog_y $wire
+weft::vwire m2 $rdx [expr {$jog_y - $wire / 2.0}] [expr {$e_head + $weft::rppd_via_reach}] $wire
 
-# Take the tail drain over to RD
-weft::hwire m2 [expr {$t_left - $strip / 2.0}] [expr {$t_head + $wire / 2.0}] $bus_y $wire
-weft::vwire m2 $t_head [expr {$bus_y - $wire / 2.0}] $head_top $wire
+# Take the tail drains over to RD
+weft::hwire m2 [expr {[lindex $drains 0] - $metal / 2.0}] [expr {$rdx + $head_across}] $bus_y $wire
 
 # Join the tail gates and strap them down to VBN
+set strap_x [expr {[lindex $sources end] + $metal / 2.0 + 0.24 + 0.15}]
 lassign [weft::join_gates $mt [expr {$strap_x + 0.15}]] gate_left gate_bottom gate_right gate_top
 weft::vwire m1 $strap_x [expr {$template::vbn_centre - 0.24}] $gate_top 0.30
 weft::centred via1 $strap_x $template::vbn_centre $weft::via_cut $weft::via_cut
 
 # Run the tail sources down into VEE
-weft::strips_to_vee $mt [list $vee_left $vee_middle $vee_right]
+weft::strips_to_vee $mt
 
-# Tie the ring metal to VEE beside RD
-set ring_y [dict get $tie2 bottom]
-set ring_half [expr {[dict get $tie2 metal] / 2.0}]
-set tie_left [expr {$t_head + $weft::rppd_outer + 0.22}]
-set tie_right [expr {$tie_left + 0.60}]
-weft::rect m1 $tie_left 0 $tie_right [expr {$ring_y + $ring_half}]
-weft::rect m1 [dict get $tie2 right] [expr {$ring_y - $ring_half}] $tie_right [expr {$ring_y + $ring_half}]
+# Run the Q2 ring's outer side down into VEE
+weft::vwire m1 [dict get $tie2 right] 0 [dict get $tie2 bottom] [dict get $tie2 metal]
 
 # Draw the input pins on the bases
+set ring_y [dict get $tie2 bottom]
 set base_y [expr {$qy + $weft::npn_base_y}]
 set pin_low [expr {$ring_y - 0.07}]
 set pin_high [expr {$base_y + $weft::via_cut / 2.0 + 0.045}]
-foreach {net track} [list A 10 A_N [expr {$sites - 10}]] {
+set input_track [expr {int(floor($q1x / $template::pitch))}]
+foreach {net track} [list A $input_track A_N [expr {$sites - $input_track}]] {
     set x [weft::signal_pin $net $track $pin_low $pin_high]
     weft::centred via1 $x $base_y $weft::via_cut $weft::via_cut
 }
 
 # Draw the output pins on the collector wires
 set out_high [expr {$collector_top - 0.04}]
-foreach {net track} [list Y_N 11 Y [expr {$sites - 11}]] {
+set output_track [expr {$input_track + 1}]
+foreach {net track} [list Y_N $output_track Y [expr {$sites - $output_track}]] {
     set x [weft::signal_pin $net $track $collector_bottom $out_high]
     weft::via1_column $x [expr {$collector_bottom + 0.05}] [expr {$out_high - 0.05}]
 }

@@ -31,7 +31,7 @@ C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=Y}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD model=rppd spiceprefix=X b=0 m=1 w=2.34u l=5.145u body=VEE}
 C {lab_pin.sym} 800 -30 0 0 {name=l20 sig_type=std_logic lab=E}
 C {lab_pin.sym} 800 30 0 0 {name=l21 sig_type=std_logic lab=T}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=1u ng=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X m=1 w=20u l=1u ng=8}
 C {lab_pin.sym} 1020 -30 0 0 {name=l22 sig_type=std_logic lab=T}
 C {lab_pin.sym} 980 0 0 0 {name=l23 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1020 30 0 0 {name=l24 sig_type=std_logic lab=VEE}

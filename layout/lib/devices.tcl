@@ -15,8 +15,15 @@ namespace eval weft {
     variable rppd_enclosure 0.18
     variable rppd_salblock  0.20
 
-    # With vias, a head's Metal1 reaches this far past its contacts, away from the body.
-    variable rppd_outer     0.105
+    # With vias, a head's Metal1 reaches this far past its contacts towards the body.
+    variable rppd_inner     0.185
+
+    # second Via1 row outside a head, and how far its Metal1 and Metal2 reach past the contacts
+    variable rppd_via_step  0.37
+    variable rppd_via_reach 0.515
+
+    # Metal1 over every nmos strip, wider than the single contact column under it
+    variable strip_metal    0.60
 }
 
 # Return the pitch of two npn13G2 that share one side of their rings
@@ -91,6 +98,9 @@ proc weft::rppd {name x y sized {orient 0} {vias 0}} {
         fail "$name head holds $count contacts, the sizing needs $wanted"
     }
     place $definition $name $x $y $orient
+    if {$vias} {
+        set vias [head_vias $sized $x $y $orient]
+    }
 
     # Add EXTBlock over pSD and SalBlock, as the kit's rppd draws it
     set along [expr {[rppd_half $sized] + $rppd_head + $rppd_enclosure}]
@@ -100,8 +110,38 @@ proc weft::rppd {name x y sized {orient 0} {vias 0}} {
     } else {
         lappend extblock [list [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]]
     }
-    say [format "%s rppd w %s l %s at (%.3f, %.3f), %d contacts in each head" $name $w $l $x $y $count]
+    say [format "%s rppd w %s l %s at (%.3f, %.3f), %d contacts and %d vias in each head" \
+        $name $w $l $x $y $count $vias]
     return $count
+}
+
+# Add a second Via1 row outside each head of an rppd drawn with vias, and return the vias in a head
+proc weft::head_vias {sized x y orient} {
+    variable rppd_via_step
+    variable rppd_via_reach
+    variable rppd_inner
+    set across [expr {[dict get $sized w] / 2.0 - 0.02}]
+    set along [expr {$orient in {90 270} ? $x : $y}]
+    set side [expr {$orient in {90 270} ? $y : $x}]
+    foreach head [rppd_heads $sized $along] outward {-1 1} {
+        set row [expr {$head + $outward * $rppd_via_step}]
+        set inner [expr {$head - $outward * $rppd_inner}]
+        set outer [expr {$head + $outward * $rppd_via_reach}]
+        set low [expr {min($inner, $outer)}]
+        set high [expr {max($inner, $outer)}]
+
+        # Paint the outer row beside the generator's own, which sits over the contacts
+        if {$orient in {90 270}} {
+            rect m1 $low [expr {$side - $across}] $high [expr {$side + $across}]
+            rect m2 $low [expr {$side - $across}] $high [expr {$side + $across}]
+            set count [via1_column $row [expr {$side - $across + 0.05}] [expr {$side + $across - 0.05}]]
+        } else {
+            rect m1 [expr {$side - $across}] $low [expr {$side + $across}] $high
+            rect m2 [expr {$side - $across}] $low [expr {$side + $across}] $high
+            set count [via1_row [expr {$side - $across + 0.05}] [expr {$side + $across - 0.05}] $row]
+        }
+    }
+    return [expr {2 * $count}]
 }
 
 # Return half the body of an rppd as the generator draws it, on the grid
@@ -117,33 +157,71 @@ proc weft::rppd_heads {sized centre} {
     return [list [expr {$centre - $half}] [expr {$centre + $half}]]
 }
 
-# Place an sg13_lv_nmos at x y with gate contacts on top, and return its geometry
-proc weft::nmos {name x y sized parameters} {
+# Return the finger pitch of an sg13_lv_nmos with one contact column
+# The generator sets the contacts 0.11 from the gate and 0.07 inside Activ.
+proc weft::nmos_pitch {sized} {
     variable cont_cut
+    return [expr {[dict get $sized l] + $cont_cut + 2 * 0.11}]
+}
+
+# Return half the Activ width of an sg13_lv_nmos
+proc weft::nmos_half {sized} {
+    variable cont_cut
+    return [expr {[dict get $sized ng] * [nmos_pitch $sized] / 2.0 + $cont_cut / 2.0 + 0.07}]
+}
+
+# Place an sg13_lv_nmos at x y with gate contacts on top, widen its strips, and return its geometry
+proc weft::nmos {name x y sized} {
+    variable strip_metal
     set fingers [dict get $sized ng]
+    if {$fingers % 2 != 0} {
+        fail "$name has $fingers fingers, and the layout needs an even count to end in source strips"
+    }
     set finger [expr {[dict get $sized w] / $fingers}]
     set l [dict get $sized l]
-    set parameters [dict merge [list w $finger l $l nf $fingers guard 0 topc 1 botc 0 \
-        viagate 0 full_metal 1 ccols 1] $parameters]
+    set parameters [list w $finger l $l nf $fingers guard 0 topc 1 botc 0 \
+        viagate 0 viasrc 0 viadrn 0 full_metal 1 ccols 1]
     set definition [generate sg13_lv_nmos $parameters]
     place $definition $name $x $y
     say [format "%s sg13_lv_nmos, %d fingers of w %g l %g at (%.3f, %.3f)" $name $fingers $finger $l $x $y]
 
-    # Work out where the generator put the strips and gate contacts
-    # It sets contacts 0.18 apart, 0.07 inside Activ and 0.11 from the gate, and pulls Activ down 0.095.
-    set columns [dict get $parameters ccols]
-    set region [expr {$columns * $cont_cut + ($columns - 1) * 0.18 + 0.14}]
-    set pitch [expr {$l + $region - 0.14 + 0.22}]
-    set half [expr {$fingers * $pitch / 2.0 + $region / 2.0}]
+    # Work out where the generator put the strips, every other one a source from the first
+    # It pulls Activ down 0.095 and puts the gate contacts 0.22 above it.
+    set pitch [nmos_pitch $sized]
+    set half [nmos_half $sized]
     set strips {}
+    set sources {}
+    set drains {}
     for {set i 0} {$i <= $fingers} {incr i} {
-        lappend strips [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+        set strip [expr {$x + ($i - $fingers / 2.0) * $pitch}]
+        lappend strips $strip
+        if {$i % 2 == 0} {
+            lappend sources $strip
+        } else {
+            lappend drains $strip
+        }
     }
     set bottom [expr {$y - $finger / 2.0 - 0.095}]
     set top [expr {$bottom + $finger}]
+    set metal_bottom [expr {$bottom + 0.07}]
+    set metal_top [expr {$top - 0.07}]
+
+    # Widen every strip's Metal1 over the gate edges, since one contact column leaves it 0.26 um
+    foreach strip $strips {
+        vwire m1 $strip $metal_bottom $metal_top $strip_metal
+    }
+
+    # Carry every drain strip on Metal2 as well, joined along its length
+    set vias 0
+    foreach strip $drains {
+        vwire m2 $strip $metal_bottom $metal_top $strip_metal
+        set vias [via1_column $strip [expr {$metal_bottom + 0.05}] [expr {$metal_top - 0.05}]]
+    }
+    say [format "%s has %d source and %d drain strips, %g um of Metal1 each, %d vias into each drain" \
+        $name [llength $sources] [llength $drains] $strip_metal $vias]
     return [dict create left [expr {$x - $half}] right [expr {$x + $half}] \
-        bottom $bottom top $top strips $strips pitch $pitch strip [expr {$region - 0.04}] \
-        metal_bottom [expr {$bottom + 0.07}] metal_top [expr {$top - 0.07}] \
+        bottom $bottom top $top strips $strips sources $sources drains $drains pitch $pitch \
+        metal $strip_metal metal_bottom $metal_bottom metal_top $metal_top \
         gate [expr {$top + 0.22}] gate_half [expr {($l - 0.04) / 2.0}] poly_top [expr {$top + 0.37}]]
 }
 

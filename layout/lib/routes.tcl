@@ -29,52 +29,39 @@ proc weft::cut_count {length cut pitch} {
     return [expr {max(1, int(floor(($length - $cut) / $pitch + 1e-6)) + 1)}]
 }
 
-# Paint a column of single Via1 cuts centred on x
-proc weft::via1_column {x y1 y2} {
-    variable via_cut
-    variable via_pitch
-    set count [cut_count [expr {$y2 - $y1}] $via_cut $via_pitch]
-    set start [expr {($y1 + $y2) / 2.0 - ($count - 1) * $via_pitch / 2.0}]
+# Paint a line of square cuts centred between two points, and return the count
+proc weft::cut_line {layer cut pitch x1 y1 x2 y2} {
+    set length [expr {hypot($x2 - $x1, $y2 - $y1)}]
+    set count [cut_count $length $cut $pitch]
+    set dx [expr {$length > 0 ? ($x2 - $x1) / $length : 0}]
+    set dy [expr {$length > 0 ? ($y2 - $y1) / $length : 0}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
     for {set i 0} {$i < $count} {incr i} {
-        centred via1 $x [expr {$start + $i * $via_pitch}] $via_cut $via_cut
+        set offset [expr {($i - ($count - 1) / 2.0) * $pitch}]
+        centred $layer [expr {$x + $offset * $dx}] [expr {$y + $offset * $dy}] $cut $cut
     }
     return $count
+}
+
+# Paint a column of single Via1 cuts centred on x
+proc weft::via1_column {x y1 y2} {
+    return [cut_line via1 $weft::via_cut $weft::via_pitch $x $y1 $x $y2]
 }
 
 # Paint a row of single Via1 cuts centred on y
 proc weft::via1_row {x1 x2 y} {
-    variable via_cut
-    variable via_pitch
-    set count [cut_count [expr {$x2 - $x1}] $via_cut $via_pitch]
-    set start [expr {($x1 + $x2) / 2.0 - ($count - 1) * $via_pitch / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        centred via1 [expr {$start + $i * $via_pitch}] $y $via_cut $via_cut
-    }
-    return $count
+    return [cut_line via1 $weft::via_cut $weft::via_pitch $x1 $y $x2 $y]
 }
 
 # Paint a row of substrate contacts centred on y
 proc weft::tie_row {x1 x2 y} {
-    variable cont_cut
-    variable cont_pitch
-    set count [cut_count [expr {$x2 - $x1}] $cont_cut $cont_pitch]
-    set start [expr {($x1 + $x2) / 2.0 - ($count - 1) * $cont_pitch / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        centred psc [expr {$start + $i * $cont_pitch}] $y $cont_cut $cont_cut
-    }
-    return $count
+    return [cut_line psc $weft::cont_cut $weft::cont_pitch $x1 $y $x2 $y]
 }
 
 # Paint a column of substrate contacts centred on x
 proc weft::tie_column {x y1 y2} {
-    variable cont_cut
-    variable cont_pitch
-    set count [cut_count [expr {$y2 - $y1}] $cont_cut $cont_pitch]
-    set start [expr {($y1 + $y2) / 2.0 - ($count - 1) * $cont_pitch / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        centred psc $x [expr {$start + $i * $cont_pitch}] $cont_cut $cont_cut
-    }
-    return $count
+    return [cut_line psc $weft::cont_cut $weft::cont_pitch $x $y1 $x $y2]
 }
 
 # Take the ports and their directions from the cell's topology
@@ -113,10 +100,11 @@ proc weft::signal_pin {net track y1 y2} {
     return $x
 }
 
-# Run the given diffusion strips of an nmos down into the VEE rail
-proc weft::strips_to_vee {mos strips} {
+# Run the source strips of an nmos down into the VEE rail
+proc weft::strips_to_vee {mos} {
     variable strip_space
-    set width [dict get $mos strip]
+    set strips [dict get $mos sources]
+    set width [dict get $mos metal]
     set bottom [dict get $mos metal_bottom]
     set top [expr {$bottom - $strip_space}]
     rect m1 [expr {[lindex $strips 0] - $width / 2.0}] [expr {$template::rail_width / 2.0}] \

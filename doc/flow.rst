@@ -1,0 +1,68 @@
+Flow and CI time
+================
+
+CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the flow's tools are on the path, and runs ``make check``, which builds every listed cell, runs the pytest tests and then runs ``signoff run signoff/weft_cml.toml`` whole. It prints signoff/pending however the run ends, and it fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR.
+
+Measured time
+-------------
+
+The times below were measured on a clean clone of commit 947a662 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 8.9 s and ended in SIGNOFF OPEN. Each step was then timed alone on the same clone with ``make STEP`` after ``rm -rf build``. Steps that the plan budgets and that are not built yet have no measured time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Budget
+     - Measured
+     - Parallel
+   * - Install packages (pytest)
+     - 2 min
+     - 1.5 s
+     - no
+   * - Device table, tt and ss
+     - 2 min
+     - not built yet
+     - by corner
+   * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf
+     - 3 min
+     - 0.8 s
+     - by cell
+   * - ``signoff extract`` of every cell (``make extract``, not yet in CI)
+     - 1 min
+     - 1.0 s
+     - by cell
+   * - Follower fit and pick check
+     - 6 min
+     - not built yet
+     - by layout
+   * - Characterisation at tt and ss
+     - 10 min
+     - not built yet
+     - by cell and corner
+   * - Layout QA
+     - 1 min
+     - not built yet
+     - by cell
+   * - Block place, route and GDS
+     - 5 min
+     - not built yet
+     - no
+   * - pytest
+     - 2 min
+     - 0.6 s
+     - by test file
+   * - ``signoff run``, whole
+     - 24 min
+     - 7.0 s
+     - signoff's own
+   * - Total
+     - 60 min
+     - 8.9 s
+     -
+
+In the whole signoff run, drc took 5 s and abutment 6 s, and every other check took 1 s or less.
+
+Rebuilt views
+-------------
+
+The committed views in cells/ and lef/ are compared with the ones just built under build/. In a scratch clone of commit 947a662, the SIZE line of the committed lef/cml_buf.lef was changed from 15.840 to 16.320 µm by hand, and ``signoff run signoff/weft_cml.toml --only rebuilt`` then ended in SIGNOFF FAIL with ``fail lef/cml_buf.lef: differs from build/lef/cml_buf.lef``. The unchanged clone passes all 7 rebuilt items.

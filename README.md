@@ -72,7 +72,7 @@ The flow for one cell is:
 3. xschem netlists the committed cells/CELL/CELL.sch into build/netlist/CELL.spice, the schematic that LVS reads.
 4. Magic runs layout/CELL.tcl, which reads only build/size/CELL.tcl, and writes build/gds/CELL.gds and build/lef/CELL.lef.
 
-Each cell is a Make target (`make cml_buf`), and every Magic and xschem process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result.
+Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result. `make extract` writes the netlists that signoff extracts from the layouts (build/extracted/CELL.spice), and `make review` reruns the schematic simulations behind doc/design_review.rst.
 
 ## Sign-off
 
