@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on a clean clone of commit 947a662 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 8.9 s and ended in SIGNOFF OPEN. Each step was then timed alone on the same clone with ``make STEP`` after ``rm -rf build``. Steps that the plan budgets and that are not built yet have no measured time.
+The times below were measured on a clean clone of commit 0a56d30 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 8.8 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make all``, ``make test``, ``make signoff`` and ``make extract``, and the install with ``pip install pytest``. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The times below were measured on a clean clone of commit 947a662 on 2026-12-22, 
      - Parallel
    * - Install packages (pytest)
      - 2 min
-     - 1.5 s
+     - 1.2 s
      - no
    * - Device table, tt and ss
      - 2 min
@@ -25,11 +25,11 @@ The times below were measured on a clean clone of commit 947a662 on 2026-12-22, 
      - by corner
    * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf
      - 3 min
-     - 0.8 s
+     - 0.6 s
      - by cell
    * - ``signoff extract`` of every cell (``make extract``, not yet in CI)
      - 1 min
-     - 1.0 s
+     - 0.8 s
      - by cell
    * - Follower fit and pick check
      - 6 min
@@ -49,20 +49,20 @@ The times below were measured on a clean clone of commit 947a662 on 2026-12-22, 
      - no
    * - pytest
      - 2 min
-     - 0.6 s
+     - 0.4 s
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - 7.0 s
+     - 5.9 s
      - signoff's own
    * - Total
      - 60 min
-     - 8.9 s
+     - 8.8 s
      -
 
-In the whole signoff run, drc took 5 s and abutment 6 s, and every other check took 1 s or less.
+In the whole signoff run, drc took 5.4 s and abutment 5.9 s, and every other check took 1 s or less.
 
 Rebuilt views
 -------------
 
-The committed views in cells/ and lef/ are compared with the ones just built under build/. In a scratch clone of commit 947a662, the SIZE line of the committed lef/cml_buf.lef was changed from 15.840 to 16.320 µm by hand, and ``signoff run signoff/weft_cml.toml --only rebuilt`` then ended in SIGNOFF FAIL with ``fail lef/cml_buf.lef: differs from build/lef/cml_buf.lef``. The unchanged clone passes all 7 rebuilt items.
+The committed views in cells/ and lef/ are compared with the ones just built under build/. In a scratch clone of commit 0a56d30, the SIZE line of the committed lef/cml_buf.lef was changed from 19.200 to 19.680 µm, and ``signoff run signoff/weft_cml.toml --only rebuilt`` then ended in SIGNOFF FAIL with ``fail lef/cml_buf.lef: differs from build/lef/cml_buf.lef``. The unchanged clone passes all 7 rebuilt items.

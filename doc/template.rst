@@ -86,7 +86,7 @@ Every layer keeps at least half its own spacing from the side edges. The rules b
 
 The plan gave 0.61 µm for TRANS, which holds only where the neighbour keeps its N+ Activ 0.60 µm from the edge. The template lets Activ come within half its spacing of the edge, so the keep-out is 1.11 µm. It never binds with the kit's npn13G2, whose pSD ring reaches 0.90 µm past TRANS, so the pSD keep-out alone puts TRANS at least 1.11 µm in.
 
-The abutment check of signoff places every pair of cells side by side in every flip, in rows that share their rails, and runs the kit's maximal deck (sg13g2_maximal.drc, flat) on the array. Its log of the run below lists pSD.b, pSD.j, EXTB.a to EXTB.c, the npnG2.d rules and the Rppd rules, each with 0 errors, so the rules between layers that reach across a cell edge are run. No own check stands in for them. The per-cell drc check runs the same decks on each cell alone.
+The abutment check of signoff places every pair of cells side by side in every flip, in rows that share their rails, and runs the kit's maximal deck (sg13g2_maximal.drc, flat) on the array. In the CI run that doc/flow.rst names, its log (build/signoff/weft_cml/abutment/extra.log) lists pSD.b, pSD.j, EXTB.a to EXTB.c, the npnG2.d rules and the Rppd rules, each with 0 errors, so the rules between layers that reach across a cell edge are run. No own check stands in for them. The per-cell drc check runs the same decks on each cell alone.
 
 Current in device wiring
 ------------------------
@@ -119,7 +119,7 @@ Cells on the template
      - RL1, RL2, RD: 7 contacts each for 1.0 mA
      - 4.25 µm
 
-The contact counts and TRANS distances were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of the commit that the CI run in doc/flow.rst names. That run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original.
+The contact counts and TRANS distances were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30, the commit of the CI run in doc/flow.rst. That run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original.
 
 Current paths
 ~~~~~~~~~~~~~

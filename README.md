@@ -8,8 +8,8 @@ A Tcl generator sizes each cell, writes its xschem schematic, and draws its layo
 
 | Cell | Function | Status |
 |---|---|---|
-| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn, DRC and LVS clean |
-| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | drawn, DRC and LVS clean |
+| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with a LEF view; not characterised yet |
+| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | drawn and clean in DRC, abutment and LVS, with a LEF view; not characterised yet |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
 | cml_and2, cml_xor2, cml_mux2 | two-level gates | planned |
@@ -36,7 +36,7 @@ The supply is VCC = 2.5 V (2.375 V to 2.625 V) over VEE = 0 V, which is the subs
 
 ## Template
 
-Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so one cml_bias serves the cells that abut it. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in doc/template.rst.
+Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so it joins by abutment along a row and one cml_bias drives it for the row. The router joins it across any gap. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in doc/template.rst.
 
 ## Tools
 
@@ -44,7 +44,7 @@ Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and
 |---|---|
 | tclsh 8.6 | the generator (gen/weft.tcl) and the review runs |
 | Magic 8.3 with the kit's ihp-sg13g2 tech files | layout, GDS and LEF |
-| KLayout | the kit's npn13G2 PCell for devices with more than one emitter |
+| KLayout | the kit's DRC decks, run by signoff, and the kit's npn13G2 PCell for devices with more than one emitter |
 | xschem with the kit's xschemrc | the schematic netlist that LVS reads |
 | ngspice with the kit's models and .spiceinit | simulation |
 | Netgen | LVS, run by signoff |
