@@ -1,11 +1,7 @@
 # cml_bias layout
 
-set here [file dirname [file normalize [info script]]]
-foreach part {setup routes rails devices output} {
-    source [file join $here lib $part.tcl]
-}
+source [file join [file dirname [file normalize [info script]]] lib library.tcl]
 weft::begin cml_bias 12.48
-weft::ports $cells::cml_bias::ports
 set ref [dict get $weft::size ref]
 set master [dict get $weft::size master]
 if {[dict get $weft::size segments] != 2} {

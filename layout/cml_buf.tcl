@@ -1,11 +1,7 @@
 # cml_buf layout
 
-set here [file dirname [file normalize [info script]]]
-foreach part {setup routes rails devices output} {
-    source [file join $here lib $part.tcl]
-}
+source [file join [file dirname [file normalize [info script]]] lib library.tcl]
 weft::begin cml_buf 19.20
-weft::ports $cells::cml_buf::ports
 set load [dict get $weft::size load]
 set drop [dict get $weft::size drop]
 set tail [dict get $weft::size tail]

@@ -71,6 +71,7 @@ proc weft::begin {name width} {
     find_root
     uplevel #0 [list source [path gen template.tcl]]
     uplevel #0 [list source [path gen cells $name.tcl]]
+    ports [set ::cells::${name}::ports]
     set sized [path build size $name.tcl]
     if {![file exists $sized]} {
         fail "no sizes in $sized; run gen/weft.tcl size $name first"

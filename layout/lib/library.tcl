@@ -1,0 +1,5 @@
+# Magic drawing library
+
+foreach part {setup routes rails devices output} {
+    source [file join [file dirname [file normalize [info script]]] $part.tcl]
+}
