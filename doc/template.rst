@@ -57,6 +57,8 @@ Signal pins
 
 Signal pins are vertical Metal2 strips, 0.24 µm wide, centred on multiples of 0.48 µm from the left edge and never on an edge. They lie between the bias rail and the VCC rail, from 3.09 µm up to 17.70 µm. The two pins of a differential pair (A and A_N, Y and Y_N) lie at mirrored offsets about the pair's centre line and have the same length, so both legs see the same routing.
 
+In the LEF view, each pin is exactly its labelled shapes: the Metal2 strip of a signal pin, the Metal2 bias rail, and the Metal1 and Metal3 of a supply rail. Magic writes it with ``lef write -pinonly``, so the rest of each net's wiring inside the cell is an obstruction and no poly or Metal1 of a device reaches a pin.
+
 Wells and substrate
 -------------------
 

@@ -54,7 +54,7 @@ proc weft::finish {{no_antenna {}}} {
     if {[llength $no_antenna] > 0} {
         lef nocheck {*}$no_antenna
     }
-    lef write $lef
+    lef write $lef -pinonly
     name_generator $lef
     say "wrote [file join build lef $cell.lef], $width by $height um"
     quit -noprompt

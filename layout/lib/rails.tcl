@@ -37,10 +37,14 @@ proc weft::supply_rail {net edge use} {
         incr count
     }
 
-    # Label each metal on its own half of the rail
-    set middle [expr {$width / 2.0}]
-    label_port $net metal1 0 $bottom $middle $top $use
-    label_port $net metal3 $middle $bottom $width $top $use
+    # Label Metal3 over the whole rail, then Metal1 over its part inside the cell
+    # The pin-only LEF takes each port's shapes from its labels, and a Metal1 label that enclosed the Metal3 one turned that Metal3 into an obstruction.
+    label_port $net metal3 0 $bottom $width $top $use
+    if {$edge > 0} {
+        label_port $net metal1 0 $bottom $width $edge $use
+    } else {
+        label_port $net metal1 0 $edge $width $top $use
+    }
     say "$net rail on Metal1 and Metal3, $count via stacks"
 }
 
