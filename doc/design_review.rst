@@ -6,7 +6,7 @@ This table records the cases found against the plan and what became of each. A c
 Second review
 -------------
 
-The second review read the plan and the specification and simulated nothing. Each case was then run here in the shortest simulation that shows it, where one serves.
+The second review read the plan and the specification and simulated nothing. Cases 1 and 3 were then run here in the shortest simulation that shows them, on 2026-12-22 at commit df69f36, with ``make review``. Case 2 is a matter of arithmetic, and cases 4 to 6 concern cells that are not built yet, so they were not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +17,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - Outcome
      - Covered by
    * - 1
-     - cml_term on an ecl_efbuf output holds the follower's emitter near VCC, so no signal passes. The follower run of ``make review`` (npn13G2, Nx = 1, 1 mA sink, 50 Ω to VCC, tt, 27 °C, run on 2026-12-22) put the emitter at 2.45 V for both input levels (VCC and VCC - 0.3 V), against 1.62 V and 1.33 V without the resistor.
+     - cml_term on an ecl_efbuf output holds the follower's emitter near VCC, so no signal passes. The follower run of ``make review`` (npn13G2, Nx = 1, 1 mA sink, 50 Ω to VCC, tt, 27 °C) put the emitter at 2.45 V for both input levels (VCC and VCC - 0.3 V), against 1.62 V and 1.33 V without the resistor.
      - Holds for the second review's plan. The current plan already keeps cml_term on the block's L1 clock input and never on a follower output. cml_term accepts only an L1 source that has no loads of its own.
      - The level-rule check on the block netlist (pending as plan:check:level_rule and plan:fault:level_rule).
    * - 2
@@ -26,7 +26,7 @@ The second review read the plan and the specification and simulated nothing. Eac
      - The rail-current check on the routed block (pending as plan:check:rail_current).
    * - 3
      - Swing and function run only at 2.5 V, 27 °C and 2.375 V, 125 °C, while a two-level tail has least headroom at 2.375 V, -40 °C.
-     - Holds for the plan. The swing and divider benches of each cell run at 2.375 V and 2.625 V and at -40 °C and 125 °C within each corner, as the stress rows do. For cml_buf, the swing run of ``make review`` on the schematic netlists with the simple reference (2026-12-22) put the swing at 284 mV at ss, 2.375 V, -40 °C, 263 mV at ss, 2.375 V, 125 °C and 304 mV at tt, with the tail NMOS at a VDS of 0.87 V or more. No two-level cell is built yet.
+     - Holds for the plan. The swing and divider benches of each cell run at 2.375 V and 2.625 V and at -40 °C and 125 °C within each corner, as the stress rows do. For cml_buf, the swing run of ``make review`` on the schematic netlists with the simple reference put the swing at 281 mV at ss, 2.375 V, -40 °C, 261 mV at ss, 2.375 V, 125 °C and 301 mV at tt, with the tail NMOS at a VDS of 0.87 V or more. No two-level cell is built yet.
      - The swing bench of each cell (pending as weft_cml:spec:cml_buf_swing and the swing rows of the cells not built yet).
    * - 4
      - The follower pick takes its delay at the differential crossing, which the rising leg sets, so a sink too weak to pull its load down within a bit meets the target.
