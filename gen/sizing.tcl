@@ -42,7 +42,11 @@ proc sizing::rppd_length {ohm width} {
     if {$body <= 0} {
         error "sizing: $ohm ohm is below the head resistance of a $width um rppd"
     }
-    return [template::snap [expr {$body * ($width + $rppd_dw) / $rppd_sheet}]]
+
+    # Round to two grid steps, because the body is drawn about its centre on the grid
+    set step [expr {2.0 * $::template::grid}]
+    set length [expr {round($body * ($width + $rppd_dw) / $rppd_sheet / $step) * $step}]
+    return [format %.3f $length]
 }
 
 # Return the resistance of a drawn rppd, both heads included
