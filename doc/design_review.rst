@@ -1,7 +1,104 @@
 Design review
 =============
 
-This table records the cases found against the plan and what became of each. A case is closed by the test or run named beside it. Where the part that covers a case is not built yet, the row names the pending row that holds it.
+These tables record every case found against the plan, what became of it, and the test or run that covers it. Where the part that covers a case is not built yet, the row names the pending row of signoff/pending that holds it.
+
+A case is rated high where it would overstress a device, stop a cell from working or overload a wire, medium where it would miss a specification row or let a check pass on nothing, and low where it costs only flow time.
+
+Plan review
+-----------
+
+The plan review found these cases before any cell was drawn. Figures in the failing cases come from the review's own schematic runs, as the plan's review records them. Figures in the last column name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 28 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - The B_N transistor of the cml_and2 lower pair drives Y directly, so its VCE is 2 VBE, 1.72 V at 27 °C and 1.83 V at -40 °C, above 1.6 V.
+     - high
+     - A level-matching npn13G2 with its base at VCC is placed in series with the B_N collector, so both lower collectors sit at VCC - VBE and both branches have the same stack.
+     - The cml_and2_vce row, whose bench includes A = B = 1 at -40 °C and 2.625 V. Pending as weft_cml:spec:cml_and2_vce and plan:cell:cml_and2.
+   * - O2
+     - Magic extracts a read-only npn13G2 with an unconnected emitter and no resistance in its wires, so a QA script that finds pairs by shared emitter nets finds none, and a leg comparison reads zero on both legs and passes.
+     - medium
+     - Pairs are taken from the netlist of the committed schematic and located in the layout by instance name. The legs are read from the RC netlist of ``signoff extract`` on the routing outside the device cells. A missing pair or a leg with no resistance fails.
+     - The layout QA and its tests. Pending as plan:qa:emitter_distance, plan:qa:leg_balance and plan:fault:long_leg_route.
+   * - O3
+     - The flow wrote the generated views over the committed ones, so the rebuilt check compared each file with itself.
+     - medium
+     - Every generated view is written under build/, [[rebuilt]] compares each committed view with its built copy, and ``make views`` copies the built views over the committed ones.
+     - signoff's rebuilt check, with 7 items in every CI run. A hand edit of lef/cml_buf.lef made it fail at commit 0a56d30 (Flow and CI time, Rebuilt views).
+   * - O4
+     - With no levels stated, signoff drives a CML input between 0 V and VCC, which puts more than the 1.0 V BVEBO across the partner's emitter-base junction and judges the cell at levels it never sees.
+     - high
+     - Every cell states ``levels`` for its pins, ``legal`` for its pairs, ``bias = {VBN = "open"}`` and a fixture with an extracted cml_bias on VBN. cml_bias has no logic and stands in with its bench.
+     - signoff's logic check, on the configuration of cml_buf in signoff/weft_cml.toml. It cannot run until the Liberty and Verilog views exist, pending as weft_cml:logic:*. The stress benches drive the inputs only at L1.
+   * - O5
+     - The ecl_efbuf pick needs aγ, b and α for SG13G2, and no step of the flow produced them.
+     - medium
+     - ``make follower-fit`` draws, extracts and simulates a fixed grid of follower layouts and fits the coefficients by least squares, at tt and ss.
+     - The fit test and the ecl_efbuf delay rows. Pending as plan:study:follower_fit and weft_cml:spec:ecl_efbuf_1_delay to ecl_efbuf_4_delay.
+   * - L1
+     - cml_div2 driven by a 250 mV sine at 1 GHz at ss and 125 °C made 17 output transitions where 6 were due, failed with a ramp of 250 ps, free-ran at about 14.6 GHz with an idle input, and started in an undefined state.
+     - high
+     - The datasheet and the Liberty max_transition on CK state a clock slew of at most 60 ps from 20 % to 80 %. A bench divides 64 cycles at 1 GHz at every corner and prints the free-running frequency. signoff gets ``start`` for the state nets, and every bench sets the same initial conditions.
+     - The cml_div2_low_rate row, and a bench case with a 250 ps edge kept as a listed miss. Pending as weft_cml:spec:cml_div2_low_rate and plan:cell:cml_div2.
+   * - L2
+     - An ecl_efbuf output at L2 driving cml_term or an upper-pair input puts 1.88 V across the off transistor, and a two-level cell with internal followers has no input level that its own outputs can drive.
+     - high
+     - Lower-pair inputs are L2 pins with no internal followers, and ecl_efbuf is the L1-to-L2 driver. An L1 output drives only L1 inputs and an L2 output only L2 inputs. cml_term is never driven by an ecl_efbuf.
+     - The level-rule check on the block netlist, with its tests and a patched-netlist fault. Pending as plan:check:level_rule and plan:fault:level_rule. The follower run of ``make review`` shows the dead output into a termination (Second review, case 1).
+   * - L3
+     - Flipped rows share a rail, so a rail segment carries the current of two rows, and the process specification rates Metal1 at 105 °C while the library runs to 125 °C.
+     - high
+     - VCC and VEE are stacked Metal1 and Metal3, 2.40 µm wide. The block budgets both rows on a shared rail at half the 105 °C rating and places straps so that no segment exceeds it.
+     - The rail-current check on the routed block. Pending as plan:check:rail_current and weft_cml:routed. The rating is derived in doc/template.rst (Rail current).
+   * - L4
+     - Keeping each layer half its own spacing from a side edge does not cover rules between layers, such as npnG2.d (1.21 µm from TRANS to N+ Activ) and pSD.j (0.30 µm).
+     - medium
+     - doc/template.rst lists the cross-layer keep-outs at the side edges: pSD at least 0.21 µm in, and TRANS at least 1.11 µm in.
+     - signoff's abutment check on every pair and flip, which passes in every CI run. Its log lists pSD.j, the npnG2.d rules and the Rppd rules with 0 errors (doc/template.rst, Side edges).
+   * - L5
+     - A bleed NMOS on each upper emitter node sees about 2.0 V from drain to source, above 1.65 V, and without a bleed the idle-branch VCE peaked at 1.24 V, so no bleed was needed.
+     - high
+     - The bleed is dropped. The VCE benches keep the idle-branch state.
+     - For cml_buf, the cml_buf_vce and cml_buf_mos rows hold over the whole supply and temperature sweep on the layout, at 1.053 V of 1.6 V and 1.329 V of 1.65 V, the tail below RD included. The plan's headroom table gives the off transistor up to 1.0 V and the single-level tail 0.5 V to 1.3 V. The measured 1.053 V is the off transistor at a switching edge, and the 1.329 V is the tail at the end of the VCC ramp, which settles to 1.10 V. Both come from the CI run of commit 16cae85 (doc/benches.rst). The two-level cells are pending as weft_cml:spec:cml_dlatch_vce and the other vce and mos rows.
+   * - B1
+     - With a resistor from VCC into a diode as the reference, I_T = k(VCC - VGS)/R_ref falls 19.7 % at ss, 2.375 V and 125 °C, and 23.9 % for a two-level tail at -40 °C, against 15 % in the cml_bias_tail row.
+     - high
+     - cml_bias takes its reference from a bandgap core of npn13G2 and rppd with a regulation loop and a start-up path, and the master's drain is held near the tails' VDS. The first layout keeps the resistor reference, with the row pending.
+     - The cml_bias_tail and cml_bias_loop rows. Pending as weft_cml:spec:cml_bias_tail, weft_cml:spec:cml_bias_loop and plan:cell:cml_bias. tests/test_reference.py holds the resistor reference to its hand calculation k(VCC - VGS)/R_ref at tt and 27 °C within 10 % (1.007 mA simulated against 1.000 mA, with VBN at 0.791 V, in a pytest run on commit 16cae85). The cml_buf swing falls to 258.7 mV at ss, 2.375 V and 125 °C on the layout (doc/benches.rst).
+   * - B2
+     - A follower pick that meets its delay at tt with little to spare is at least 1.25 times slower at ss, and the CML gate estimate had no rppd corner values.
+     - medium
+     - The follower fit runs at tt and ss, and the pick is the least-area point that meets the target at both corners. The device table holds the rppd and rsil sheet resistance and the tail current at each corner.
+     - The ecl_efbuf delay rows at both corners and the pick test. Pending as plan:study:follower_pick, plan:study:gate_sizing and weft_cml:spec:ecl_efbuf_1_delay to ecl_efbuf_4_delay.
+   * - B3
+     - Metal1 carries 43 % of a stacked rail's current by conductance, so at 3.6 mA a segment puts 1.56 mA on Metal1 against its derated 1.2 mA, and cells bunched at one strap overload a segment while a sum between straps passes it.
+     - high
+     - A stacked segment is rated at 2.77 mA. The rail-current check treats each rail as a resistor line between straps, with each cell's current at its placed position.
+     - The rail-current check, with a test of cells bunched at one strap and one of a segment just over 2.77 mA. Pending as plan:check:rail_current.
+   * - B4
+     - A 2 µm rppd head holds one row of 6 contacts, which carry 0.33 mA each at a 2 mA tail, above the derated 0.15 mA. Any current above 0.9 mA overloads such a head.
+     - high
+     - The rppd width is set by its head contacts as well as its body, w = n · 0.34 µm - 0.04 µm for n = ceil(I / 0.15 mA), and the layout script stops if Magic's head holds fewer contacts.
+     - tests/test_sizing.py: 6 contacts and a 2.00 µm head at 0.90 mA, 7 contacts and a 2.34 µm head at 0.91 mA, 8 contacts at 1.06 mA and 14 at 2.0 mA. The drawn heads were counted in the GDS (doc/template.rst, Cells on the template).
+   * - B5
+     - The CI budget left out the pick check, the per-cell extraction, the layout QA and the fit at ss, and so ran past 60 minutes, and a later machine may have 2 cores.
+     - low
+     - The budget lists every CI step. doc/flow.rst gives each step's measured time with the core count of the run, and past 45 minutes the slowest step is made faster before anything is added.
+     - doc/flow.rst, measured again for the CI run of commit 16cae85.
+   * - P1
+     - Driven by an ideal source, the smallest follower (Nx = 1, 0.25 mA) met every delay target, so the pick would always be the corner of the grid.
+     - medium
+     - The follower delay is a stage delay driven by the library's cml_buf, and the targets are 7 ps, 10 ps and 15 ps at every corner, which the smallest point misses at ss.
+     - The ecl_efbuf delay rows and the pick test, in which the smallest grid point must fail each target. Pending as plan:study:follower_pick and weft_cml:spec:ecl_efbuf_1_delay to ecl_efbuf_4_delay.
 
 Second review
 -------------

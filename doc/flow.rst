@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on a clean clone of commit 0a56d30 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 8.8 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make all``, ``make test``, ``make signoff`` and ``make extract``, and the install with ``pip install pytest``. Steps that the plan budgets and that are not built yet have no measured time.
+The times below were measured on a fresh clone of commit 16cae85 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 69 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make all``, ``make test``, ``make signoff`` and ``make extract``. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -25,11 +25,11 @@ The times below were measured on a clean clone of commit 0a56d30 on 2026-12-22, 
      - by corner
    * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf
      - 3 min
-     - 0.6 s
+     - 1.2 s
      - by cell
    * - ``signoff extract`` of every cell (``make extract``, not yet in CI)
      - 1 min
-     - 0.8 s
+     - 1.1 s
      - by cell
    * - Follower fit and pick check
      - 6 min
@@ -49,18 +49,18 @@ The times below were measured on a clean clone of commit 0a56d30 on 2026-12-22, 
      - no
    * - pytest
      - 2 min
-     - 0.4 s
+     - 1.2 s
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - 5.9 s
+     - 66 s
      - signoff's own
    * - Total
      - 60 min
-     - 8.8 s
+     - 69 s
      -
 
-In the whole signoff run, drc took 5.4 s and abutment 5.9 s, and every other check took 1 s or less.
+In the whole signoff run, the spec and logic checks ran side by side and each reported 55 s. signoff ran each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check took 9 s, drc 6 s and abutment 7 s, and every other check took 1 s or less.
 
 Rebuilt views
 -------------

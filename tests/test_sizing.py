@@ -20,10 +20,20 @@ def tcl(expression, folder):
     return result
 
 
-@pytest.mark.parametrize("current_ma, contacts", [(1.0, 7), (1.05, 7), (1.06, 8), (2.0, 14)])
+@pytest.mark.parametrize(
+    "current_ma, contacts", [(0.9, 6), (0.91, 7), (1.0, 7), (1.05, 7), (1.06, 8), (2.0, 14)]
+)
 def test_head_contacts_at_the_derated_limit(current_ma, contacts, tmp_path):
     result = tcl(f"sizing::head_contacts {current_ma}", tmp_path)
     assert int(result.stdout) == contacts
+
+
+def test_current_just_above_a_2_um_head_widens_it(tmp_path):
+    # six contacts fill a 2 um head and carry 0.9 mA at 0.15 mA each
+    full = tcl("sizing::rppd 300 0.9", tmp_path).stdout.split()
+    over = tcl("sizing::rppd 300 0.91", tmp_path).stdout.split()
+    assert float(full[full.index("w") + 1]) == pytest.approx(2.0)
+    assert float(over[over.index("w") + 1]) == pytest.approx(2.34)
 
 
 def test_head_width_of_seven_contacts(tmp_path):

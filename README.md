@@ -8,8 +8,8 @@ A Tcl generator sizes each cell, writes its xschem schematic, and draws its layo
 
 | Cell | Function | Status |
 |---|---|---|
-| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with a LEF view; not characterised yet |
-| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | drawn and clean in DRC, abutment and LVS, with a LEF view; not characterised yet |
+| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with a LEF view; within its NMOS voltage limit with 16 tails on VBN; not characterised yet |
+| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | drawn and clean in DRC, abutment and LVS, with a LEF view; within its voltage limits and swing bounds over the supply and temperature range; not characterised yet |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
 | cml_and2, cml_xor2, cml_mux2 | two-level gates | planned |
@@ -42,7 +42,7 @@ Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and
 
 | Tool | Used for |
 |---|---|
-| tclsh 8.6 | the generator (gen/weft.tcl) and the review runs |
+| tclsh 8.6 | the generator (gen/weft.tcl), the review runs and the bench measurements |
 | Magic 8.3 with the kit's ihp-sg13g2 tech files | layout, GDS and LEF |
 | KLayout | the kit's DRC decks, run by signoff, and the kit's npn13G2 PCell for devices with more than one emitter |
 | xschem with the kit's xschemrc | the schematic netlist that LVS reads |
@@ -73,6 +73,15 @@ The flow for one cell is:
 4. Magic runs layout/CELL.tcl, which reads only build/size/CELL.tcl, and writes build/gds/CELL.gds and build/lef/CELL.lef.
 
 Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result. `make extract` writes the netlists that signoff extracts from the layouts (build/extracted/CELL.spice), and `make review` reruns the schematic simulations behind doc/design_review.rst.
+
+## Benches
+
+The specification benches are ngspice decks under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. Each deck takes the cells from power-up through an idle input to switching at L1. The cml_buf deck prints the swing of each output leg. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. To run one bench on the cells that `make` has built:
+
+    signoff sim signoff/weft_cml.toml cml_buf
+    signoff sim signoff/weft_cml.toml cml_buf --schematic
+
+doc/benches.rst gives the stimulus, the loads and the results.
 
 ## Sign-off
 
