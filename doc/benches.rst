@@ -6,7 +6,7 @@ The benches are ngspice decks under benches/, one for each cell, which signoff r
 Stimulus
 --------
 
-Both decks share one transient of 9 ns with a 1 ps step. Each input leg is set as an offset below VCC, so that it follows the supply through power-up as the output of an L1 driver does.
+Both decks share one transient of 9 ns, with a 1 ps time step on the ``tran`` line. Each input leg is set as an offset below VCC, so that it follows the supply through power-up as the output of an L1 driver does.
 
 .. list-table::
    :header-rows: 1

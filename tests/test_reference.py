@@ -37,6 +37,9 @@ echo "vbn = $&vbn"
 
 def design_values(folder):
     """Return k, R_ref and VGS as the generator sized them."""
+    targets = ["build/size/cml_bias.tcl", "build/size/cml_buf.tcl"]
+    print(f"making {' '.join(targets)}")
+    subprocess.run(["make", "--no-print-directory", *targets], cwd=ROOT, env=kit_environment(), check=True, timeout=300)
     script = folder / "design.tcl"
     script.write_text(
         f"source {ROOT}/gen/template.tcl\n"
