@@ -9,12 +9,12 @@ SITE := weft_cml
 BUILD := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-GENERATOR := gen/weft.tcl gen/template.tcl gen/sizing.tcl gen/schematic.tcl
+GENERATOR := gen/weft.tcl gen/template.tcl gen/device.tcl gen/sizing.tcl gen/schematic.tcl
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: review all size schematic netlist layout lef site extract views check test signoff clean $(CELLS)
+.PHONY: review all size schematic netlist layout lef site extract views check test signoff clean device $(CELLS)
 
 all: $(CELLS) site
 
@@ -27,8 +27,8 @@ layout: $(CELLS:%=$(BUILD)/gds/%.gds)
 lef: $(CELLS:%=$(BUILD)/lef/%.lef) site
 site: $(BUILD)/lef/$(SITE)_site.lef
 
-# sizes
-$(BUILD)/size/%.tcl: $(GENERATOR) gen/cells/%.tcl
+# sizes, from the device table
+$(BUILD)/size/%.tcl: $(GENERATOR) gen/cells/%.tcl $(BUILD)/device/table.tcl
 	tclsh gen/weft.tcl size $*
 
 # schematic and symbol
@@ -71,6 +71,17 @@ review: netlist
 	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit benches/review/term_follower.sp $(BUILD)/run/review/
 	cd $(BUILD)/run/review && ngspice -b term_follower.sp 2>&1 | grep '^rterm'
 	tclsh benches/review/cml_buf_swing_points.tcl
+
+# device table from ngspice runs of the kit's devices, one corner a job
+DEVICE_DECKS := $(wildcard char/device/*.sp)
+
+device: $(BUILD)/device/table.tcl
+
+$(BUILD)/device/tt.tcl $(BUILD)/device/ss.tcl: $(BUILD)/device/%.tcl: char/device.tcl $(DEVICE_DECKS) $(BUILD)/netlist/cml_bias.spice
+	tclsh char/device.tcl $*
+
+$(BUILD)/device/table.tcl: char/device.tcl $(BUILD)/device/tt.tcl $(BUILD)/device/ss.tcl
+	tclsh char/device.tcl table
 
 test:
 	python3 -m pytest -v tests

@@ -24,6 +24,16 @@ namespace eval template {
     variable contact_enclose 0.07
     variable contact_max_ma  0.15
 
+    # rppd body current and the narrowest rppd that matches its pair
+    variable rppd_ma_per_um  1.2
+    variable rppd_min_width  2.0
+
+    # tallest tail finger between the bias rail and the pair
+    variable tail_finger_max 2.5
+
+    # output wiring of one leg (collector bar, pin and load head), from Magic's extraction of cml_buf
+    variable output_wire_ff  1.3
+
     # grid of the drawn geometry
     variable grid 0.005
 }

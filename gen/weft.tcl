@@ -3,6 +3,7 @@
 
 set gen_dir [file dirname [file normalize [info script]]]
 source [file join $gen_dir template.tcl]
+source [file join $gen_dir device.tcl]
 source [file join $gen_dir sizing.tcl]
 source [file join $gen_dir schematic.tcl]
 foreach path [lsort [glob -directory [file join $gen_dir cells] *.tcl]] {
@@ -12,6 +13,7 @@ foreach path [lsort [glob -directory [file join $gen_dir cells] *.tcl]] {
 namespace eval weft {
     variable cells {cml_bias cml_buf}
     variable build build
+    variable table build/device/table.tcl
 }
 
 # Stop with a message and a non-zero exit
@@ -56,9 +58,27 @@ proc weft::size_path {cell} {
     return [file join $build size $cell.tcl]
 }
 
-# Size a cell and write build/size/CELL.tcl
-proc weft::size {cell} {
-    set size [sizing::$cell]
+# Return a cell's sizing target, with any option given in its place
+proc weft::target {cell options} {
+    set target [set cells::${cell}::target]
+    foreach {option value} $options {
+        set key [dict get {-load load_ff -fanout fanout -delay delay_ps} $option]
+        if {![dict exists $target $key]} {
+            fail "$cell takes no $option"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            fail "$option is '$value', and must be a number above zero"
+        }
+        dict set target $key $value
+    }
+    return $target
+}
+
+# Size a cell from the device table and write build/size/CELL.tcl
+proc weft::size {cell {options {}}} {
+    variable table
+    device::load $table
+    set size [sizing::$cell [target $cell $options]]
     set text "# Written by gen/weft.tcl size $cell\nset size \[dict create \\\n"
     dict for {key value} $size {
         append text "    $key [list $value] \\\n"
@@ -110,19 +130,36 @@ proc weft::site {} {
 
 # Run one command
 proc weft::main {argv} {
-    set usage "usage: weft.tcl size|schematic CELL, or weft.tcl site"
+    variable table
+    set usage "usage: weft.tcl size CELL \[-load FF\] \[-fanout N\] \[-delay PS\] \[-table FILE\],\
+        weft.tcl schematic CELL, or weft.tcl site"
     lassign $argv command cell
     if {$command eq "site" && [llength $argv] == 1} {
         check_kit
         site
         return
     }
-    if {[llength $argv] != 2 || $command ni {size schematic}} {
+    set options [lrange $argv 2 end]
+    if {[llength $argv] < 2 || $command ni {size schematic} || [llength $options] % 2 != 0
+            || ($command eq "schematic" && [llength $options] > 0)} {
         fail $usage
+    }
+    set targets {}
+    foreach {option value} $options {
+        switch -- $option {
+            -table { set table $value }
+            -load - -fanout - -delay { lappend targets $option $value }
+            default { fail "unknown option $option; $usage" }
+        }
     }
     check_kit
     check_cell $cell
-    if {[catch {$command $cell} message]} {
+    if {$command eq "size"} {
+        set failed [catch {size $cell $targets} message]
+    } else {
+        set failed [catch {schematic $cell} message]
+    }
+    if {$failed} {
         fail $message
     }
 }

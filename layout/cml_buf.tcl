@@ -12,20 +12,26 @@ set sites [expr {int(round($weft::width / $template::pitch))}]
 set wire 1.4
 set collector_width 2.4
 
+if {[dict get $weft::size nx] != 1} {
+    weft::fail "the layout draws Nx = 1 only, and the sizes ask for Nx = [dict get $weft::size nx]"
+}
+
 # Floor plan
 # The pair shares its middle ring side, and its centre line is the cell's.
-# The rppd poly keeps 0.9 um from TRANS, and the load's EXTBlock stays 0.155 um under the top edge.
+# The load body ends 18.13 um up, so its EXTBlock stays 0.155 um under the top edge, and the pair
+# hangs 4.22 um below the body so the rppd poly keeps 0.9 um from TRANS.
 # RD stands right of Q2 with its pSD 0.25 um inside the edge, which leaves its EXTBlock 0.38 um from the ring's pSD.
+# Its body starts 3.95 um up, clear of the bias rail's Metal2.
 set centre [expr {$weft::width / 2.0}]
 set q1x [expr {$centre - [weft::npn_pitch] / 2.0}]
 set q2x [expr {$centre + [weft::npn_pitch] / 2.0}]
-set qy 11.47
-set rly 16.91
+set rly [expr {18.13 - [weft::rppd_half $load]}]
+set qy [expr {$rly - [weft::rppd_half $load] - 4.22}]
 set rdx [expr {$weft::width - 1.60}]
-set rdy 6.52
+set rdy [expr {3.95 + [weft::rppd_half $drop]}]
 set mtx [expr {0.30 + [weft::nmos_half $tail]}]
 set mty 5.36
-set jog_y 7.50
+set jog_y [expr {$qy - 3.97}]
 set bus_y 3.85
 
 # Draw rails
@@ -59,6 +65,11 @@ set collector_bottom [expr {$qy + [lindex $weft::npn_collector 1]}]
 set collector_top [expr {[lindex [weft::rppd_heads $load $rly] 0] + 0.08}]
 foreach x [list $q1x $q2x] {
     weft::vwire m1 $x $collector_bottom $collector_top $collector_width
+}
+
+# Keep the emitter jog clear of the tail's drain strips
+if {$jog_y - $wire / 2.0 - [dict get $mt metal_top] < 0.21} {
+    weft::fail "the emitter jog at $jog_y um comes within 0.21 um of the tail's Metal2"
 }
 
 # Join the emitters and take the node from the centre line over to RD

@@ -35,3 +35,12 @@ def files_under(folder):
 @pytest.fixture
 def root():
     return ROOT
+
+
+@pytest.fixture(scope="session")
+def device_table():
+    """Return the device table, made by `make device` if it is not there yet."""
+    target = "build/device/table.tcl"
+    print(f"making {target}")
+    subprocess.run(["make", "--no-print-directory", target], cwd=ROOT, env=kit_environment(), check=True, timeout=1200)
+    return ROOT / target

@@ -67,9 +67,9 @@ def test_size_missing_key_leaves_no_schematic(tmp_path):
 
 
 @pytest.mark.parametrize("cell", ["cml_bias", "cml_buf"])
-def test_schematic_rebuilds_committed_one(tmp_path, cell):
-    for command in ("size", "schematic"):
-        result = run_generator([command, cell], tmp_path)
+def test_schematic_rebuilds_committed_one(tmp_path, cell, device_table):
+    for arguments in (["size", cell, "-table", str(device_table)], ["schematic", cell]):
+        result = run_generator(arguments, tmp_path)
         assert result.returncode == 0, result.stderr
     for suffix in ("sch", "sym"):
         built = (tmp_path / "build" / "sch" / f"{cell}.{suffix}").read_text()

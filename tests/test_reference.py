@@ -36,22 +36,25 @@ echo "vbn = $&vbn"
 
 
 def design_values(folder):
-    """Return k, R_ref and VGS as the generator sized them."""
+    """Return k, R_ref and the master VGS of the device table, as the generator sized them."""
     targets = ["build/size/cml_bias.tcl", "build/size/cml_buf.tcl"]
     print(f"making {' '.join(targets)}")
     subprocess.run(["make", "--no-print-directory", *targets], cwd=ROOT, env=kit_environment(), check=True, timeout=300)
     script = folder / "design.tcl"
     script.write_text(
         f"source {ROOT}/gen/template.tcl\n"
+        f"source {ROOT}/gen/device.tcl\n"
         f"source {ROOT}/gen/sizing.tcl\n"
+        f"device::load {ROOT}/build/device/table.tcl\n"
         f"source {ROOT}/build/size/cml_bias.tcl\n"
         "set ref [dict get $size ref]\n"
         "set master [dict get $size master]\n"
+        "set vgs [dict get $size master_vgs]\n"
         "set ohm [expr {[dict get $size segments] * [sizing::rppd_ohm [dict get $ref w] [dict get $ref l]]}]\n"
         f"source {ROOT}/build/size/cml_buf.tcl\n"
         "set tail [dict get $size tail]\n"
         "if {[dict get $tail l] != [dict get $master l]} { error {tail and master lengths differ} }\n"
-        "puts \"[expr {[dict get $tail w] / [dict get $master w]}] $ohm $sizing::master_vgs\"\n"
+        "puts \"[expr {[dict get $tail w] / [dict get $master w]}] $ohm $vgs\"\n"
     )
     result = subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stderr

@@ -6,6 +6,7 @@ namespace eval cells::cml_bias {
         VCC  inout
         VEE  inout
     }
+    variable target {}
 }
 
 # Return the devices of cml_bias for a size dict

@@ -10,6 +10,9 @@ namespace eval cells::cml_buf {
         VCC  inout
         VEE  inout
     }
+
+    # specification row: two cml_buf and 20 fF on each leg in 15 ps
+    variable target {load_ff 20.0 fanout 2 delay_ps 15.0}
 }
 
 # Return the devices of cml_buf for a size dict
