@@ -34,6 +34,8 @@ Both decks share one transient of 9 ns, with a 1 ps time step on the ``tran`` li
 
 Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference.
 
+The cml_buf deck also holds a delay chain on the same supply. Its ideal input pair C, C_N follows VCC through the ramp, sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives a second cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
+
 Loads
 -----
 
@@ -46,6 +48,9 @@ Loads
    * - cml_buf
      - one cml_buf on an extracted cml_bias
      - two cml_buf inputs and 20 fF on each output leg, as in the cml_buf_delay row
+   * - cml_buf, delay chain
+     - one cml_buf driven by a cml_buf
+     - the same as above
    * - cml_bias
      - one cml_bias
      - 16 cml_buf on VBN, switching together, which is the fan-out that the bench states for the resistor reference
@@ -54,6 +59,8 @@ Measurements
 ------------
 
 The swing of each output leg is the difference between its level at the end of the high half and at the end of the low half of the last full cycle (7.98 ns and 8.98 ns). Both legs are printed as ``swing_mv``, so both are judged.
+
+The delay runs from the differential crossing of the chain's cell input (D - D_N) to that of its output, on the rising edge after 4 ns and the falling edge after 6 ns. Both are printed as ``delay_ps``, so the slower edge is judged. With a 0.2 ps step in place of 1 ps, ``signoff sim --corner ss`` on the clone named under Results gave 14.81 ps in place of 14.82 ps.
 
 For the stress rows, each deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test to stress.dat with ``wrdata``, at every time point of the transient. benches/stress.tcl runs after the deck, takes the largest magnitude of each vector over the whole run, and prints the largest over every vector of a group.
 
@@ -72,7 +79,7 @@ The script fails on a missing file, a header that is not ``time`` and vector nam
 Results
 -------
 
-The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 16cae85 on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone.
+The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 34d4111 on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone. cml_buf is the gate that the delay model sized at 0.816 mA.
 
 .. list-table::
    :header-rows: 1
@@ -84,33 +91,38 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - Where
    * - cml_buf_vce
      - at most 1.6 V
-     - 1.053 V
-     - 1.053 V
+     - 1.047 V
+     - 1.045 V
      - ss, 2.625 V, -40 °C, the off transistor of the pair at a switching edge
    * - cml_buf_mos
      - at most 1.65 V
-     - 1.331 V
-     - 1.329 V
+     - 1.451 V
+     - 1.454 V
      - ss, 2.625 V, 125 °C, VDS of the tail below RD at the end of the VCC ramp
    * - cml_bias_mos
      - at most 1.65 V
-     - 0.905 V
-     - 0.904 V
+     - 0.925 V
+     - 0.925 V
      - ss, 2.625 V, 125 °C, VGS and VDS of the diode-connected master
    * - cml_buf_swing
      - 250 mV to 400 mV
-     - 258.6 mV
-     - 258.7 mV
+     - 254.2 mV
+     - 254.2 mV
      - ss (2.375 V, 125 °C)
    * - cml_buf_swing_extremes
      - 250 mV to 400 mV
-     - 258.6 mV to 332.3 mV
-     - 258.7 mV to 332.3 mV
+     - 254.2 mV to 325.6 mV
+     - 254.2 mV to 325.6 mV
      - ss, 2.375 V, 125 °C (least), tt, 2.625 V, -40 °C (greatest)
+   * - cml_buf_delay
+     - at most 15 ps
+     - 14.12 ps
+     - 14.82 ps
+     - ss (2.375 V, 125 °C), rising edge
 
-The tail VDS peaks as the VCC ramp ends, because VBN rises more slowly than VCC and the tail draws less than its current while the ramp runs. It then settles to 1.10 V at ss, 2.625 V and 125 °C.
+The tail VDS peaks as the VCC ramp ends, because VBN rises more slowly than VCC and the tail draws less than its current while the ramp runs. The headroom table puts its steady value at 1.33 V at most.
 
-On the layout, at every point of the sweep:
+On the layout, at every point of the sweep (the delay is printed at every point, and its row judges tt and ss):
 
 .. list-table::
    :header-rows: 1
@@ -122,66 +134,75 @@ On the layout, at every point of the sweep:
      - cml_buf NMOS
      - cml_bias NMOS
      - cml_buf swing
+     - cml_buf delay
    * - tt
      - 2.375 V
      - -40 °C
-     - 1.041 V
-     - 0.935 V
-     - 0.735 V
-     - 289.3 mV
+     - 1.034 V
+     - 1.011 V
+     - 0.751 V
+     - 283.3 mV
+     - 10.94 ps
    * - tt
+     - 2.625 V
+     - -40 °C
+     - 1.039 V
+     - 1.172 V
+     - 0.781 V
+     - 325.6 mV
+     - 10.78 ps
+   * - tt
+     - 2.375 V
+     - 125 °C
+     - 0.879 V
+     - 1.266 V
+     - 0.861 V
+     - 261.4 mV
+     - 12.69 ps
+   * - tt
+     - 2.625 V
+     - 125 °C
+     - 0.886 V
+     - 1.440 V
+     - 0.906 V
+     - 299.0 mV
+     - 12.46 ps
+   * - ss
+     - 2.375 V
+     - -40 °C
+     - 1.040 V
+     - 1.031 V
+     - 0.780 V
+     - 274.3 mV
+     - 12.72 ps
+   * - ss
      - 2.625 V
      - -40 °C
      - 1.045 V
-     - 1.095 V
-     - 0.764 V
-     - 332.3 mV
-   * - tt
+     - 1.192 V
+     - 0.810 V
+     - 316.1 mV
+     - 12.52 ps
+   * - ss
      - 2.375 V
      - 125 °C
-     - 0.888 V
-     - 1.155 V
-     - 0.842 V
-     - 265.5 mV
-   * - tt
+     - 0.887 V
+     - 1.280 V
+     - 0.880 V
+     - 254.2 mV
+     - 14.82 ps
+   * - ss
      - 2.625 V
      - 125 °C
      - 0.894 V
-     - 1.323 V
-     - 0.886 V
-     - 303.5 mV
-   * - ss
-     - 2.375 V
-     - -40 °C
-     - 1.047 V
-     - 0.946 V
-     - 0.763 V
-     - 281.0 mV
-   * - ss
-     - 2.625 V
-     - -40 °C
-     - 1.053 V
-     - 1.106 V
-     - 0.792 V
-     - 323.5 mV
-   * - ss
-     - 2.375 V
-     - 125 °C
-     - 0.897 V
-     - 1.161 V
-     - 0.861 V
-     - 258.7 mV
-   * - ss
-     - 2.625 V
-     - 125 °C
-     - 0.904 V
-     - 1.329 V
-     - 0.904 V
-     - 296.2 mV
+     - 1.454 V
+     - 0.925 V
+     - 291.4 mV
+     - 14.51 ps
 
-The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current. It keeps 8.7 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
+At tt and 27 °C the layout gives a swing of 295.5 mV and a delay of 11.46 ps. The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current, and it keeps 4.2 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
 
 Fault
 -----
 
-tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.866 V (tt, 2.625 V, 125 °C), with 4 of the 8 points above 1.65 V.
+tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.885 V (tt, 2.625 V, 125 °C), with 4 of the 8 points above 1.65 V.

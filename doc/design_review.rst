@@ -58,27 +58,27 @@ The plan review found these cases before any cell was drawn. Figures in the fail
      - Flipped rows share a rail, so a rail segment carries the current of two rows, and the process specification rates Metal1 at 105 °C while the library runs to 125 °C.
      - high
      - VCC and VEE are stacked Metal1 and Metal3, 2.40 µm wide. The block budgets both rows on a shared rail at half the 105 °C rating and places straps so that no segment exceeds it.
-     - The rail-current check on the routed block. Pending as plan:check:rail_current and weft_cml:routed. The rating is derived in doc/template.rst (Rail current).
+     - The rail-current check on the routed block. Pending as plan:check:rail_current and weft_cml:routed. The rating is derived in Cell template, Rail current.
    * - L4
      - Keeping each layer half its own spacing from a side edge does not cover rules between layers, such as npnG2.d (1.21 µm from TRANS to N+ Activ) and pSD.j (0.30 µm).
      - medium
-     - doc/template.rst lists the cross-layer keep-outs at the side edges: pSD at least 0.21 µm in, and TRANS at least 1.11 µm in.
-     - signoff's abutment check on every pair and flip, which passes in every CI run. Its log lists pSD.j, the npnG2.d rules and the Rppd rules with 0 errors (doc/template.rst, Side edges).
+     - The Cell template note lists the cross-layer keep-outs at the side edges: pSD at least 0.21 µm in, and TRANS at least 1.11 µm in.
+     - signoff's abutment check on every pair and flip, which passes in every CI run. Its log lists pSD.j, the npnG2.d rules and the Rppd rules with 0 errors (Cell template, Side edges).
    * - L5
      - A bleed NMOS on each upper emitter node sees about 2.0 V from drain to source, above 1.65 V, and without a bleed the idle-branch VCE peaked at 1.24 V, so no bleed was needed.
      - high
      - The bleed is dropped. The VCE benches keep the idle-branch state.
-     - For cml_buf, the cml_buf_vce and cml_buf_mos rows hold over the whole supply and temperature sweep on the layout, at 1.053 V of 1.6 V and 1.329 V of 1.65 V, the tail below RD included. The plan's headroom table gives the off transistor up to 1.0 V and the single-level tail 0.5 V to 1.3 V. The measured 1.053 V is the off transistor at a switching edge, and the 1.329 V is the tail at the end of the VCC ramp, which settles to 1.10 V. Both come from the CI run of commit 16cae85 (doc/benches.rst). The two-level cells are pending as weft_cml:spec:cml_dlatch_vce and the other vce and mos rows.
+     - For cml_buf, the cml_buf_vce and cml_buf_mos rows hold over the whole supply and temperature sweep on the layout, at 1.045 V of 1.6 V and 1.454 V of 1.65 V, the tail below RD included. The plan's headroom table gives the off transistor up to 1.0 V and the single-level tail 0.5 V to 1.3 V. The measured 1.045 V is the off transistor at a switching edge, and the 1.454 V is the tail at the end of the VCC ramp, where the recomputed headroom gives 1.33 V at most in steady state. Both come from the CI run of commit 34d4111 (Specification benches, Results; Headroom). The two-level cells are pending as weft_cml:spec:cml_dlatch_vce and the other vce and mos rows.
    * - B1
      - With a resistor from VCC into a diode as the reference, I_T = k(VCC - VGS)/R_ref falls 19.7 % at ss, 2.375 V and 125 °C, and 23.9 % for a two-level tail at -40 °C, against 15 % in the cml_bias_tail row.
      - high
      - cml_bias takes its reference from a bandgap core of npn13G2 and rppd with a regulation loop and a start-up path, and the master's drain is held near the tails' VDS. The first layout keeps the resistor reference, with the row pending.
-     - The cml_bias_tail and cml_bias_loop rows. Pending as weft_cml:spec:cml_bias_tail, weft_cml:spec:cml_bias_loop and plan:cell:cml_bias. tests/test_reference.py holds the resistor reference to its hand calculation k(VCC - VGS)/R_ref at tt and 27 °C within 10 % (1.007 mA simulated against 1.000 mA, with VBN at 0.791 V, in a pytest run on commit 16cae85). The cml_buf swing falls to 258.7 mV at ss, 2.375 V and 125 °C on the layout (doc/benches.rst).
+     - The cml_bias_tail and cml_bias_loop rows. Pending as weft_cml:spec:cml_bias_tail, weft_cml:spec:cml_bias_loop and plan:cell:cml_bias. tests/test_reference.py holds the resistor reference to its hand calculation k(VCC - VGS)/R_ref at tt and 27 °C within 10 %, with the master's VGS taken from the device table. The cml_buf swing falls to 254.2 mV at ss, 2.375 V and 125 °C on the layout in the CI run of commit 34d4111 (Specification benches, Results).
    * - B2
      - A follower pick that meets its delay at tt with little to spare is at least 1.25 times slower at ss, and the CML gate estimate had no rppd corner values.
      - medium
      - The follower fit runs at tt and ss, and the pick is the least-area point that meets the target at both corners. The device table holds the rppd and rsil sheet resistance and the tail current at each corner.
-     - The ecl_efbuf delay rows at both corners and the pick test. Pending as plan:study:follower_pick, plan:study:gate_sizing and weft_cml:spec:ecl_efbuf_1_delay to ecl_efbuf_4_delay.
+     - For CML gates, the device table's rppd sheet and unit tail current at each corner, the pick tests in tests/test_sizing.py, and the cml_buf_delay row, which the extracted cml_buf met at 11.46 ps at tt and 14.82 ps at ss against estimates of 11.72 ps and 14.27 ps (Gate sizing, cml_buf). The follower part is pending as plan:study:follower_pick and weft_cml:spec:ecl_efbuf_1_delay to ecl_efbuf_4_delay.
    * - B3
      - Metal1 carries 43 % of a stacked rail's current by conductance, so at 3.6 mA a segment puts 1.56 mA on Metal1 against its derated 1.2 mA, and cells bunched at one strap overload a segment while a sum between straps passes it.
      - high
@@ -87,13 +87,13 @@ The plan review found these cases before any cell was drawn. Figures in the fail
    * - B4
      - A 2 µm rppd head holds one row of 6 contacts, which carry 0.33 mA each at a 2 mA tail, above the derated 0.15 mA. Any current above 0.9 mA overloads such a head.
      - high
-     - The rppd width is set by its head contacts as well as its body, w = n · 0.34 µm - 0.04 µm for n = ceil(I / 0.15 mA), and the layout script stops if Magic's head holds fewer contacts.
-     - tests/test_sizing.py: 6 contacts and a 2.00 µm head at 0.90 mA, 7 contacts and a 2.34 µm head at 0.91 mA, 8 contacts at 1.06 mA and 14 at 2.0 mA. The drawn heads were counted in the GDS (doc/template.rst, Cells on the template).
+     - The rppd width is set by its head contacts as well as its body and the 2.0 µm matching minimum, w = n · 0.34 µm - 0.04 µm for n = ceil(I / 0.15 mA), and the layout script stops if Magic's head holds fewer contacts.
+     - tests/test_sizing.py: 6 contacts and a 2.00 µm head at 0.90 mA, 7 contacts and a 2.34 µm head at 0.91 mA, 8 contacts at 1.06 mA and 14 at 2.0 mA, and the sized cml_buf's heads and bodies against its tail current. The widths and contact counts of every rppd are listed in Gate sizing, rppd widths.
    * - B5
      - The CI budget left out the pick check, the per-cell extraction, the layout QA and the fit at ss, and so ran past 60 minutes, and a later machine may have 2 cores.
      - low
-     - The budget lists every CI step. doc/flow.rst gives each step's measured time with the core count of the run, and past 45 minutes the slowest step is made faster before anything is added.
-     - doc/flow.rst, measured again for the CI run of commit 16cae85.
+     - The budget lists every CI step. The Flow and CI time note gives each step's measured time with the core count of the run, and past 45 minutes the slowest step is made faster before anything is added.
+     - The Flow and CI time note, measured again for the CI run of commit 34d4111, with the device table's time.
    * - P1
      - Driven by an ideal source, the smallest follower (Nx = 1, 0.25 mA) met every delay target, so the pick would always be the corner of the grid.
      - medium

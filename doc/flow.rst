@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on a fresh clone of commit 16cae85 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 69 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make all``, ``make test``, ``make signoff`` and ``make extract``. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The times below were measured on a fresh clone of commit 34d4111 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 113 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make device``, ``make all``, ``make test``, ``make signoff`` and ``make extract``. ``make device`` took 4.4 s there, and 5.6 s and 6.4 s in two more runs from an empty build/device on the same clone. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -19,17 +19,17 @@ The times below were measured on a fresh clone of commit 16cae85 on 2026-12-22, 
      - 2 min
      - 1.2 s
      - no
-   * - Device table, tt and ss
+   * - Device table, tt and ss (``make device``)
      - 2 min
-     - not built yet
+     - 4.4 s to 6.4 s
      - by corner
    * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf
      - 3 min
-     - 1.2 s
+     - 0.8 s
      - by cell
    * - ``signoff extract`` of every cell (``make extract``, not yet in CI)
      - 1 min
-     - 1.1 s
+     - 0.9 s
      - by cell
    * - Follower fit and pick check
      - 6 min
@@ -49,18 +49,18 @@ The times below were measured on a fresh clone of commit 16cae85 on 2026-12-22, 
      - no
    * - pytest
      - 2 min
-     - 1.2 s
+     - 2.9 s
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - 66 s
+     - 72 s
      - signoff's own
    * - Total
      - 60 min
-     - 69 s
+     - 113 s
      -
 
-In the whole signoff run, the spec and logic checks ran side by side and each reported 55 s. signoff ran each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check took 9 s, drc 6 s and abutment 7 s, and every other check took 1 s or less.
+In the whole signoff run of ``.ci/run``, the spec and logic checks ran side by side and each reported 65 s. signoff ran each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check took 35 s, abutment 9 s and drc 6 s, and every other check took 1 s or less. The spec check took 55 s at commit 16cae85. The cml_buf bench now also holds the delay chain of five more cml_buf, and the faults check now builds the device table of its patched copy as well.
 
 Rebuilt views
 -------------

@@ -88,7 +88,7 @@ Every layer keeps at least half its own spacing from the side edges. The rules b
 
 The plan gave 0.61 µm for TRANS, which holds only where the neighbour keeps its N+ Activ 0.60 µm from the edge. The template lets Activ come within half its spacing of the edge, so the keep-out is 1.11 µm. It never binds with the kit's npn13G2, whose pSD ring reaches 0.90 µm past TRANS, so the pSD keep-out alone puts TRANS at least 1.11 µm in.
 
-The abutment check of signoff places every pair of cells side by side in every flip, in rows that share their rails, and runs the kit's maximal deck (sg13g2_maximal.drc, flat) on the array. In the CI run that doc/flow.rst names, its log (build/signoff/weft_cml/abutment/extra.log) lists pSD.b, pSD.j, EXTB.a to EXTB.c, the npnG2.d rules and the Rppd rules, each with 0 errors, so the rules between layers that reach across a cell edge are run. No own check stands in for them. The per-cell drc check runs the same decks on each cell alone.
+The abutment check of signoff places every pair of cells side by side in every flip, in rows that share their rails, and runs the kit's maximal deck (sg13g2_maximal.drc, flat) on the array. In the CI run that the Flow and CI time note names, its log (build/signoff/weft_cml/abutment/extra.log) lists pSD.b, pSD.j, EXTB.a to EXTB.c, the npnG2.d rules and the Rppd rules, each with 0 errors, so the rules between layers that reach across a cell edge are run. No own check stands in for them. The per-cell drc check runs the same decks on each cell alone.
 
 Current in device wiring
 ------------------------
@@ -121,7 +121,7 @@ Cells on the template
      - RL1, RL2, RD: 7 contacts each for 1.0 mA
      - 4.25 µm
 
-The contact counts and TRANS distances were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30, the commit of the CI run in doc/flow.rst. That run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original.
+The contact counts and TRANS distances were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30. Its CI run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original.
 
 Current paths
 ~~~~~~~~~~~~~
@@ -185,3 +185,5 @@ Both cells carry a 1.0 mA tail current. The table gives the narrowest drawn widt
      - 10 cuts, 1.40 µm
      - 1.0 mA
      - 2.0 mA, 1.4 mA
+
+Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair and its emitter jog sit 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.816 mA in cml_buf, within the same limits. cml_bias keeps its 1.0 mA, and its master is eight 2.40 µm fingers in place of eight 2.50 µm fingers.

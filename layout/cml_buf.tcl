@@ -9,6 +9,9 @@ set sites [expr {int(round($weft::width / $template::pitch))}]
 
 # Wire widths for 1 mA
 # Metal2 may carry 1 mA per um and Metal1 0.5 mA per um at 125 degC.
+if {[dict get $weft::size tail_ma] > 1.0} {
+    weft::fail "the wires are drawn for 1.0 mA, and the sizes ask for [dict get $weft::size tail_ma] mA"
+}
 set wire 1.4
 set collector_width 2.4
 

@@ -1,0 +1,135 @@
+Gate sizing
+===========
+
+The generator sizes a single-level CML gate from a delay model and the measured device table. For a load C_L on each output leg, a fan-out of n inputs of the same gate and a delay target T, it tries every tail current on a grid of 0.30 mA to 3.00 mA in steps of 0.05 mA, derives the rest of the gate from that current, estimates the delay at tt and at ss, and keeps the lowest current whose estimate meets T at both corners. A target that no grid point meets is refused with the fastest estimate in the message, and nothing is written.
+
+Device table
+------------
+
+``make device`` runs the ngspice benches under char/device/ at tt and ss, one corner a job, and writes build/device/table.tcl. The generator reads every device figure from that table and from no other place. The table holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Content
+   * - npn13G2, Nx = 1 to 10
+     - collector current and fT at peak fT, with the collector held at the base voltage (VBC = 0), at the corner's temperature; a curve of Ic, fT, Cbe, Cbc, Ccs and the real part of the input impedance from an AC run at 20 GHz at each bias; VBE against current at -40 °C, 27 °C and 125 °C
+   * - sg13_lv_nmos, L = 1 µm and 2 µm
+     - drain current per µm of width of a diode-connected device against VGS, and the threshold extrapolated from sqrt(Id) at VDS = 1.0 V
+   * - rppd, rsil
+     - sheet resistance, width bias and head resistance at -40 °C, 27 °C and 125 °C, fitted to four drawn shapes, and the rppd capacitance per µm² and per µm of edge
+   * - unit tail
+     - the current of one tail of the master's geometry, with its drain at 1.0 V, on the committed cml_bias at the corner's VCC and temperature
+
+Every npn13G2 point at 125 °C converges only after ngspice's gmin stepping. The driver accepts a point whose fallback ends in a solution, and stops on any analysis that ngspice gives up.
+
+Rules
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Rule
+   * - Tail NMOS
+     - W = I / J at the chosen overdrive, rounded up to whole 0.48 µm steps, in the smallest even number of fingers no taller than 2.5 µm, L = 1 µm
+   * - Tail current
+     - the unit tail current of the table, times the ratio of the tail's width to the master's, at each corner
+   * - R_L
+     - ΔV / I at tt, with ΔV = 300 mV
+   * - Drop resistor
+     - 600 mV / I at tt
+   * - Nx
+     - the smallest Nx whose peak-fT current, times 0.8, holds I at both corners
+   * - rppd width
+     - wide enough for one row of head contacts at 0.15 mA each, for 1.2 mA per µm in the body, and at least 2.0 µm for matching; the length is then set for the resistance from the tt sheet, width bias and head resistance of the table
+
+The chosen overdrive is 0.58 V above the extrapolated threshold (0.231 V at tt), so VGS is 0.807 V and the density J is 52.7 µA/µm. At that point a 1.0 mA master and a 1 mA tail fit eight 2.4 µm fingers in the row. The mirror's master in cml_bias follows the same rule for its 1.0 mA unit current, and the simple reference's resistor is (VCC - VGS) / 1.0 mA with the VGS of the table.
+
+Delay model
+-----------
+
+The estimate at a corner uses that corner's tail current I_c, R_L from that corner's rppd sheet at its temperature, and that corner's device curves at I_c / 2, where the two legs cross:
+
+    t = 0.69 · (R_L · C_total + R_in · (Cbe + 2 Cbc)) + 1 / (2π fT)
+
+    C_total = C_L + n · C_in + 2 Cbc + Ccs + C_rppd / 2 + C_wire
+
+    C_in = Q_be / ΔV_c + 2 Cbc
+
+Q_be is the base-emitter charge of one fan-out transistor as its VBE rises by the corner's swing ΔV_c = I_c · R_L, integrated over the table's Cbe curve in ln(Ic). Cbc is doubled on both sides because base and collector of each transistor move in opposite directions by one swing. C_rppd is the load resistor's capacitance to the substrate, of which half loads the output. C_wire is the output wiring of one leg, 1.3 fF, which the extraction of the drawn cell below puts at 1.26 fF. The second term is the pair's own base lagging its pin through the input resistance, and the last is the transit time.
+
+cml_buf
+-------
+
+cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The figures below come from ``.ci/run`` on a fresh clone of commit 34d4111 on 2026-12-22, and the size file that run wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Grid current picked
+     - 0.80 mA (0.75 mA is estimated at 15.12 ps at ss)
+   * - Tail current
+     - 0.816 mA at tt, 0.641 mA at ss
+   * - Tail NMOS
+     - W = 15.36 µm in 8 fingers, L = 1 µm
+   * - Nx
+     - 1 (peak-fT current 2.62 mA at tt and 2.08 mA at ss)
+   * - R_L
+     - rppd 2.00 µm by 2.57 µm, 367.6 Ω, 6 head contacts
+   * - Drop resistor
+     - rppd 2.00 µm by 5.42 µm, 735.3 Ω, 6 head contacts
+
+The model's estimate beside the delay of the extracted layout, from the cml_buf bench of the same signoff run, slower edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Estimate
+     - Extracted layout
+     - Error of the estimate
+   * - tt (2.5 V, 27 °C)
+     - 11.72 ps
+     - 11.46 ps
+     - +2.3 %
+   * - ss (2.375 V, 125 °C)
+     - 14.27 ps
+     - 14.82 ps
+     - -3.7 %
+
+The estimate at ss is made of 12.32 ps for R_L into 44.1 fF, 0.77 ps for the base term and 1.18 ps of transit time. The two edges of the extracted layout differ by 0.01 ps at tt and 0.03 ps at ss. At ss the extracted delay meets its 15 ps with 0.18 ps to spare, which is less than the model's error there, so a cell sized to a tighter target must be checked by simulation as this one is. ``signoff sim --schematic`` on the same clone gave 10.97 ps at tt and 14.12 ps at ss, so the layout adds 0.5 ps and 0.7 ps.
+
+rppd widths
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Resistor
+     - Current
+     - Width
+     - Head contacts
+     - Carried per contact
+   * - cml_buf
+     - RL1, RL2
+     - 0.816 mA
+     - 2.00 µm
+     - 6
+     - 0.136 mA
+   * - cml_buf
+     - RD
+     - 0.816 mA
+     - 2.00 µm
+     - 6
+     - 0.136 mA
+   * - cml_bias
+     - RR1, RR2
+     - 1.0 mA
+     - 2.34 µm
+     - 7
+     - 0.143 mA

@@ -9,7 +9,7 @@ A Tcl generator sizes each cell, writes its xschem schematic, and draws its layo
 | Cell | Function | Status |
 |---|---|---|
 | cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with a LEF view; within its NMOS voltage limit with 16 tails on VBN; not characterised yet |
-| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | drawn and clean in DRC, abutment and LVS, with a LEF view; within its voltage limits and swing bounds over the supply and temperature range; not characterised yet |
+| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | sized by the delay model for two cml_buf and 20 fF on each leg; drawn and clean in DRC, abutment and LVS, with a LEF view; within its voltage limits, swing bounds and 15 ps delay; not characterised yet |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
 | cml_and2, cml_xor2, cml_mux2 | two-level gates | planned |
@@ -36,13 +36,13 @@ The supply is VCC = 2.5 V (2.375 V to 2.625 V) over VEE = 0 V, which is the subs
 
 ## Template
 
-Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so it joins by abutment along a row and one cml_bias drives it for the row. The router joins it across any gap. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in doc/template.rst.
+Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so it joins by abutment along a row and one cml_bias drives it for the row. The router joins it across any gap. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in the Cell template note.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| tclsh 8.6 | the generator (gen/weft.tcl), the review runs and the bench measurements |
+| tclsh 8.6 | the generator (gen/weft.tcl), the device table (char/device.tcl), the review runs and the bench measurements |
 | Magic 8.3 with the kit's ihp-sg13g2 tech files | layout, GDS and LEF |
 | KLayout | the kit's DRC decks, run by signoff, and the kit's npn13G2 PCell for devices with more than one emitter |
 | xschem with the kit's xschemrc | the schematic netlist that LVS reads |
@@ -67,21 +67,30 @@ Two commands set up and check the library on a fresh machine:
 
 The flow for one cell is:
 
-1. `tclsh gen/weft.tcl size CELL` writes build/size/CELL.tcl.
-2. `tclsh gen/weft.tcl schematic CELL` writes build/sch/CELL.sch and CELL.sym.
-3. xschem netlists the committed cells/CELL/CELL.sch into build/netlist/CELL.spice, the schematic that LVS reads.
-4. Magic runs layout/CELL.tcl, which reads only build/size/CELL.tcl, and writes build/gds/CELL.gds and build/lef/CELL.lef.
+1. `make device` runs ngspice on the kit's devices at tt and ss and writes build/device/table.tcl, the only source of device figures for the generator.
+2. `tclsh gen/weft.tcl size CELL` sizes the cell from that table and writes build/size/CELL.tcl.
+3. `tclsh gen/weft.tcl schematic CELL` writes build/sch/CELL.sch and CELL.sym.
+4. xschem netlists the committed cells/CELL/CELL.sch into build/netlist/CELL.spice, the schematic that LVS reads.
+5. Magic runs layout/CELL.tcl, which reads only build/size/CELL.tcl, and writes build/gds/CELL.gds and build/lef/CELL.lef.
 
-Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result. `make extract` writes the netlists that signoff extracts from the layouts (build/extracted/CELL.spice), and `make review` reruns the schematic simulations behind doc/design_review.rst.
+## Sizing
+
+A gate is sized for its load and delay target. The generator tries tail currents from 0.30 mA to 3.00 mA in steps of 0.05 mA, derives the load and drop resistors, Nx and the tail NMOS from each, and keeps the lowest current whose modelled delay meets the target at both tt and ss. cml_buf takes the load and target of its specification row by default, and you can size it for another with
+
+    tclsh gen/weft.tcl size cml_buf -load 30 -fanout 2 -delay 18
+
+in fF, inputs and ps. A target that no current on the grid meets is refused, and the message gives the fastest estimate. The Gate sizing note gives the rules, the model and its error against the extracted layout, and the Headroom note gives the stack voltages that follow from the measured VBE. The notes are the .rst files in doc/.
+
+Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result. `make extract` writes the netlists that signoff extracts from the layouts (build/extracted/CELL.spice), and `make review` reruns the schematic simulations behind the Design review note.
 
 ## Benches
 
-The specification benches are ngspice decks under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. Each deck takes the cells from power-up through an idle input to switching at L1. The cml_buf deck prints the swing of each output leg. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. To run one bench on the cells that `make` has built:
+The specification benches are ngspice decks under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. Each deck takes the cells from power-up through an idle input to switching at L1. The cml_buf deck prints the swing of each output leg, and the delay of a second cml_buf that is driven by a cml_buf and loaded as in its delay row. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. To run one bench on the cells that `make` has built:
 
     signoff sim signoff/weft_cml.toml cml_buf
     signoff sim signoff/weft_cml.toml cml_buf --schematic
 
-doc/benches.rst gives the stimulus, the loads and the results.
+The Specification benches note gives the stimulus, the loads and the results.
 
 ## Sign-off
 
