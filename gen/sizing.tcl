@@ -109,7 +109,6 @@ proc sizing::tail_nmos {current_ma} {
 # Return the mirror's master, the simple reference's VGS and its resistance
 proc sizing::master {} {
     variable unit_ma
-    variable overdrive
     variable tail_length
     set master [tail_nmos $unit_ma]
     set vgs [device::nmos_vgs tt $tail_length [expr {$unit_ma * 1000.0 / [dict get $master w]}]]
@@ -254,9 +253,7 @@ proc sizing::gate {load_ff fanout target_ps} {
     set fastest {}
     for {set i 0} {$i <= $count} {incr i} {
         set current [format %.2f [expr {$grid_first + $i * $grid_step}]]
-        if {[catch {single_level $current} sizes]} {
-            continue
-        }
+        set sizes [single_level $current]
         foreach corner $device::corners {
             set estimate [estimate $sizes $corner $load_ff $fanout]
             dict set sizes estimate_ps $corner [format %.3f [dict get $estimate delay_ps]]
@@ -267,9 +264,6 @@ proc sizing::gate {load_ff fanout target_ps} {
             set fastest [list $current $worst]
         }
         lappend candidates $sizes
-    }
-    if {$fastest eq {}} {
-        error "sizing: no tail current from $grid_first mA to $grid_last mA can be sized"
     }
     set best [pick $candidates $target_ps]
     if {$best eq {}} {

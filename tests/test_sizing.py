@@ -179,3 +179,15 @@ def test_garbled_device_table_fails(name, old, new, tmp_path, device_table):
     assert result.returncode != 0
     assert "device table" in result.stderr
     assert size_text is None
+
+
+def test_table_of_another_master_fails(tmp_path, device_table):
+    text = device_table.read_text()
+    stale, count = re.subn(r"(tail \{ma \S+ vds \S+ vbn \S+ w )(\S+)", r"\g<1>20.0", text)
+    assert count == 2
+    table = tmp_path / "stale.tcl"
+    table.write_text(stale)
+    result, size_text = size(tmp_path / "run", table)
+    assert result.returncode != 0
+    assert "unit tail was measured on a master" in result.stderr
+    assert size_text is None
