@@ -14,9 +14,11 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: review all size schematic netlist layout lef site extract views check test signoff clean device $(CELLS)
+.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device $(CELLS)
 
-all: $(CELLS) site
+all: cells lib verilog
+
+cells: $(CELLS) site
 
 $(CELLS): %: $(BUILD)/netlist/%.spice $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/sch/%.sch
 
@@ -53,17 +55,51 @@ $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB) $(BUILD)/siz
 	cd $(BUILD)/run/magic_$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(WEFT_ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
 	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
 
-# extracted netlists, as signoff writes them for characterisation
-extract: all
-	signoff extract signoff/weft_cml.toml $(CELLS)
+# extracted netlists, as signoff writes them, one cell a job
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds $(BUILD)/netlist/%.spice signoff/weft_cml.toml
+	rm -rf $(BUILD)/run/extract_$*
+	signoff extract -j 1 --out $(BUILD)/run/extract_$* signoff/weft_cml.toml $* > /dev/null
+	test -s $@
+
+# characterisation on the extracted netlists, one cell and corner a job, with cml_bias as the fixture
+CORNERS := tt ss
+CHAR := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%.tcl))
+
+char: $(CHAR)
+
+$(BUILD)/char/%.tcl: char/char.tcl $(BUILD)/extracted/$$(notdir $$*).spice $(BUILD)/extracted/cml_bias.spice \
+        signoff/weft_cml.toml signoff/weft_cml.limits.toml
+	tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) > /dev/null
+
+# Liberty of both corners, and Verilog models with delays from the tt Liberty
+LIBS := $(CORNERS:%=$(BUILD)/lib/weft_cml_%.lib)
+VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+
+lib: $(LIBS)
+verilog: $(VERILOG)
+
+$(LIBS) &: gen/liberty.tcl $(CHAR) $(CELLS:%=$(BUILD)/lef/%.lef)
+	tclsh gen/liberty.tcl $(CELLS)
+
+$(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(CELLS:%=gen/cells/%.tcl)
+	tclsh gen/verilog.tcl $(CELLS)
 
 # copy the built views over the committed ones
-views: all
+# The schematics go first, because extraction and characterisation check the layout against them.
+cell-views: cells
 	for cell in $(CELLS); do \
 	    mkdir -p cells/$$cell && cp $(BUILD)/sch/$$cell.sch $(BUILD)/sch/$$cell.sym cells/$$cell/ ; \
 	    cp $(BUILD)/lef/$$cell.lef lef/ ; \
 	done
 	cp $(BUILD)/lef/$(SITE)_site.lef lef/
+
+views: cell-views
+	$(MAKE) --no-print-directory lib verilog
+	mkdir -p lib verilog
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
 
 # schematic runs behind the design review table
 review: netlist
