@@ -14,6 +14,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 # Return the group of a vector name, or fail on a name in none
 proc group_of {name} {
     foreach {group spec} $::groups {
@@ -24,14 +26,6 @@ proc group_of {name} {
         }
     }
     fail "vector '$name' belongs to no group"
-}
-
-# Tell whether a word is a finite number
-proc finite {word} {
-    if {![string is double -strict $word] || [catch {expr {double($word)}} value]} {
-        return 0
-    }
-    return [expr {$value == $value && abs($value) < 1e300}]
 }
 
 # Read the arguments
@@ -60,53 +54,22 @@ if {$path eq ""} {
     }
     set path [file join $env(SIGNOFF_DIR) stress.dat]
 }
-if {![file readable $path]} {
-    fail "no vector file $path"
-}
-
-# Read the header written by wrdata with wr_vecnames and wr_singlescale
-set channel [open $path r]
-set lines [split [string trim [read $channel]] \n]
-close $channel
-set header [lindex $lines 0]
-if {[lindex $header 0] ne "time" || [llength $header] < 2} {
-    fail "$path: the first line is not a header of time and vectors"
-}
-set names [lrange $header 1 end]
-foreach name $names {
-    if {[llength [lsearch -all -exact $names $name]] > 1} {
-        fail "$path: vector '$name' appears twice"
-    }
-    group_of $name
-}
 
 # Track the largest magnitude of each vector
+set vectors [read_vectors $path]
+set names [dict get $vectors names]
+set times [dict get $vectors times]
+set rows [llength $times]
 foreach name $names {
+    group_of $name
     set peak($name) -1.0
     set when($name) 0.0
-}
-set rows 0
-foreach line [lrange $lines 1 end] {
-    incr rows
-    set values [string trim $line]
-    if {[llength $values] != [llength $header]} {
-        fail "$path: line [expr {$rows + 1}] has [llength $values] values for [llength $header] columns"
-    }
-    foreach value $values {
-        if {![finite $value]} {
-            fail "$path: line [expr {$rows + 1}] holds '$value', which is not a finite number"
-        }
-    }
-    set time [lindex $values 0]
-    foreach name $names value [lrange $values 1 end] {
+    foreach time $times value [dict get $vectors columns $name] {
         if {abs($value) > $peak($name)} {
             set peak($name) [expr {abs($value)}]
             set when($name) $time
         }
     }
-}
-if {$rows == 0} {
-    fail "$path: no time points"
 }
 
 # Print the largest magnitude of each group asked for

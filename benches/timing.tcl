@@ -17,13 +17,7 @@ proc fail {message} {
     exit 1
 }
 
-# Tell whether a word is a finite number
-proc finite {word} {
-    if {![string is double -strict $word] || [catch {expr {double($word)}} value]} {
-        return 0
-    }
-    return [expr {$value == $value && abs($value) < 1e300}]
-}
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 
 # Format a time in ns
 proc ns {time} {
@@ -158,19 +152,13 @@ if {$path eq ""} {
     }
     set path [file join $env(SIGNOFF_DIR) timing.dat]
 }
-if {![file readable $path]} {
-    fail "no vector file $path"
-}
 
-# Read the header written by wrdata with wr_vecnames and wr_singlescale
-set channel [open $path r]
-set lines [split [string trim [read $channel]] \n]
-close $channel
-set header [lindex $lines 0]
-if {[lindex $header 0] ne "time"} {
-    fail "$path: the first line is not a header of time and vectors"
-}
-set names [lrange $header 1 end]
+# Read the vectors and check their names
+set vectors [read_vectors $path]
+set names [dict get $vectors names]
+set times [dict get $vectors times]
+set columns [dict get $vectors columns]
+set rows [llength $times]
 set wanted $legs
 foreach chain $chains {
     lappend wanted in_$chain out_$chain
@@ -179,41 +167,10 @@ foreach name $names {
     if {$name ni $wanted} {
         fail "$path: vector '$name' is not one of [join $wanted {, }]"
     }
-    if {[llength [lsearch -all -exact $names $name]] > 1} {
-        fail "$path: vector '$name' appears twice"
-    }
 }
 foreach name $wanted {
     if {$name ni $names} {
         fail "$path: vector '$name' is missing"
-    }
-}
-
-# Read the columns
-set times {}
-set columns [dict create]
-foreach name $names {
-    dict set columns $name {}
-}
-set rows 0
-foreach line [lrange $lines 1 end] {
-    incr rows
-    set values [string trim $line]
-    if {[llength $values] != [llength $header]} {
-        fail "$path: line [expr {$rows + 1}] has [llength $values] values for [llength $header] columns"
-    }
-    foreach value $values {
-        if {![finite $value]} {
-            fail "$path: line [expr {$rows + 1}] holds '$value', which is not a finite number"
-        }
-    }
-    set time [lindex $values 0]
-    if {$rows > 1 && $time < [lindex $times end]} {
-        fail "$path: line [expr {$rows + 1}] goes back in time"
-    }
-    lappend times $time
-    foreach name $names value [lrange $values 1 end] {
-        dict lappend columns $name $value
     }
 }
 set first [expr {max(0, [index_at $from])}]
