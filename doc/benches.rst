@@ -34,7 +34,25 @@ Both decks share one transient of 9 ns, with a 1 ps time step on the ``tran`` li
 
 Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference.
 
-The cml_buf deck also holds a delay chain on the same supply. Its ideal input pair C, C_N follows VCC through the ramp, sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives a second cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
+The cml_buf deck also holds five delay chains. Each chain has its own ideal input pair, which follows its supply through the ramp, sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Chain
+     - Supply
+     - VBN
+   * - nominal
+     - VCC, with the cell under test of the stress rows
+     - the cml_bias of the deck
+   * - vcc_high, vcc_low
+     - VCC + 5 % and VCC - 5 %, each ramped from 0 V
+     - a cml_bias of its own on that supply
+   * - vbn_high, vbn_low
+     - VCC
+     - the deck's VBN through a unity VCVS, plus the step that moves a tail current by +10 % or -10 %
+
+The VBN steps are found before the transient on a replica cml_buf whose inputs are held apart. One DC sweep of the replica's step from -100 mV to +100 mV in 1 mV is bisected in 8 steps for each ratio and interpolated, and an operating point then checks that the replica's supply current is within 0.1 % of 1.1 and 0.9 times its value at the nominal VBN. A step that the sweep does not bracket, or that misses its check, stops ngspice with an error, which voids the run. The unity VCVS keeps the load on the deck's cml_bias as it is without these chains.
 
 Loads
 -----
@@ -60,7 +78,25 @@ Measurements
 
 The swing of each output leg is the difference between its level at the end of the high half and at the end of the low half of the last full cycle (7.98 ns and 8.98 ns). Both legs are printed as ``swing_mv``, so both are judged.
 
-The delay runs from the differential crossing of the chain's cell input (D - D_N) to that of its output, on the rising edge after 4 ns and the falling edge after 6 ns. Both are printed as ``delay_ps``, so the slower edge is judged. With a 0.2 ps step in place of 1 ps, ``signoff sim --corner ss`` on the clone named under Results gave 14.81 ps in place of 14.82 ps.
+The deck writes the input and output differentials of every chain and the two output legs of the nominal chain to timing.dat, and benches/timing.tcl, run after the deck, measures from 3 ns on. Crossings are found by linear interpolation between time points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``delay_ps``
+     - from the input differential crossing (D - D_N) to the output differential crossing of the nominal chain, printed for the rising and the falling edge, so the slower is judged
+   * - ``skew_ps``
+     - the time between the crossings of Y and Y_N, each at the midpoint of its own settled levels (taken 50 ps before the input crossing and 100 ps after the output crossing), printed for each edge
+   * - ``rf_mismatch_ps``
+     - the magnitude of the difference between the two delays
+   * - ``supply_sensitivity_ps``
+     - the larger change of the slower edge's delay between the nominal chain and the vcc_high and vcc_low chains
+   * - ``bias_sensitivity_ps``
+     - the same against the vbn_high and vbn_low chains
+
+The script fails on a missing file or vector, an unexpected header, a value that is not a finite number, too few time points, and a differential or leg that does not cross, or crosses more than once, in its window. tests/test_timing.py holds these cases, unequal edges in both orders, and a file of straight ramps whose crossings are worked out by hand in the test. With a 0.2 ps step in place of 1 ps, ``signoff sim --corner ss`` on the clone of commit 34d4111 gave a delay of 14.81 ps in place of 14.82 ps.
 
 For the stress rows, each deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test to stress.dat with ``wrdata``, at every time point of the transient. benches/stress.tcl runs after the deck, takes the largest magnitude of each vector over the whole run, and prints the largest over every vector of a group.
 
@@ -79,7 +115,7 @@ The script fails on a missing file, a header that is not ``time`` and vector nam
 Results
 -------
 
-The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 34d4111 on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone. cml_buf is the gate that the delay model sized at 0.816 mA.
+The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 34d4111 on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone. The timing and sensitivity rows come from ``.ci/run`` on a fresh clone of commit d488cff, which gave the same delays, swings and stress figures, and their schematic column from ``signoff sim --schematic`` on commit d488cff. cml_buf is the gate that the delay model sized at 0.816 mA.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +155,26 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - 14.12 ps
      - 14.82 ps
      - ss (2.375 V, 125 °C), rising edge
+   * - cml_buf_skew
+     - at most 2 ps
+     - 1.21 ps
+     - 0.24 ps
+     - ss (2.375 V, 125 °C)
+   * - cml_buf_rf_mismatch
+     - at most 2 ps
+     - 0.023 ps
+     - 0.030 ps
+     - ss (2.375 V, 125 °C)
+   * - cml_buf_supply_sensitivity
+     - at most 1 ps
+     - 0.14 ps
+     - 0.17 ps
+     - ss (2.375 V, 125 °C)
+   * - cml_buf_bias_sensitivity
+     - at most 2 ps
+     - 0.20 ps
+     - 0.22 ps
+     - ss (2.375 V, 125 °C)
 
 The tail VDS peaks as the VCC ramp ends, because VBN rises more slowly than VCC and the tail draws less than its current while the ramp runs. The headroom table puts its steady value at 1.33 V at most.
 
@@ -200,7 +256,7 @@ On the layout, at every point of the sweep (the delay is printed at every point,
      - 291.4 mV
      - 14.51 ps
 
-At tt and 27 °C the layout gives a swing of 295.5 mV and a delay of 11.46 ps. The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current, and it keeps 4.2 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
+At tt and 27 °C the layout gives a swing of 295.5 mV, a delay of 11.46 ps, a skew of 0.16 ps, a mismatch of 0.012 ps and sensitivities of 0.10 ps to VCC and 0.15 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (1.03 ps to 1.21 ps at the corners, and up to 1.69 ps at ss, 2.625 V, -40 °C) is several times that of the layout. The cause was not looked into. The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current, and it keeps 4.2 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
 
 Fault
 -----

@@ -33,12 +33,12 @@ The plan review found these cases before any cell was drawn. Figures in the fail
      - The flow wrote the generated views over the committed ones, so the rebuilt check compared each file with itself.
      - medium
      - Every generated view is written under build/, [[rebuilt]] compares each committed view with its built copy, and ``make views`` copies the built views over the committed ones.
-     - signoff's rebuilt check, with 7 items in every CI run. A hand edit of lef/cml_buf.lef made it fail at commit 0a56d30 (Flow and CI time, Rebuilt views).
+     - signoff's rebuilt check, with 11 items in every CI run since commit d488cff, the Liberty views of both corners and the Verilog models among them. A hand edit of lef/cml_buf.lef made it fail at commit 0a56d30 (Flow and CI time, Rebuilt views).
    * - O4
      - With no levels stated, signoff drives a CML input between 0 V and VCC, which puts more than the 1.0 V BVEBO across the partner's emitter-base junction and judges the cell at levels it never sees.
      - high
      - Every cell states ``levels`` for its pins, ``legal`` for its pairs, ``bias = {VBN = "open"}`` and a fixture with an extracted cml_bias on VBN. cml_bias has no logic and stands in with its bench.
-     - signoff's logic check, on the configuration of cml_buf in signoff/weft_cml.toml. It cannot run until the Liberty and Verilog views exist, pending as weft_cml:logic:*. The stress benches drive the inputs only at L1.
+     - signoff's logic check, on the configuration of cml_buf in signoff/weft_cml.toml. In the CI run of commit d488cff it ran every legal state of cml_buf at its levels with the fixture, and its 8 items for cml_buf passed at tt and ss. The characteriser and the benches drive the inputs only at L1. cml_bias stands in with its bench, pending as weft_cml:logic:cml_bias/*.
    * - O5
      - The ecl_efbuf pick needs aγ, b and α for SG13G2, and no step of the flow produced them.
      - medium
@@ -93,7 +93,7 @@ The plan review found these cases before any cell was drawn. Figures in the fail
      - The CI budget left out the pick check, the per-cell extraction, the layout QA and the fit at ss, and so ran past 60 minutes, and a later machine may have 2 cores.
      - low
      - The budget lists every CI step. The Flow and CI time note gives each step's measured time with the core count of the run, and past 45 minutes the slowest step is made faster before anything is added.
-     - The Flow and CI time note, measured again for the CI run of commit 34d4111, with the device table's time.
+     - The Flow and CI time note, measured again for the CI run of commit d488cff, with the device table's and the characterisation's times at both corners.
    * - P1
      - Driven by an ideal source, the smallest follower (Nx = 1, 0.25 mA) met every delay target, so the pick would always be the corner of the grid.
      - medium
@@ -124,7 +124,7 @@ The second review read the plan and the specification and simulated nothing. Cas
    * - 3
      - Swing and function run only at 2.5 V, 27 °C and 2.375 V, 125 °C, while a two-level tail has least headroom at 2.375 V, -40 °C.
      - Holds for the plan. The swing and divider benches of each cell run at 2.375 V and 2.625 V and at -40 °C and 125 °C within each corner, as the stress rows do. For cml_buf, the swing run of ``make review`` on the schematic netlists with the simple reference put the swing at 281 mV at ss, 2.375 V, -40 °C, 261 mV at ss, 2.375 V, 125 °C and 301 mV at tt, with the tail NMOS at a VDS of 0.87 V or more. No two-level cell is built yet.
-     - The swing bench of each cell (pending as weft_cml:spec:cml_buf_swing and the swing rows of the cells not built yet).
+     - The swing bench of each cell. cml_buf_swing and cml_buf_swing_extremes pass on the layout (Specification benches, Results); the swing rows of the cells not built yet are pending.
    * - 4
      - The follower pick takes its delay at the differential crossing, which the rising leg sets, so a sink too weak to pull its load down within a bit meets the target.
      - Holds for the plan. The grid pick, the brute-force sweep and the acceptance of every ecl_efbuf bound each leg's fall time at the rated load, and the follower's full single-ended swing is checked at the stated maximum toggle rate.

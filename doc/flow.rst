@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on a fresh clone of commit 34d4111 on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 113 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make device``, ``make all``, ``make test``, ``make signoff`` and ``make extract``. ``make device`` took 4.4 s there, and 5.6 s and 6.4 s in two more runs from an empty build/device on the same clone. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The times below were measured on a fresh clone of commit d488cff on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 7 min 11 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make device``, ``make cells``, ``make extract``, ``make char``, ``make lib verilog``, ``make test`` and ``make signoff``. While ``make char`` ran there, a schematic run of the cml_buf bench shared the machine, so it was timed again alone after ``rm -rf build/char``, and that time is given. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -21,23 +21,23 @@ The times below were measured on a fresh clone of commit 34d4111 on 2026-12-22, 
      - no
    * - Device table, tt and ss (``make device``)
      - 2 min
-     - 4.4 s to 6.4 s
+     - 5.2 s
      - by corner
-   * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf
+   * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf (``make cells``)
      - 3 min
      - 0.8 s
      - by cell
-   * - ``signoff extract`` of every cell (``make extract``, not yet in CI)
+   * - ``signoff extract`` of every cell (``make extract``)
      - 1 min
-     - 0.9 s
+     - 1.1 s
      - by cell
    * - Follower fit and pick check
      - 6 min
      - not built yet
      - by layout
-   * - Characterisation at tt and ss
+   * - Characterisation at tt and ss (``make char``), Liberty and Verilog
      - 10 min
-     - not built yet
+     - 68 s
      - by cell and corner
    * - Layout QA
      - 1 min
@@ -49,18 +49,18 @@ The times below were measured on a fresh clone of commit 34d4111 on 2026-12-22, 
      - no
    * - pytest
      - 2 min
-     - 2.9 s
+     - 48 s
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - 72 s
+     - 4 min 45 s
      - signoff's own
    * - Total
      - 60 min
-     - 113 s
+     - 7 min 11 s
      -
 
-In the whole signoff run of ``.ci/run``, the spec and logic checks ran side by side and each reported 65 s. signoff ran each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check took 35 s, abutment 9 s and drc 6 s, and every other check took 1 s or less. The spec check took 55 s at commit 16cae85. The cml_buf bench now also holds the delay chain of five more cml_buf, and the faults check now builds the device table of its patched copy as well.
+In the whole signoff run of ``.ci/run``, the spec check took 190 s, logic 154 s and arcs 120 s, side by side, and the faults check 104 s. signoff ran each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The cml_buf bench holds five delay chains and a replica besides its cell under test, and it runs all of them at every point, although only the corner runs judge the timing rows. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. Run alone, the cml_buf characterisation took 57.5 s at tt and 58.6 s at ss, and cml_bias 0.2 s at each corner (Characterisation, Run time). ``make device`` took 4.4 s to 6.4 s on the clone of commit 34d4111.
 
 Rebuilt views
 -------------

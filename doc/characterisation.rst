@@ -1,0 +1,89 @@
+Characterisation
+================
+
+char/char.tcl characterises a cell at tt or ss on build/extracted/CELL.spice, the netlist that ``signoff extract`` writes and signoff simulates again. Each run places the cell in the fixture that signoff uses: an extracted cml_bias on VBN, ideal supplies at the corner's VCC, and each input pair driven by an ideal straight ramp between the L1 levels that signoff/weft_cml.toml states, with both legs switching together. The cml_bias of the fixture has a VCC source of its own, so the supply current of the cell is read alone. The corner's models, VCC and temperature are read from the specification's limits. Every ngspice run has one thread, its own folder under build/run/ and a fixed seed. The grid and the search for bends have a fixed number of points.
+
+gen/liberty.tcl writes both corners into build/lib/weft_cml_tt.lib and weft_cml_ss.lib, or neither, and gen/verilog.tcl writes build/verilog/CELL.v with the function of each output and a specify delay for each arc. The specify delay is the tt table's value at its middle index, 20 ps and 20 fF for cml_buf.
+
+Measurements
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - Delay
+     - from the 50 % point of the input ramp to the 50 % point of the output leg's own swing, read from its settled levels before and after the edge
+   * - Slew
+     - from 20 % to 80 % of the output leg's own swing
+   * - Input slew index
+     - 20 % to 80 % of the ramp, so the ramp takes the index divided by 0.6
+   * - Load index
+     - the capacitance on each output leg, both legs loaded alike
+   * - Pin capacitance
+     - the charge of the input source over the edge, less the base current that flows once the pair has switched, over the L1 swing, at 20 ps and 20 fF, the mean of both edges
+   * - VBN capacitance
+     - the small-signal capacitance of the bias pin at 1 GHz, at its operating point
+   * - Static power
+     - VCC times the cell's own supply current in each legal input state
+   * - Switching energy
+     - VCC times the supply charge above the settled supply current, over one edge at 20 ps and 20 fF
+
+The tables start on slews of 10, 20 and 40 ps and loads of 5, 20 and 50 fF. One probe is simulated in the middle of each interval of each axis, through the middle of the other. Where a probe lies more than 2 % or 0.2 ps off the straight line between its neighbours in any delay or slew, its value joins the index, and the whole row or column is simulated.
+
+A CML gate draws its tail current at all times, so its supply current hardly changes as it switches. The switching energy is below 1 fJ and slightly negative at both corners, and the static power is the figure that matters in a power budget.
+
+cml_buf
+-------
+
+The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit d488cff on 2026-12-22, at both corners. Both corners added a point at 15 ps and at 12.5 fF and 35 fF, so the tables are 4 slews by 5 loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt (2.5 V, 27 °C)
+     - ss (2.375 V, 125 °C)
+   * - Y rise delay, 20 ps and 20 fF
+     - 7.04 ps
+     - 8.06 ps
+   * - Y fall delay, 20 ps and 20 fF
+     - 8.38 ps
+     - 9.71 ps
+   * - Y rise slew, 20 ps and 20 fF
+     - 15.80 ps
+     - 18.60 ps
+   * - Y fall slew, 20 ps and 20 fF
+     - 11.35 ps
+     - 12.36 ps
+   * - Slowest delay in the tables (40 ps, 50 fF, Y falling)
+     - 16.76 ps
+     - 18.90 ps
+   * - A and A_N capacitance
+     - 7.63 fF
+     - 8.32 fF
+   * - VBN capacitance
+     - 172.8 fF
+     - 160.7 fF
+   * - Static power, each input state
+     - 2018.3 µW
+     - 1506.7 µW
+   * - Switching energy, rise and fall
+     - -0.71 fJ and -0.79 fJ
+     - -0.49 fJ and -0.57 fJ
+   * - cml_bias static power
+     - 2498.6 µW
+     - 1880.2 µW
+
+The single-ended delays differ from the differential delay of the cml_buf_delay row (11.46 ps at tt), which is taken from a cml_buf edge between differential crossings under the row's load of two cml_buf inputs and 20 fF.
+
+Comparison with signoff
+-----------------------
+
+signoff's arcs check simulates each delay and slew table again at one grid point and at any sharp bend, and its logic check runs every legal input state through the extracted cell, the Liberty function and the Verilog model. In the signoff run of the CI run named above, every delay and slew item of cml_buf passed at tt and ss, and so did the pin capacitance of A and A_N (7.63 fF in the tables against 7.17 fF to 7.25 fF in signoff's runs at tt). signoff's leakage item of each input state fails. It reads the power of every source in its deck, the cml_bias fixture's reference included, and gets 4.52 mW at tt against the cell's 2.02 mW. That item stays pending as a tool row, and tests/test_char.py holds the static power to VCC times the sized tail current within 5 % in its place. signoff does not simulate the switching energy of a pin of a pair, because no legal input sequence switches one pin alone. tests/test_char.py compares the rising-edge energy at tt with a second simulation written in the test, within 0.3 fJ.
+
+Run time
+--------
+
+``make char`` runs one cell and corner a job. On the clone named above, after ``rm -rf build/char``, ``make char`` took 68 s on 8 cores with both corners side by side. Run alone, cml_buf took 57.5 s at tt and 58.6 s at ss, and cml_bias 0.2 s at each corner. Each cml_buf run simulates 13 points in its first deck (the 3 by 3 grid and 4 probes) and 8 more that the added index values need, each with both edges.

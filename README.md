@@ -2,14 +2,14 @@
 
 weft-cml is a current-mode logic (CML) cell library for the SiGe HBT process IHP SG13G2. Its cells are built for the serial paths of optical-link transceivers: buffers, latches, dividers and simple gates that run at tens of gigabits per second from a 2.5 V supply. Every signal is a differential pair, every cell sits on one row template, and a block built from the cells can be placed and routed by OpenROAD.
 
-A Tcl generator sizes each cell, writes its xschem schematic, and draws its layout with Magic Tcl scripts. The library ships the schematic, the layout script, the LEF view and, as they are characterised, the Liberty, Verilog and datasheet views of every cell.
+A Tcl generator sizes each cell, writes its xschem schematic, and draws its layout with Magic Tcl scripts. A Tcl characteriser runs ngspice on the extracted layout and writes the Liberty and Verilog views. The library ships the schematic, the layout script, the LEF view, the Liberty view of each corner and the Verilog model of every cell, and the datasheets as they are written.
 
 ## Cells
 
 | Cell | Function | Status |
 |---|---|---|
-| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with a LEF view; within its NMOS voltage limit with 16 tails on VBN; not characterised yet |
-| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | sized by the delay model for two cml_buf and 20 fF on each leg; drawn and clean in DRC, abutment and LVS, with a LEF view; within its voltage limits, swing bounds and 15 ps delay; not characterised yet |
+| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with LEF, Liberty and Verilog views; within its NMOS voltage limit with 16 tails on VBN; its tail-current and loop rows wait for the bandgap reference |
+| cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | sized by the delay model for two cml_buf and 20 fF on each leg; drawn and clean in DRC, abutment and LVS; characterised at tt and ss after extraction, with LEF, Liberty and Verilog views; within its voltage limits, swing bounds and 15 ps delay |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
 | cml_and2, cml_xor2, cml_mux2 | two-level gates | planned |
@@ -72,6 +72,9 @@ The flow for one cell is:
 3. `tclsh gen/weft.tcl schematic CELL` writes build/sch/CELL.sch and CELL.sym.
 4. xschem netlists the committed cells/CELL/CELL.sch into build/netlist/CELL.spice, the schematic that LVS reads.
 5. Magic runs layout/CELL.tcl, which reads only build/size/CELL.tcl, and writes build/gds/CELL.gds and build/lef/CELL.lef.
+6. `signoff extract` writes build/extracted/CELL.spice, the netlist that signoff simulates again.
+7. `tclsh char/char.tcl CELL CORNER` characterises that netlist at tt or ss and writes build/char/CORNER/CELL.tcl.
+8. `tclsh gen/liberty.tcl CELL ...` writes build/lib/weft_cml_tt.lib and weft_cml_ss.lib, and `tclsh gen/verilog.tcl CELL ...` writes build/verilog/CELL.v with specify delays from the tt Liberty.
 
 ## Sizing
 
@@ -81,11 +84,15 @@ A gate is sized for its load and delay target. The generator tries tail currents
 
 in fF, inputs and ps. A target that no current on the grid meets is refused, and the message gives the fastest estimate. The Gate sizing note gives the rules, the model and its error against the extracted layout, and the Headroom note gives the stack voltages that follow from the measured VBE. The notes are the .rst files in doc/.
 
-Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/. Commit the result. `make extract` writes the netlists that signoff extracts from the layouts (build/extracted/CELL.spice), and `make review` reruns the schematic simulations behind the Design review note.
+Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. `make cells` stops after the layouts, `make char` after the characterisation, and `make` goes on to the Liberty and Verilog views. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/, then characterises the cells against them and copies the Liberty and Verilog views into lib/ and verilog/. Commit the result. `make review` reruns the schematic simulations behind the Design review note.
+
+## Timing views
+
+The Liberty views describe every pin of a pair as its own pin. Delays run from the 50 % point of the input's L1 swing to the 50 % point of the output's own swing, and slews from 20 % to 80 % of that swing, which the characteriser reads from the settled levels of each run. A tool that applies the Liberty thresholds between 0 V and VCC, as OpenSTA does, takes them at the wrong voltages, so the timing views serve paths between weft-cml cells. Each input pair must switch as a pair. The Characterisation note gives the stimulus, the tables and their comparison with signoff's own runs.
 
 ## Benches
 
-The specification benches are ngspice decks under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. Each deck takes the cells from power-up through an idle input to switching at L1. The cml_buf deck prints the swing of each output leg, and the delay of a second cml_buf that is driven by a cml_buf and loaded as in its delay row. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. To run one bench on the cells that `make` has built:
+The specification benches are ngspice decks under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. Each deck takes the cells from power-up through an idle input to switching at L1. The cml_buf deck prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. To run one bench on the cells that `make` has built:
 
     signoff sim signoff/weft_cml.toml cml_buf
     signoff sim signoff/weft_cml.toml cml_buf --schematic
