@@ -192,55 +192,56 @@ proc run_points {name settings cell description levels points} {
     lappend lines "Va [string tolower $true] 0 pwl(0 $in_low 1 $in_low)" "Van [string tolower $complement] 0 pwl(0 $in_high 1 $in_high)"
     lappend lines "xdut $nodes $cell" "Cy [string tolower $out] 0 1f" "Cyn [string tolower $out_n] 0 1f"
     lappend lines ".control" "set num_threads=1"
+
+    # Run each point as one transient from the state with the true input low, rising and then falling
+    # A fresh operating point with the true input high failed to converge at ss on one layout.
     set start 100.0
     set index 0
+    set y [string tolower $out]
+    set y_n [string tolower $out_n]
     foreach point $points {
         lassign $point slew load
         set duration [expr {$slew / 0.6}]
-        set stop [expr {($start + $duration + 600.0 + 8.0 * $load) * 1e-12}]
-        foreach edge {rise fall} {
-            if {$edge eq "rise"} {
-                set a [ramp $in_low $in_high $start $duration]
-                set a_n [ramp $in_high $in_low $start $duration]
-            } else {
-                set a [ramp $in_high $in_low $start $duration]
-                set a_n [ramp $in_low $in_high $start $duration]
-            }
-            set y [string tolower $out]
-            set y_n [string tolower $out_n]
-            set t0 [expr {$start * 1e-12}]
-            lappend lines "alter @va\[pwl\] = \[ $a \]" "alter @van\[pwl\] = \[ $a_n \]"
-            lappend lines "alter cy = [expr {$load * 1e-15}]" "alter cyn = [expr {$load * 1e-15}]"
-            lappend lines "tran 0.2p [format %.6g $stop]"
-            lappend lines "meas tran t_in when v([string tolower $true])=$in_mid cross=1"
+        set settle [expr {$duration + 600.0 + 8.0 * $load}]
+        set t0 [format %.6g [expr {$start * 1e-12}]]
+        set t1 [format %.6g [expr {($start + $settle) * 1e-12}]]
+        set t2 [format %.6g [expr {($start + 2.0 * $settle) * 1e-12}]]
+        set a [format "0 %.6g %s %.6g %.6g %.6g %s %.6g %.6g %.6g 1 %.6g" $in_low $t0 $in_low \
+            [expr {($start + $duration) * 1e-12}] $in_high $t1 $in_high \
+            [expr {($start + $settle + $duration) * 1e-12}] $in_low $in_low]
+        set a_n [format "0 %.6g %s %.6g %.6g %.6g %s %.6g %.6g %.6g 1 %.6g" $in_high $t0 $in_high \
+            [expr {($start + $duration) * 1e-12}] $in_low $t1 $in_low \
+            [expr {($start + $settle + $duration) * 1e-12}] $in_high $in_high]
+        lappend lines "alter @va\[pwl\] = \[ $a \]" "alter @van\[pwl\] = \[ $a_n \]"
+        lappend lines "alter cy = [expr {$load * 1e-15}]" "alter cyn = [expr {$load * 1e-15}]"
+        lappend lines "tran 0.2p $t2"
+        lappend lines "meas tran static_low find i(vcc) at=$t0" "meas tran bias find v(vbn) at=$t0"
+        foreach {edge from to} [list rise $t0 $t1 fall $t1 $t2] {
+            set settled [format %.6g [expr {$to - 1e-12}]]
+            lappend lines "meas tran t_in when v([string tolower $true])=$in_mid cross=1 from=$from to=$to"
+
             # Take delays at 50 % and slews between 20 % and 80 % of each leg's own settled swing
-            set settled [format %.6g [expr {$stop - 1e-12}]]
             foreach {pin node} [list y $y yn $y_n] {
-                lappend lines "meas tran s0_$pin find v($node) at=[format %.6g $t0]"
+                lappend lines "meas tran s0_$pin find v($node) at=$from"
                 lappend lines "meas tran s1_$pin find v($node) at=$settled"
                 lappend lines "let th50 = s0_$pin + 0.5 * (s1_$pin - s0_$pin)"
-                lappend lines "meas tran t_$pin when v($node)=\$&th50 cross=1"
+                lappend lines "meas tran t_$pin when v($node)=\$&th50 cross=1 from=$from to=$to"
                 lappend lines "let th20 = s0_$pin + 0.2 * (s1_$pin - s0_$pin)"
                 lappend lines "let th80 = s0_$pin + 0.8 * (s1_$pin - s0_$pin)"
-                lappend lines "meas tran l_$pin when v($node)=\$&th20 cross=1"
-                lappend lines "meas tran h_$pin when v($node)=\$&th80 cross=1"
+                lappend lines "meas tran l_$pin when v($node)=\$&th20 cross=1 from=$from to=$to"
+                lappend lines "meas tran h_$pin when v($node)=\$&th80 cross=1 from=$from to=$to"
             }
+
             # Take the input charge less the base current that flows once the pair has switched
-            lappend lines "meas tran q_in integ i(va) from=[format %.6g $t0] to=[format %.6g $stop]"
+            lappend lines "meas tran q_in integ i(va) from=$from to=$to"
             lappend lines "meas tran i_base find i(va) at=$settled"
             lappend lines "meas tran i_supply find i(vcc) at=$settled"
-            lappend lines "meas tran q_vcc integ i(vcc) from=[format %.6g $t0] to=[format %.6g $stop]"
+            lappend lines "meas tran q_vcc integ i(vcc) from=$from to=$to"
             lappend lines "echo \"point $index $edge \$&t_in \$&t_y \$&l_y \$&h_y \$&t_yn \$&l_yn \$&h_yn \$&q_in \$&q_vcc \$&i_base \$&i_supply\""
-            lappend lines "destroy all"
         }
+        lappend lines "echo \"static 0 \$&static_low \$&bias\""
+        lappend lines "destroy all"
         incr index
-    }
-
-    # Hold each legal input state for the static supply current
-    foreach {state a a_n} [list 1 $in_high $in_low 0 $in_low $in_high] {
-        lappend lines "alter @va\[pwl\] = \[ 0 $a 1 $a \]" "alter @van\[pwl\] = \[ 0 $a_n 1 $a_n \]" "op"
-        lappend lines "let static = -i(vcc)" "let bias = v(vbn)" "echo \"static $state \$&static \$&bias\"" \
-            "destroy all"
     }
     lappend lines "echo done" ".endc" ".end"
     set output [simulate $name [join $lines \n]\n]
@@ -260,20 +261,23 @@ proc run_points {name settings cell description levels points} {
             }
             lassign $words tag index edge t_in t_y l_y h_y t_yn l_yn h_yn q_in q_vcc i_base i_supply
             lassign [lindex $points $index] slew load
-            set duration [expr {$slew / 0.6}]
-            set window [expr {($start + $duration + 600.0 + 8.0 * $load) * 1e-12 - $start * 1e-12}]
+            set window [expr {($slew / 0.6 + 600.0 + 8.0 * $load) * 1e-12}]
             set swing [expr {$in_high - $in_low}]
-            set other [expr {$edge eq "rise" ? "fall" : "rise"}]
             dict set results $index $edge [dict create \
                 delay_y [expr {($t_y - $t_in) * 1e12}] slew_y [expr {abs($h_y - $l_y) * 1e12}] \
                 delay_yn [expr {($t_yn - $t_in) * 1e12}] slew_yn [expr {abs($h_yn - $l_yn) * 1e12}] \
                 charge_ff [expr {abs($q_in - $i_base * $window) / $swing * 1e15}] \
-                supply_fc [expr {-($q_vcc - $i_supply * $window) * 1e15}]]
+                supply_fc [expr {-($q_vcc - $i_supply * $window) * 1e15}] settled_a [expr {-$i_supply}]]
         } elseif {[lindex $words 0] eq "static"} {
-            if {[llength $words] != 4 || ![finite [lindex $words 2]] || ![finite [lindex $words 3]]} {
+            if {[llength $words] != 4 || ![finite [lindex $words 3]]} {
                 fail "$name.log has a garbled static line: $line"
             }
-            dict set results static [lindex $words 1] [expr {[lindex $words 2] * 1e3}]
+            if {[lindex $words 1] eq "0"} {
+                if {![finite [lindex $words 2]]} {
+                    fail "$name.log has a garbled static line: $line"
+                }
+                dict set results static 0 [expr {-[lindex $words 2] * 1e3}]
+            }
             dict set results vbn [lindex $words 3]
         }
     }
@@ -284,11 +288,12 @@ proc run_points {name settings cell description levels points} {
             }
         }
     }
-    foreach state {0 1} {
-        if {![dict exists $results static $state]} {
-            fail "$name.log has no static current for input state $state"
-        }
+
+    # Take the true-input-high state's current where the rising edge of the first point settled
+    if {![dict exists $results static 0]} {
+        fail "$name.log has no static current"
     }
+    dict set results static 1 [expr {[dict get $results 0 rise settled_a] * 1e3}]
     return $results
 }
 
@@ -299,7 +304,7 @@ proc bias_capacitance {settings cell description levels vbn} {
     lassign [lindex [dict get $description pairs] 0] true complement
     lassign [dict get $levels $true] in_low in_high
     set nodes [string map {vbn vbnd} [string tolower [dict get $description ports]]]
-    lappend lines "Va [string tolower $true] 0 $in_high" "Van [string tolower $complement] 0 $in_low"
+    lappend lines "Va [string tolower $true] 0 $in_low" "Van [string tolower $complement] 0 $in_high"
     lappend lines "Vbn vbnd 0 dc $vbn ac 1" "xdut $nodes $cell"
     lappend lines ".control" "set num_threads=1" "ac lin 1 1e9 1e9"
     lappend lines "let cbias = imag(-i(vbn)) / (2 * 3.14159265358979 * 1e9)" "echo \"bias \$&cbias\"" \

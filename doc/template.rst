@@ -55,9 +55,13 @@ Metal1 (0.135 Ω/sq) and Metal3 (0.103 Ω/sq in the kit's technology LEF) share 
 Signal pins
 -----------
 
-Signal pins are vertical Metal2 strips, 0.24 µm wide, centred on multiples of 0.48 µm from the left edge and never on an edge. They lie between the bias rail and the VCC rail, from 3.09 µm up to 17.70 µm. The two pins of a differential pair (A and A_N, Y and Y_N) lie at mirrored offsets about the pair's centre line and have the same length, so both legs see the same routing.
+Signal pins are vertical Metal2 strips, 0.24 µm wide, centred on multiples of 0.48 µm from the left edge and never on an edge. They lie in the pin band, from 3.09 µm (above the bias rail) up to 17.64 µm, which is 0.21 µm below the lowest Metal2 of the VCC via stacks (the 0.40 µm pads from 17.85 µm to 18.25 µm). The band first ended at 17.70 µm, 0.15 µm below those pads, which leaves a router no room for the Metal2 space at the end of a pin.
 
-In the LEF view, each pin is exactly its labelled shapes: the Metal2 strip of a signal pin, the Metal2 bias rail, and the Metal1 and Metal3 of a supply rail. Magic writes it with ``lef write -pinonly``, so the rest of each net's wiring inside the cell is an obstruction and no poly or Metal1 of a device reaches a pin.
+The true pin of every pair lies left of its complement (A left of A_N, Y left of Y_N), and the two pins lie at mirrored offsets about the cell's centre line and have the same length. A link between two cells of the same orientation is then two parallel routes of nearly equal length. In cml_buf the collector of the right-hand transistor is Y, so the output legs cross the cell: each leg rises from its collector wire through Via1 and Via2, runs 4.34 µm on Metal3, 0.30 µm wide, and drops through Via2 onto its pin, Y at 8.16 µm and Y_N at 11.04 µm, one leg 1.00 µm above the other. Both legs have the same layers and the same lengths.
+
+Every cell declares SYMMETRY X only in its LEF, so a placer never mirrors a cell about its vertical axis and crosses a link. The site declares SYMMETRY X as well.
+
+In the LEF view, each pin is exactly its labelled shapes: the Metal2 strip of a signal pin, the Metal2 bias rail, and the Metal1 and Metal3 of a supply rail. Magic writes it with ``lef write -pinonly``, so the rest of each net's wiring inside the cell is an obstruction and no poly or Metal1 of a device reaches a pin. The kit's technology LEF leaves USEMINSPACING OBS on, so a router spaces its wires from an obstruction as from a minimum-width wire, while M2.e asks 0.24 µm beside a Metal2 shape wider than 0.39 µm. The layout library therefore writes every Metal2 obstruction wider than 0.39 µm under its own ``LAYER Metal2 DESIGNRULEWIDTH w``, with w its width.
 
 Wells and substrate
 -------------------

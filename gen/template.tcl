@@ -16,7 +16,7 @@ namespace eval template {
     # vertical Metal2 signal pins on the site grid
     variable pin_width  0.24
     variable pin_bottom 3.09
-    variable pin_top    17.70
+    variable pin_top    17.64
 
     # layout limits on rppd head contacts
     variable contact_size    0.16

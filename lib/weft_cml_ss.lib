@@ -51,10 +51,10 @@ library (weft_cml_ss) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 1506.7 ;
+    cell_leakage_power : 1506.6 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 1506.7 ;
+      value : 1506.5 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
@@ -70,35 +70,35 @@ library (weft_cml_ss) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008315 ;
+      capacitance : 0.008342 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000486") ;
+          values ("-0.000472") ;
         }
         fall_power (scalar) {
-          values ("-0.000565") ;
+          values ("-0.000122") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.008315 ;
+      capacitance : 0.008342 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000486") ;
+          values ("-0.000472") ;
         }
         fall_power (scalar) {
-          values ("-0.000565") ;
+          values ("-0.000122") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.160664 ;
+      capacitance : 0.160673 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003572, 0.005603, 0.00765, 0.011624, 0.01567", \
-            "0.0038, 0.005825, 0.007788, 0.011806, 0.015785", \
-            "0.004008, 0.006083, 0.008056, 0.011967, 0.015994", \
-            "0.004577, 0.006942, 0.009118, 0.013183, 0.017092" ) ;
+            "0.003964, 0.005985, 0.008049, 0.012003, 0.016053", \
+            "0.004208, 0.006197, 0.008158, 0.012194, 0.01616", \
+            "0.004435, 0.006465, 0.008422, 0.012338, 0.016378", \
+            "0.005068, 0.007379, 0.009523, 0.013556, 0.017456" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005043, 0.006734, 0.008282, 0.011541, 0.015549", \
-            "0.005472, 0.007386, 0.009117, 0.012358, 0.015693", \
-            "0.005772, 0.007849, 0.009711, 0.013163, 0.016451", \
-            "0.006444, 0.008912, 0.01114, 0.01517, 0.018902" ) ;
+            "0.005151, 0.006813, 0.008346, 0.0116, 0.01559", \
+            "0.005532, 0.007411, 0.009125, 0.01235, 0.01567", \
+            "0.005774, 0.007811, 0.009653, 0.01309, 0.01637", \
+            "0.006166, 0.008591, 0.010792, 0.01479, 0.01851" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010027, 0.012295, 0.015522, 0.023077, 0.031155", \
-            "0.012188, 0.01428, 0.016962, 0.023891, 0.031646", \
-            "0.014163, 0.015976, 0.018597, 0.024932, 0.032332", \
-            "0.021052, 0.022737, 0.02484, 0.030232, 0.036511" ) ;
+            "0.010662, 0.01301, 0.016277, 0.02386, 0.031943", \
+            "0.01281, 0.014919, 0.017667, 0.024651, 0.032423", \
+            "0.014666, 0.01664, 0.019253, 0.025664, 0.033091", \
+            "0.021418, 0.023196, 0.025377, 0.030888, 0.037184" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005051, 0.00705, 0.010887, 0.019193, 0.027823", \
-            "0.006783, 0.008652, 0.010919, 0.018503, 0.026797", \
-            "0.008467, 0.010303, 0.012362, 0.018379, 0.026252", \
-            "0.015236, 0.01681, 0.018703, 0.023061, 0.027852" ) ;
+            "0.00527, 0.007414, 0.011332, 0.01965, 0.02829", \
+            "0.007019, 0.008932, 0.01129, 0.01893, 0.02725", \
+            "0.008709, 0.010594, 0.01268, 0.01878, 0.02668", \
+            "0.015471, 0.0171, 0.019029, 0.02344, 0.02826" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003572, 0.005603, 0.00765, 0.011624, 0.01567", \
-            "0.0038, 0.005825, 0.007788, 0.011806, 0.015785", \
-            "0.004008, 0.006083, 0.008056, 0.011967, 0.015994", \
-            "0.004577, 0.006942, 0.009118, 0.013183, 0.017092" ) ;
+            "0.003964, 0.005985, 0.008049, 0.012003, 0.016053", \
+            "0.004208, 0.006197, 0.008158, 0.012194, 0.01616", \
+            "0.004435, 0.006465, 0.008422, 0.012338, 0.016378", \
+            "0.005068, 0.007379, 0.009523, 0.013556, 0.017456" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005043, 0.006734, 0.008282, 0.011541, 0.015549", \
-            "0.005472, 0.007386, 0.009117, 0.012358, 0.015693", \
-            "0.005772, 0.007849, 0.009711, 0.013163, 0.016451", \
-            "0.006444, 0.008912, 0.01114, 0.01517, 0.018902" ) ;
+            "0.005151, 0.006813, 0.008346, 0.0116, 0.01559", \
+            "0.005532, 0.007411, 0.009125, 0.01235, 0.01567", \
+            "0.005774, 0.007811, 0.009653, 0.01309, 0.01637", \
+            "0.006166, 0.008591, 0.010792, 0.01479, 0.01851" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010027, 0.012295, 0.015522, 0.023077, 0.031155", \
-            "0.012188, 0.01428, 0.016962, 0.023891, 0.031646", \
-            "0.014163, 0.015976, 0.018597, 0.024932, 0.032332", \
-            "0.021052, 0.022737, 0.02484, 0.030232, 0.036511" ) ;
+            "0.010662, 0.01301, 0.016277, 0.02386, 0.031943", \
+            "0.01281, 0.014919, 0.017667, 0.024651, 0.032423", \
+            "0.014666, 0.01664, 0.019253, 0.025664, 0.033091", \
+            "0.021418, 0.023196, 0.025377, 0.030888, 0.037184" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005051, 0.00705, 0.010887, 0.019193, 0.027823", \
-            "0.006783, 0.008652, 0.010919, 0.018503, 0.026797", \
-            "0.008467, 0.010303, 0.012362, 0.018379, 0.026252", \
-            "0.015236, 0.01681, 0.018703, 0.023061, 0.027852" ) ;
+            "0.00527, 0.007414, 0.011332, 0.01965, 0.02829", \
+            "0.007019, 0.008932, 0.01129, 0.01893, 0.02725", \
+            "0.008709, 0.010594, 0.01268, 0.01878, 0.02668", \
+            "0.015471, 0.0171, 0.019029, 0.02344, 0.02826" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003552, 0.005583, 0.00763, 0.011605, 0.01565", \
-            "0.003783, 0.005807, 0.00777, 0.011786, 0.015765", \
-            "0.003992, 0.006067, 0.008038, 0.011949, 0.015975", \
-            "0.004566, 0.006929, 0.009105, 0.013168, 0.017076" ) ;
+            "0.00378, 0.005808, 0.00788, 0.01185, 0.01591", \
+            "0.003934, 0.005929, 0.007897, 0.01195, 0.01593", \
+            "0.004071, 0.006107, 0.00807, 0.012, 0.01605", \
+            "0.004342, 0.006657, 0.008806, 0.01285, 0.01676" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00503, 0.006718, 0.008262, 0.011511, 0.015519", \
-            "0.005461, 0.007373, 0.0091, 0.012336, 0.015663", \
-            "0.005762, 0.007836, 0.009697, 0.013144, 0.016427", \
-            "0.006435, 0.008902, 0.01113, 0.015157, 0.018886" ) ;
+            "0.005328, 0.006989, 0.008513, 0.011847, 0.015879", \
+            "0.0058, 0.00768, 0.009391, 0.012607, 0.015994", \
+            "0.006132, 0.008169, 0.01001, 0.013438, 0.016709", \
+            "0.00688, 0.009303, 0.011502, 0.015498, 0.019212" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010059, 0.012318, 0.015537, 0.023083, 0.031157", \
-            "0.012236, 0.014314, 0.016984, 0.023902, 0.031652", \
-            "0.014218, 0.016012, 0.018624, 0.024947, 0.03234", \
-            "0.021093, 0.022772, 0.02487, 0.030254, 0.036527" ) ;
+            "0.010655, 0.013005, 0.016271, 0.02385, 0.03194", \
+            "0.01273, 0.014915, 0.017662, 0.02464, 0.03242", \
+            "0.014579, 0.01658, 0.019251, 0.02565, 0.03308", \
+            "0.021384, 0.023144, 0.02532, 0.03084, 0.03718" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005038, 0.007024, 0.010858, 0.019169, 0.027803", \
-            "0.006771, 0.008635, 0.010889, 0.018476, 0.026772", \
-            "0.008457, 0.010287, 0.012342, 0.018348, 0.026224", \
-            "0.015227, 0.016798, 0.018688, 0.023038, 0.027822" ) ;
+            "0.005254, 0.007509, 0.011533, 0.019921, 0.028597", \
+            "0.007004, 0.008911, 0.0114, 0.019163, 0.027527", \
+            "0.008696, 0.010574, 0.012647, 0.018969, 0.026938", \
+            "0.015452, 0.017082, 0.019008, 0.023407, 0.028245" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003552, 0.005583, 0.00763, 0.011605, 0.01565", \
-            "0.003783, 0.005807, 0.00777, 0.011786, 0.015765", \
-            "0.003992, 0.006067, 0.008038, 0.011949, 0.015975", \
-            "0.004566, 0.006929, 0.009105, 0.013168, 0.017076" ) ;
+            "0.00378, 0.005808, 0.00788, 0.01185, 0.01591", \
+            "0.003934, 0.005929, 0.007897, 0.01195, 0.01593", \
+            "0.004071, 0.006107, 0.00807, 0.012, 0.01605", \
+            "0.004342, 0.006657, 0.008806, 0.01285, 0.01676" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00503, 0.006718, 0.008262, 0.011511, 0.015519", \
-            "0.005461, 0.007373, 0.0091, 0.012336, 0.015663", \
-            "0.005762, 0.007836, 0.009697, 0.013144, 0.016427", \
-            "0.006435, 0.008902, 0.01113, 0.015157, 0.018886" ) ;
+            "0.005328, 0.006989, 0.008513, 0.011847, 0.015879", \
+            "0.0058, 0.00768, 0.009391, 0.012607, 0.015994", \
+            "0.006132, 0.008169, 0.01001, 0.013438, 0.016709", \
+            "0.00688, 0.009303, 0.011502, 0.015498, 0.019212" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010059, 0.012318, 0.015537, 0.023083, 0.031157", \
-            "0.012236, 0.014314, 0.016984, 0.023902, 0.031652", \
-            "0.014218, 0.016012, 0.018624, 0.024947, 0.03234", \
-            "0.021093, 0.022772, 0.02487, 0.030254, 0.036527" ) ;
+            "0.010655, 0.013005, 0.016271, 0.02385, 0.03194", \
+            "0.01273, 0.014915, 0.017662, 0.02464, 0.03242", \
+            "0.014579, 0.01658, 0.019251, 0.02565, 0.03308", \
+            "0.021384, 0.023144, 0.02532, 0.03084, 0.03718" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005038, 0.007024, 0.010858, 0.019169, 0.027803", \
-            "0.006771, 0.008635, 0.010889, 0.018476, 0.026772", \
-            "0.008457, 0.010287, 0.012342, 0.018348, 0.026224", \
-            "0.015227, 0.016798, 0.018688, 0.023038, 0.027822" ) ;
+            "0.005254, 0.007509, 0.011533, 0.019921, 0.028597", \
+            "0.007004, 0.008911, 0.0114, 0.019163, 0.027527", \
+            "0.008696, 0.010574, 0.012647, 0.018969, 0.026938", \
+            "0.015452, 0.017082, 0.019008, 0.023407, 0.028245" ) ;
         }
       }
     }

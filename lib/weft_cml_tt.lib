@@ -51,10 +51,10 @@ library (weft_cml_tt) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 2018.3 ;
+    cell_leakage_power : 2018.0 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 2018.3 ;
+      value : 2017.8 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
@@ -70,35 +70,35 @@ library (weft_cml_tt) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.007627 ;
+      capacitance : 0.007663 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000712") ;
+          values ("-0.000694") ;
         }
         fall_power (scalar) {
-          values ("-0.000794") ;
+          values ("-0.000182") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.007627 ;
+      capacitance : 0.007663 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000712") ;
+          values ("-0.000694") ;
         }
         fall_power (scalar) {
-          values ("-0.000794") ;
+          values ("-0.000182") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.172821 ;
+      capacitance : 0.172831 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003025, 0.004732, 0.006512, 0.010169, 0.013836", \
-            "0.00331, 0.00503, 0.006731, 0.010293, 0.013967", \
-            "0.003536, 0.005327, 0.007036, 0.010492, 0.014101", \
-            "0.004121, 0.006239, 0.008161, 0.011734, 0.015196" ) ;
+            "0.003354, 0.00506, 0.006859, 0.010511, 0.014182", \
+            "0.003657, 0.00535, 0.007055, 0.010637, 0.014306", \
+            "0.003905, 0.005657, 0.007356, 0.010822, 0.014444", \
+            "0.004555, 0.006622, 0.008514, 0.012062, 0.01552" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004121, 0.005707, 0.007197, 0.010162, 0.013791", \
-            "0.004507, 0.006262, 0.00788, 0.010976, 0.013999", \
-            "0.004783, 0.006668, 0.008379, 0.011619, 0.014754", \
-            "0.005445, 0.007677, 0.009686, 0.013337, 0.016764" ) ;
+            "0.004151, 0.005716, 0.007196, 0.01014, 0.01375", \
+            "0.004455, 0.00618, 0.007787, 0.01087, 0.01387", \
+            "0.004642, 0.00649, 0.008186, 0.01141, 0.01455", \
+            "0.004907, 0.007095, 0.009078, 0.01271, 0.01613" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.008507, 0.010676, 0.013647, 0.020613, 0.028019", \
-            "0.009828, 0.011952, 0.014681, 0.021173, 0.028329", \
-            "0.011042, 0.013046, 0.015797, 0.021913, 0.028796", \
-            "0.016303, 0.018098, 0.020272, 0.025594, 0.031803" ) ;
+            "0.009185, 0.011322, 0.014336, 0.021329, 0.028739", \
+            "0.010344, 0.012636, 0.015334, 0.021869, 0.02904", \
+            "0.011494, 0.013643, 0.016467, 0.022588, 0.029492", \
+            "0.016639, 0.018527, 0.020773, 0.0262, 0.03243" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004568, 0.006476, 0.009855, 0.017379, 0.025195", \
-            "0.005975, 0.007912, 0.010008, 0.016807, 0.024354", \
-            "0.00735, 0.009227, 0.011345, 0.016716, 0.023895", \
-            "0.012936, 0.014492, 0.016388, 0.020797, 0.025647" ) ;
+            "0.004814, 0.006778, 0.010235, 0.01776, 0.02558", \
+            "0.006236, 0.008213, 0.010332, 0.01717, 0.02473", \
+            "0.00761, 0.009536, 0.011678, 0.01706, 0.02425", \
+            "0.013172, 0.014786, 0.01672, 0.02118, 0.02606" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003025, 0.004732, 0.006512, 0.010169, 0.013836", \
-            "0.00331, 0.00503, 0.006731, 0.010293, 0.013967", \
-            "0.003536, 0.005327, 0.007036, 0.010492, 0.014101", \
-            "0.004121, 0.006239, 0.008161, 0.011734, 0.015196" ) ;
+            "0.003354, 0.00506, 0.006859, 0.010511, 0.014182", \
+            "0.003657, 0.00535, 0.007055, 0.010637, 0.014306", \
+            "0.003905, 0.005657, 0.007356, 0.010822, 0.014444", \
+            "0.004555, 0.006622, 0.008514, 0.012062, 0.01552" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004121, 0.005707, 0.007197, 0.010162, 0.013791", \
-            "0.004507, 0.006262, 0.00788, 0.010976, 0.013999", \
-            "0.004783, 0.006668, 0.008379, 0.011619, 0.014754", \
-            "0.005445, 0.007677, 0.009686, 0.013337, 0.016764" ) ;
+            "0.004151, 0.005716, 0.007196, 0.01014, 0.01375", \
+            "0.004455, 0.00618, 0.007787, 0.01087, 0.01387", \
+            "0.004642, 0.00649, 0.008186, 0.01141, 0.01455", \
+            "0.004907, 0.007095, 0.009078, 0.01271, 0.01613" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.008507, 0.010676, 0.013647, 0.020613, 0.028019", \
-            "0.009828, 0.011952, 0.014681, 0.021173, 0.028329", \
-            "0.011042, 0.013046, 0.015797, 0.021913, 0.028796", \
-            "0.016303, 0.018098, 0.020272, 0.025594, 0.031803" ) ;
+            "0.009185, 0.011322, 0.014336, 0.021329, 0.028739", \
+            "0.010344, 0.012636, 0.015334, 0.021869, 0.02904", \
+            "0.011494, 0.013643, 0.016467, 0.022588, 0.029492", \
+            "0.016639, 0.018527, 0.020773, 0.0262, 0.03243" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004568, 0.006476, 0.009855, 0.017379, 0.025195", \
-            "0.005975, 0.007912, 0.010008, 0.016807, 0.024354", \
-            "0.00735, 0.009227, 0.011345, 0.016716, 0.023895", \
-            "0.012936, 0.014492, 0.016388, 0.020797, 0.025647" ) ;
+            "0.004814, 0.006778, 0.010235, 0.01776, 0.02558", \
+            "0.006236, 0.008213, 0.010332, 0.01717, 0.02473", \
+            "0.00761, 0.009536, 0.011678, 0.01706, 0.02425", \
+            "0.013172, 0.014786, 0.01672, 0.02118, 0.02606" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003011, 0.004718, 0.006496, 0.010153, 0.01382", \
-            "0.003298, 0.005017, 0.006718, 0.010278, 0.013951", \
-            "0.003526, 0.005316, 0.007024, 0.010478, 0.014086", \
-            "0.004114, 0.006231, 0.008152, 0.011724, 0.015185" ) ;
+            "0.003116, 0.00483, 0.006637, 0.01031, 0.01399", \
+            "0.003299, 0.004998, 0.006711, 0.01031, 0.014", \
+            "0.003427, 0.005186, 0.006891, 0.01037, 0.01401", \
+            "0.003605, 0.005675, 0.007572, 0.01113, 0.0146" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004113, 0.005696, 0.007182, 0.010139, 0.013768", \
-            "0.0045, 0.006253, 0.007868, 0.010959, 0.013977", \
-            "0.004776, 0.00666, 0.00837, 0.011605, 0.014737", \
-            "0.005439, 0.00767, 0.009679, 0.013328, 0.016753" ) ;
+            "0.004391, 0.005956, 0.007435, 0.010439, 0.014094", \
+            "0.004813, 0.00654, 0.008146, 0.011225, 0.014269", \
+            "0.005117, 0.006967, 0.008663, 0.011887, 0.01501", \
+            "0.00585, 0.008036, 0.010018, 0.013641, 0.017057" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.008548, 0.010697, 0.013659, 0.020617, 0.028021", \
-            "0.009877, 0.011977, 0.014697, 0.021179, 0.028333", \
-            "0.011082, 0.013072, 0.015814, 0.021923, 0.0288", \
-            "0.016323, 0.018117, 0.020289, 0.025607, 0.031812" ) ;
+            "0.009104, 0.011309, 0.014326, 0.02133, 0.02873", \
+            "0.010256, 0.012582, 0.015326, 0.02186, 0.02903", \
+            "0.011426, 0.013584, 0.016436, 0.02258, 0.02949", \
+            "0.016623, 0.01849, 0.020722, 0.02614, 0.03243" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004558, 0.006455, 0.00983, 0.017361, 0.025179", \
-            "0.005966, 0.007898, 0.009986, 0.016783, 0.024335", \
-            "0.007342, 0.009214, 0.011328, 0.016689, 0.023871", \
-            "0.012929, 0.014483, 0.016376, 0.02078, 0.025624" ) ;
+            "0.00481, 0.006836, 0.010443, 0.018043, 0.025895", \
+            "0.006234, 0.008206, 0.010393, 0.017413, 0.025022", \
+            "0.007607, 0.009531, 0.011666, 0.01726, 0.024525", \
+            "0.013164, 0.014781, 0.016716, 0.021169, 0.026036" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003011, 0.004718, 0.006496, 0.010153, 0.01382", \
-            "0.003298, 0.005017, 0.006718, 0.010278, 0.013951", \
-            "0.003526, 0.005316, 0.007024, 0.010478, 0.014086", \
-            "0.004114, 0.006231, 0.008152, 0.011724, 0.015185" ) ;
+            "0.003116, 0.00483, 0.006637, 0.01031, 0.01399", \
+            "0.003299, 0.004998, 0.006711, 0.01031, 0.014", \
+            "0.003427, 0.005186, 0.006891, 0.01037, 0.01401", \
+            "0.003605, 0.005675, 0.007572, 0.01113, 0.0146" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004113, 0.005696, 0.007182, 0.010139, 0.013768", \
-            "0.0045, 0.006253, 0.007868, 0.010959, 0.013977", \
-            "0.004776, 0.00666, 0.00837, 0.011605, 0.014737", \
-            "0.005439, 0.00767, 0.009679, 0.013328, 0.016753" ) ;
+            "0.004391, 0.005956, 0.007435, 0.010439, 0.014094", \
+            "0.004813, 0.00654, 0.008146, 0.011225, 0.014269", \
+            "0.005117, 0.006967, 0.008663, 0.011887, 0.01501", \
+            "0.00585, 0.008036, 0.010018, 0.013641, 0.017057" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.008548, 0.010697, 0.013659, 0.020617, 0.028021", \
-            "0.009877, 0.011977, 0.014697, 0.021179, 0.028333", \
-            "0.011082, 0.013072, 0.015814, 0.021923, 0.0288", \
-            "0.016323, 0.018117, 0.020289, 0.025607, 0.031812" ) ;
+            "0.009104, 0.011309, 0.014326, 0.02133, 0.02873", \
+            "0.010256, 0.012582, 0.015326, 0.02186, 0.02903", \
+            "0.011426, 0.013584, 0.016436, 0.02258, 0.02949", \
+            "0.016623, 0.01849, 0.020722, 0.02614, 0.03243" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004558, 0.006455, 0.00983, 0.017361, 0.025179", \
-            "0.005966, 0.007898, 0.009986, 0.016783, 0.024335", \
-            "0.007342, 0.009214, 0.011328, 0.016689, 0.023871", \
-            "0.012929, 0.014483, 0.016376, 0.02078, 0.025624" ) ;
+            "0.00481, 0.006836, 0.010443, 0.018043, 0.025895", \
+            "0.006234, 0.008206, 0.010393, 0.017413, 0.025022", \
+            "0.007607, 0.009531, 0.011666, 0.01726, 0.024525", \
+            "0.013164, 0.014781, 0.016716, 0.021169, 0.026036" ) ;
         }
       }
     }
