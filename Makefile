@@ -14,9 +14,9 @@ LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device $(CELLS)
+.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device block rails links $(CELLS)
 
-all: cells lib verilog
+all: cells lib verilog block
 
 cells: $(CELLS) site
 
@@ -119,6 +119,38 @@ $(BUILD)/device/tt.tcl $(BUILD)/device/ss.tcl: $(BUILD)/device/%.tcl: char/devic
 $(BUILD)/device/table.tcl: char/device.tcl $(BUILD)/device/tt.tcl $(BUILD)/device/ss.tcl
 	tclsh char/device.tcl table
 
+# chain block, placed and routed by OpenROAD, then written to GDS by Magic with the cells as drawn
+block: $(BUILD)/block/chain.gds
+
+$(BUILD)/block/chain.odb $(BUILD)/block/chain.def &: block/pnr.tcl block/chain.v lef/$(SITE)_site.lef \
+        $(CELLS:%=$(BUILD)/lef/%.lef)
+	rm -rf $(BUILD)/run/block/pnr && mkdir -p $(BUILD)/run/block/pnr $(BUILD)/block
+	cd $(BUILD)/run/block/pnr && openroad -exit $(WEFT_ROOT)/block/pnr.tcl > pnr.log 2>&1
+	test -s $(BUILD)/block/chain.odb && test -s $(BUILD)/block/chain.def
+
+$(BUILD)/block/chain.gds: block/gds.tcl $(BUILD)/block/chain.def $(CELLS:%=$(BUILD)/gds/%.gds)
+	rm -rf $(BUILD)/run/block/gds && mkdir -p $(BUILD)/run/block/gds
+	cd $(BUILD)/run/block/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(WEFT_ROOT)/block/gds.tcl < /dev/null > magic.log 2>&1
+	test -s $@
+
+# rail current and link balance of the routed block
+# An unbalanced link (exit 3) passes only while signoff/pending holds plan:check:link_balance.
+rails: $(BUILD)/block/chain.def block/rails.tcl $(CHAR) $(CELLS:%=$(BUILD)/size/%.tcl)
+	rm -rf $(BUILD)/run/block/rails && mkdir -p $(BUILD)/run/block/rails
+	cd $(BUILD)/run/block/rails && PDK=$(PDK) WEFT_BLOCK=$(WEFT_ROOT)/$(BUILD)/block/chain.def \
+	    WEFT_CHAR=$(WEFT_ROOT)/$(BUILD)/char WEFT_SIZE=$(WEFT_ROOT)/$(BUILD)/size \
+	    openroad -exit -no_init $(WEFT_ROOT)/block/rails.tcl > rails.log 2>&1; \
+	    status=$$?; grep '^rails:' rails.log | tee $(WEFT_ROOT)/$(BUILD)/block/rails.rpt; exit $$status
+
+links: $(BUILD)/block/chain.def block/links.tcl
+	rm -rf $(BUILD)/run/block/links && mkdir -p $(BUILD)/run/block/links
+	cd $(BUILD)/run/block/links && PDK=$(PDK) WEFT_BLOCK=$(WEFT_ROOT)/$(BUILD)/block/chain.def \
+	    openroad -exit -no_init $(WEFT_ROOT)/block/links.tcl > links.log 2>&1; \
+	    status=$$?; grep '^links:' links.log | tee $(WEFT_ROOT)/$(BUILD)/block/links.rpt; \
+	    if [ $$status -eq 3 ] && grep -q '^plan:check:link_balance ' $(WEFT_ROOT)/signoff/pending; then \
+	        echo "links: unbalanced links held as plan:check:link_balance in signoff/pending"; exit 0; fi; \
+	    exit $$status
+
 test:
 	python3 -m pytest -v tests
 
@@ -126,6 +158,7 @@ signoff: all
 	signoff run signoff/weft_cml.toml
 
 check: all
+	$(MAKE) rails links
 	$(MAKE) test
 	$(MAKE) signoff
 

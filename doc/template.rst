@@ -57,7 +57,7 @@ Signal pins
 
 Signal pins are vertical Metal2 strips, 0.24 µm wide, centred on multiples of 0.48 µm from the left edge and never on an edge. They lie in the pin band, from 3.09 µm (above the bias rail) up to 17.64 µm, which is 0.21 µm below the lowest Metal2 of the VCC via stacks (the 0.40 µm pads from 17.85 µm to 18.25 µm). The band first ended at 17.70 µm, 0.15 µm below those pads, which leaves a router no room for the Metal2 space at the end of a pin.
 
-The true pin of every pair lies left of its complement (A left of A_N, Y left of Y_N), and the two pins lie at mirrored offsets about the cell's centre line and have the same length. A link between two cells of the same orientation is then two parallel routes of nearly equal length. In cml_buf the collector of the right-hand transistor is Y, so the output legs cross the cell: each leg rises from its collector wire through Via1 and Via2, runs 4.34 µm on Metal3, 0.30 µm wide, and drops through Via2 onto its pin, Y at 8.16 µm and Y_N at 11.04 µm, one leg 1.00 µm above the other. Both legs have the same layers and the same lengths.
+The true pin of every pair lies left of its complement (A left of A_N, Y left of Y_N), and the two pins lie at mirrored offsets about the cell's centre line and have the same length. A link between two cells of the same orientation is then two parallel routes of nearly equal length. The output pair of a cell has the spacing of its input pair, on the same tracks, so that the two routes of a link between cells of one orientation have the same length. A first drawing put Y and Y_N 2.88 µm apart against 6.72 µm for A and A_N, and the link report of the routed block then found every link's legs 3.84 µm apart. In cml_buf the collector of the right-hand transistor is Y, so the output legs cross the cell: each leg rises from its collector wire through Via1 and Via2, 0.50 µm in from its transistor's centre, runs 5.76 µm on Metal3, 0.30 µm wide, and drops through Via2 onto its pin, Y at 6.24 µm and Y_N at 12.96 µm, one leg 1.00 µm above the other. Both legs have the same layers and the same lengths.
 
 Every cell declares SYMMETRY X only in its LEF, so a placer never mirrors a cell about its vertical axis and crosses a link. The site declares SYMMETRY X as well.
 

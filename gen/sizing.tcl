@@ -12,6 +12,10 @@ namespace eval sizing {
     variable unit_ma      1.0
     variable ref_segments 2
 
+    # share of a delay target that the estimate may use
+    # The estimate read 3.7 % fast against the extracted cml_buf at ss, so the pick keeps 5 % in hand.
+    variable target_share 0.95
+
     # tail current grid of the pick
     variable grid_first   0.30
     variable grid_last    3.00
@@ -277,8 +281,10 @@ proc sizing::gate {load_ff fanout target_ps} {
 
 # Size cml_buf for its load and delay target
 proc sizing::cml_buf {target} {
-    set sizes [gate [dict get $target load_ff] [dict get $target fanout] [dict get $target delay_ps]]
-    return [dict merge [dict create cell cml_buf] $target $sizes]
+    variable target_share
+    set goal [expr {$target_share * [dict get $target delay_ps]}]
+    set sizes [gate [dict get $target load_ff] [dict get $target fanout] $goal]
+    return [dict merge [dict create cell cml_buf] $target [dict create goal_ps [format %.3f $goal]] $sizes]
 }
 
 # Size cml_bias with the simple reference, a resistor from VCC into the master

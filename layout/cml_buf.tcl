@@ -108,18 +108,20 @@ foreach {net track} [list A $input_track A_N [expr {$sites - $input_track}]] {
     weft::centred via1 $x $base_y $weft::via_cut $weft::via_cut
 }
 
-# Draw the output pins between the collector wires, Y on the left
-# Q2's collector is Y, so each leg crosses the cell on Metal3 to the pin on the other side.
-# Both legs rise from their collector through Via1 and Via2 and drop to their pin through Via2,
-# over the same Metal3 length, at two heights.
+# Draw the output pins on the input pins' tracks, Y on the left
+# The output pair then has the input pair's spacing, so a link between two cells of one orientation
+# is two equal routes. Q2's collector is Y, so each leg crosses the cell on Metal3 to the pin on the
+# other side. Both legs rise from their collector through Via1 and Via2, 0.50 um in from the
+# transistor's centre to clear the pin above it, and drop to their pin through Via2, over the same
+# Metal3 length, at two heights.
 set out_high [expr {$collector_top - 0.04}]
-set output_track [expr {int(round(($centre - 1.44) / $template::pitch))}]
-set y_x [weft::signal_pin Y $output_track $collector_bottom $out_high]
-set y_n_x [weft::signal_pin Y_N [expr {$sites - $output_track}] $collector_bottom $out_high]
+set y_x [weft::signal_pin Y $input_track $collector_bottom $out_high]
+set y_n_x [weft::signal_pin Y_N [expr {$sites - $input_track}] $collector_bottom $out_high]
 set cross_width 0.30
 set leg_y [expr {$collector_bottom + 1.00}]
 set leg_y_n [expr {$leg_y + 1.00}]
-foreach {from to y} [list $q2x $y_x $leg_y $q1x $y_n_x $leg_y_n] {
+set tap 0.50
+foreach {from to y} [list [expr {$q2x - $tap}] $y_x $leg_y [expr {$q1x + $tap}] $y_n_x $leg_y_n] {
     weft::centred m2 $from $y $weft::stack_pad $weft::stack_pad
     weft::centred via1 $from $y $weft::via_cut $weft::via_cut
     weft::centred via2 $from $y $weft::via_cut $weft::via_cut
@@ -129,7 +131,7 @@ foreach {from to y} [list $q2x $y_x $leg_y $q1x $y_n_x $leg_y_n] {
     weft::centred via2 $to $y $weft::via_cut $weft::via_cut
     weft::centred m2 $to $y $weft::stack_pad $weft::stack_pad
 }
-weft::say [format "output legs cross on Metal3, %.2f um each" [expr {abs($q2x - $y_x)}]]
+weft::say [format "output legs cross on Metal3, %.2f um each" [expr {abs($q2x - $tap - $y_x)}]]
 
 # Write the views, with no gate area claimed for the npn13G2 bases
 weft::finish {A A_N}

@@ -28,7 +28,7 @@ library (weft_cml_ss) {
   default_operating_conditions : ss ;
   voltage_map (VCC, 2.375) ;
   voltage_map (VEE, 0) ;
-  lu_table_template (delay_4x5) {
+  lu_table_template (delay_4x4) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
   }
@@ -51,14 +51,14 @@ library (weft_cml_ss) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 1506.6 ;
+    cell_leakage_power : 1604.8 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 1506.5 ;
+      value : 1604.6 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
-      value : 1506.7 ;
+      value : 1604.9 ;
     }
     pg_pin (VCC) {
       voltage_name : VCC ;
@@ -70,35 +70,35 @@ library (weft_cml_ss) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008342 ;
+      capacitance : 0.008393 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000472") ;
+          values ("-0.000498") ;
         }
         fall_power (scalar) {
-          values ("-0.000122") ;
+          values ("-0.000132") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.008342 ;
+      capacitance : 0.008393 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000472") ;
+          values ("-0.000498") ;
         }
         fall_power (scalar) {
-          values ("-0.000122") ;
+          values ("-0.000132") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.160673 ;
+      capacitance : 0.169818 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -111,82 +111,82 @@ library (weft_cml_ss) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
+        cell_rise (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003964, 0.005985, 0.008049, 0.012003, 0.016053", \
-            "0.004208, 0.006197, 0.008158, 0.012194, 0.01616", \
-            "0.004435, 0.006465, 0.008422, 0.012338, 0.016378", \
-            "0.005068, 0.007379, 0.009523, 0.013556, 0.017456" ) ;
+            "0.004044, 0.007869, 0.011604, 0.015409", \
+            "0.004295, 0.008008, 0.011792, 0.015544", \
+            "0.004522, 0.008285, 0.011968, 0.015754", \
+            "0.005154, 0.009388, 0.013221, 0.016912" ) ;
         }
-        cell_fall (delay_4x5) {
+        cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005151, 0.006813, 0.008346, 0.0116, 0.01559", \
-            "0.005532, 0.007411, 0.009125, 0.01235, 0.01567", \
-            "0.005774, 0.007811, 0.009653, 0.01309, 0.01637", \
-            "0.006166, 0.008591, 0.010792, 0.01479, 0.01851" ) ;
+            "0.005128, 0.00819, 0.01122, 0.01496", \
+            "0.005504, 0.008938, 0.01202, 0.01509", \
+            "0.005741, 0.009445, 0.01272, 0.01585", \
+            "0.006115, 0.010524, 0.01435, 0.0179" ) ;
         }
-        rise_transition (delay_4x5) {
+        rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010662, 0.01301, 0.016277, 0.02386, 0.031943", \
-            "0.01281, 0.014919, 0.017667, 0.024651, 0.032423", \
-            "0.014666, 0.01664, 0.019253, 0.025664, 0.033091", \
-            "0.021418, 0.023196, 0.025377, 0.030888, 0.037184" ) ;
+            "0.010667, 0.015855, 0.022945, 0.030534", \
+            "0.012731, 0.017274, 0.023774, 0.031044", \
+            "0.014534, 0.01889, 0.024832, 0.031756", \
+            "0.021371, 0.025101, 0.030187, 0.036061" ) ;
         }
-        fall_transition (delay_4x5) {
+        fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00527, 0.007414, 0.011332, 0.01965, 0.02829", \
-            "0.007019, 0.008932, 0.01129, 0.01893, 0.02725", \
-            "0.008709, 0.010594, 0.01268, 0.01878, 0.02668", \
-            "0.015471, 0.0171, 0.019029, 0.02344, 0.02826" ) ;
+            "0.005339, 0.010999, 0.01879, 0.0269", \
+            "0.007108, 0.011079, 0.01816, 0.02593", \
+            "0.008826, 0.012571, 0.01812, 0.02545", \
+            "0.01571, 0.019021, 0.02314, 0.02768" ) ;
         }
       }
       timing () {
         related_pin : "A_N" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
+        cell_rise (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003964, 0.005985, 0.008049, 0.012003, 0.016053", \
-            "0.004208, 0.006197, 0.008158, 0.012194, 0.01616", \
-            "0.004435, 0.006465, 0.008422, 0.012338, 0.016378", \
-            "0.005068, 0.007379, 0.009523, 0.013556, 0.017456" ) ;
+            "0.004044, 0.007869, 0.011604, 0.015409", \
+            "0.004295, 0.008008, 0.011792, 0.015544", \
+            "0.004522, 0.008285, 0.011968, 0.015754", \
+            "0.005154, 0.009388, 0.013221, 0.016912" ) ;
         }
-        cell_fall (delay_4x5) {
+        cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005151, 0.006813, 0.008346, 0.0116, 0.01559", \
-            "0.005532, 0.007411, 0.009125, 0.01235, 0.01567", \
-            "0.005774, 0.007811, 0.009653, 0.01309, 0.01637", \
-            "0.006166, 0.008591, 0.010792, 0.01479, 0.01851" ) ;
+            "0.005128, 0.00819, 0.01122, 0.01496", \
+            "0.005504, 0.008938, 0.01202, 0.01509", \
+            "0.005741, 0.009445, 0.01272, 0.01585", \
+            "0.006115, 0.010524, 0.01435, 0.0179" ) ;
         }
-        rise_transition (delay_4x5) {
+        rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010662, 0.01301, 0.016277, 0.02386, 0.031943", \
-            "0.01281, 0.014919, 0.017667, 0.024651, 0.032423", \
-            "0.014666, 0.01664, 0.019253, 0.025664, 0.033091", \
-            "0.021418, 0.023196, 0.025377, 0.030888, 0.037184" ) ;
+            "0.010667, 0.015855, 0.022945, 0.030534", \
+            "0.012731, 0.017274, 0.023774, 0.031044", \
+            "0.014534, 0.01889, 0.024832, 0.031756", \
+            "0.021371, 0.025101, 0.030187, 0.036061" ) ;
         }
-        fall_transition (delay_4x5) {
+        fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00527, 0.007414, 0.011332, 0.01965, 0.02829", \
-            "0.007019, 0.008932, 0.01129, 0.01893, 0.02725", \
-            "0.008709, 0.010594, 0.01268, 0.01878, 0.02668", \
-            "0.015471, 0.0171, 0.019029, 0.02344, 0.02826" ) ;
+            "0.005339, 0.010999, 0.01879, 0.0269", \
+            "0.007108, 0.011079, 0.01816, 0.02593", \
+            "0.008826, 0.012571, 0.01812, 0.02545", \
+            "0.01571, 0.019021, 0.02314, 0.02768" ) ;
         }
       }
     }
@@ -199,82 +199,82 @@ library (weft_cml_ss) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
+        cell_rise (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00378, 0.005808, 0.00788, 0.01185, 0.01591", \
-            "0.003934, 0.005929, 0.007897, 0.01195, 0.01593", \
-            "0.004071, 0.006107, 0.00807, 0.012, 0.01605", \
-            "0.004342, 0.006657, 0.008806, 0.01285, 0.01676" ) ;
+            "0.003849, 0.007691, 0.01145, 0.01525", \
+            "0.004004, 0.00773, 0.01153, 0.0153", \
+            "0.004136, 0.007911, 0.0116, 0.0154", \
+            "0.004383, 0.008627, 0.01247, 0.01617" ) ;
         }
-        cell_fall (delay_4x5) {
+        cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005328, 0.006989, 0.008513, 0.011847, 0.015879", \
-            "0.0058, 0.00768, 0.009391, 0.012607, 0.015994", \
-            "0.006132, 0.008169, 0.01001, 0.013438, 0.016709", \
-            "0.00688, 0.009303, 0.011502, 0.015498, 0.019212" ) ;
+            "0.005318, 0.008378, 0.011482, 0.015261", \
+            "0.005791, 0.009226, 0.0123, 0.015433", \
+            "0.006123, 0.009827, 0.013099, 0.016219", \
+            "0.006875, 0.011281, 0.015102, 0.018645" ) ;
         }
-        rise_transition (delay_4x5) {
+        rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010655, 0.013005, 0.016271, 0.02385, 0.03194", \
-            "0.01273, 0.014915, 0.017662, 0.02464, 0.03242", \
-            "0.014579, 0.01658, 0.019251, 0.02565, 0.03308", \
-            "0.021384, 0.023144, 0.02532, 0.03084, 0.03718" ) ;
+            "0.010662, 0.015848, 0.02294, 0.03052", \
+            "0.012653, 0.017268, 0.02376, 0.03103", \
+            "0.014447, 0.018887, 0.02482, 0.03175", \
+            "0.021333, 0.025041, 0.03014, 0.03606" ) ;
         }
-        fall_transition (delay_4x5) {
+        fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005254, 0.007509, 0.011533, 0.019921, 0.028597", \
-            "0.007004, 0.008911, 0.0114, 0.019163, 0.027527", \
-            "0.008696, 0.010574, 0.012647, 0.018969, 0.026938", \
-            "0.015452, 0.017082, 0.019008, 0.023407, 0.028245" ) ;
+            "0.005324, 0.01121, 0.01907, 0.027215", \
+            "0.007097, 0.011182, 0.018401, 0.026229", \
+            "0.008815, 0.012548, 0.018306, 0.025727", \
+            "0.015695, 0.019005, 0.023116, 0.027634" ) ;
         }
       }
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
+        cell_rise (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00378, 0.005808, 0.00788, 0.01185, 0.01591", \
-            "0.003934, 0.005929, 0.007897, 0.01195, 0.01593", \
-            "0.004071, 0.006107, 0.00807, 0.012, 0.01605", \
-            "0.004342, 0.006657, 0.008806, 0.01285, 0.01676" ) ;
+            "0.003849, 0.007691, 0.01145, 0.01525", \
+            "0.004004, 0.00773, 0.01153, 0.0153", \
+            "0.004136, 0.007911, 0.0116, 0.0154", \
+            "0.004383, 0.008627, 0.01247, 0.01617" ) ;
         }
-        cell_fall (delay_4x5) {
+        cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005328, 0.006989, 0.008513, 0.011847, 0.015879", \
-            "0.0058, 0.00768, 0.009391, 0.012607, 0.015994", \
-            "0.006132, 0.008169, 0.01001, 0.013438, 0.016709", \
-            "0.00688, 0.009303, 0.011502, 0.015498, 0.019212" ) ;
+            "0.005318, 0.008378, 0.011482, 0.015261", \
+            "0.005791, 0.009226, 0.0123, 0.015433", \
+            "0.006123, 0.009827, 0.013099, 0.016219", \
+            "0.006875, 0.011281, 0.015102, 0.018645" ) ;
         }
-        rise_transition (delay_4x5) {
+        rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010655, 0.013005, 0.016271, 0.02385, 0.03194", \
-            "0.01273, 0.014915, 0.017662, 0.02464, 0.03242", \
-            "0.014579, 0.01658, 0.019251, 0.02565, 0.03308", \
-            "0.021384, 0.023144, 0.02532, 0.03084, 0.03718" ) ;
+            "0.010662, 0.015848, 0.02294, 0.03052", \
+            "0.012653, 0.017268, 0.02376, 0.03103", \
+            "0.014447, 0.018887, 0.02482, 0.03175", \
+            "0.021333, 0.025041, 0.03014, 0.03606" ) ;
         }
-        fall_transition (delay_4x5) {
+        fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005254, 0.007509, 0.011533, 0.019921, 0.028597", \
-            "0.007004, 0.008911, 0.0114, 0.019163, 0.027527", \
-            "0.008696, 0.010574, 0.012647, 0.018969, 0.026938", \
-            "0.015452, 0.017082, 0.019008, 0.023407, 0.028245" ) ;
+            "0.005324, 0.01121, 0.01907, 0.027215", \
+            "0.007097, 0.011182, 0.018401, 0.026229", \
+            "0.008815, 0.012548, 0.018306, 0.025727", \
+            "0.015695, 0.019005, 0.023116, 0.027634" ) ;
         }
       }
     }

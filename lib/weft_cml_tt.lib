@@ -51,14 +51,14 @@ library (weft_cml_tt) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 2018.0 ;
+    cell_leakage_power : 2150.1 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 2017.8 ;
+      value : 2149.8 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
-      value : 2018.3 ;
+      value : 2150.4 ;
     }
     pg_pin (VCC) {
       voltage_name : VCC ;
@@ -70,35 +70,35 @@ library (weft_cml_tt) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.007663 ;
+      capacitance : 0.007713 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000694") ;
+          values ("-0.000736") ;
         }
         fall_power (scalar) {
-          values ("-0.000182") ;
+          values ("-0.000202") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.007663 ;
+      capacitance : 0.007713 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000694") ;
+          values ("-0.000736") ;
         }
         fall_power (scalar) {
-          values ("-0.000182") ;
+          values ("-0.000202") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.172831 ;
+      capacitance : 0.182648 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003354, 0.00506, 0.006859, 0.010511, 0.014182", \
-            "0.003657, 0.00535, 0.007055, 0.010637, 0.014306", \
-            "0.003905, 0.005657, 0.007356, 0.010822, 0.014444", \
-            "0.004555, 0.006622, 0.008514, 0.012062, 0.01552" ) ;
+            "0.003435, 0.005039, 0.006727, 0.010176, 0.01363", \
+            "0.003738, 0.005337, 0.006944, 0.010307, 0.013774", \
+            "0.003986, 0.005648, 0.007256, 0.010517, 0.013916", \
+            "0.004639, 0.006609, 0.008416, 0.011795, 0.015068" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004151, 0.005716, 0.007196, 0.01014, 0.01375", \
-            "0.004455, 0.00618, 0.007787, 0.01087, 0.01387", \
-            "0.004642, 0.00649, 0.008186, 0.01141, 0.01455", \
-            "0.004907, 0.007095, 0.009078, 0.01271, 0.01613" ) ;
+            "0.004151, 0.005647, 0.007062, 0.00983, 0.0132", \
+            "0.00445, 0.006096, 0.007628, 0.01057, 0.01341", \
+            "0.004632, 0.006395, 0.008012, 0.01109, 0.01407", \
+            "0.00488, 0.006964, 0.008859, 0.01233, 0.01558" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009185, 0.011322, 0.014336, 0.021329, 0.028739", \
-            "0.010344, 0.012636, 0.015334, 0.021869, 0.02904", \
-            "0.011494, 0.013643, 0.016467, 0.022588, 0.029492", \
-            "0.016639, 0.018527, 0.020773, 0.0262, 0.03243" ) ;
+            "0.009148, 0.011155, 0.013972, 0.020526, 0.027493", \
+            "0.010253, 0.012456, 0.015, 0.0211, 0.027822", \
+            "0.011423, 0.013487, 0.01614, 0.021861, 0.028313", \
+            "0.016738, 0.018507, 0.020595, 0.025612, 0.031432" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004814, 0.006778, 0.010235, 0.01776, 0.02558", \
-            "0.006236, 0.008213, 0.010332, 0.01717, 0.02473", \
-            "0.00761, 0.009536, 0.011678, 0.01706, 0.02425", \
-            "0.013172, 0.014786, 0.01672, 0.02118, 0.02606" ) ;
+            "0.004883, 0.006744, 0.009952, 0.01701, 0.02436", \
+            "0.006326, 0.008196, 0.010187, 0.01649, 0.02357", \
+            "0.007727, 0.009537, 0.011558, 0.01648, 0.02317", \
+            "0.01342, 0.014918, 0.016714, 0.02088, 0.02545" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003354, 0.00506, 0.006859, 0.010511, 0.014182", \
-            "0.003657, 0.00535, 0.007055, 0.010637, 0.014306", \
-            "0.003905, 0.005657, 0.007356, 0.010822, 0.014444", \
-            "0.004555, 0.006622, 0.008514, 0.012062, 0.01552" ) ;
+            "0.003435, 0.005039, 0.006727, 0.010176, 0.01363", \
+            "0.003738, 0.005337, 0.006944, 0.010307, 0.013774", \
+            "0.003986, 0.005648, 0.007256, 0.010517, 0.013916", \
+            "0.004639, 0.006609, 0.008416, 0.011795, 0.015068" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004151, 0.005716, 0.007196, 0.01014, 0.01375", \
-            "0.004455, 0.00618, 0.007787, 0.01087, 0.01387", \
-            "0.004642, 0.00649, 0.008186, 0.01141, 0.01455", \
-            "0.004907, 0.007095, 0.009078, 0.01271, 0.01613" ) ;
+            "0.004151, 0.005647, 0.007062, 0.00983, 0.0132", \
+            "0.00445, 0.006096, 0.007628, 0.01057, 0.01341", \
+            "0.004632, 0.006395, 0.008012, 0.01109, 0.01407", \
+            "0.00488, 0.006964, 0.008859, 0.01233, 0.01558" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009185, 0.011322, 0.014336, 0.021329, 0.028739", \
-            "0.010344, 0.012636, 0.015334, 0.021869, 0.02904", \
-            "0.011494, 0.013643, 0.016467, 0.022588, 0.029492", \
-            "0.016639, 0.018527, 0.020773, 0.0262, 0.03243" ) ;
+            "0.009148, 0.011155, 0.013972, 0.020526, 0.027493", \
+            "0.010253, 0.012456, 0.015, 0.0211, 0.027822", \
+            "0.011423, 0.013487, 0.01614, 0.021861, 0.028313", \
+            "0.016738, 0.018507, 0.020595, 0.025612, 0.031432" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004814, 0.006778, 0.010235, 0.01776, 0.02558", \
-            "0.006236, 0.008213, 0.010332, 0.01717, 0.02473", \
-            "0.00761, 0.009536, 0.011678, 0.01706, 0.02425", \
-            "0.013172, 0.014786, 0.01672, 0.02118, 0.02606" ) ;
+            "0.004883, 0.006744, 0.009952, 0.01701, 0.02436", \
+            "0.006326, 0.008196, 0.010187, 0.01649, 0.02357", \
+            "0.007727, 0.009537, 0.011558, 0.01648, 0.02317", \
+            "0.01342, 0.014918, 0.016714, 0.02088, 0.02545" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003116, 0.00483, 0.006637, 0.01031, 0.01399", \
-            "0.003299, 0.004998, 0.006711, 0.01031, 0.014", \
-            "0.003427, 0.005186, 0.006891, 0.01037, 0.01401", \
-            "0.003605, 0.005675, 0.007572, 0.01113, 0.0146" ) ;
+            "0.003182, 0.004794, 0.006491, 0.00997, 0.01342", \
+            "0.003358, 0.004964, 0.006578, 0.00996, 0.01345", \
+            "0.00348, 0.005147, 0.006761, 0.01004, 0.01345", \
+            "0.003632, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004391, 0.005956, 0.007435, 0.010439, 0.014094", \
-            "0.004813, 0.00654, 0.008146, 0.011225, 0.014269", \
-            "0.005117, 0.006967, 0.008663, 0.011887, 0.01501", \
-            "0.00585, 0.008036, 0.010018, 0.013641, 0.017057" ) ;
+            "0.004406, 0.005905, 0.007319, 0.010139, 0.013564", \
+            "0.004831, 0.00648, 0.008012, 0.010948, 0.013803", \
+            "0.005137, 0.006902, 0.00852, 0.011589, 0.014563", \
+            "0.005881, 0.007964, 0.009858, 0.013321, 0.016572" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009104, 0.011309, 0.014326, 0.02133, 0.02873", \
-            "0.010256, 0.012582, 0.015326, 0.02186, 0.02903", \
-            "0.011426, 0.013584, 0.016436, 0.02258, 0.02949", \
-            "0.016623, 0.01849, 0.020722, 0.02614, 0.03243" ) ;
+            "0.009069, 0.011144, 0.01396, 0.02051, 0.02748", \
+            "0.010167, 0.012404, 0.014993, 0.02109, 0.02781", \
+            "0.011356, 0.013425, 0.016092, 0.02185, 0.0283", \
+            "0.016719, 0.018467, 0.02054, 0.02556, 0.0314" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00481, 0.006836, 0.010443, 0.018043, 0.025895", \
-            "0.006234, 0.008206, 0.010393, 0.017413, 0.025022", \
-            "0.007607, 0.009531, 0.011666, 0.01726, 0.024525", \
-            "0.013164, 0.014781, 0.016716, 0.021169, 0.026036" ) ;
+            "0.004881, 0.006806, 0.010167, 0.0173, 0.024687", \
+            "0.006327, 0.008192, 0.010227, 0.016743, 0.023877", \
+            "0.007729, 0.009536, 0.011551, 0.016676, 0.023452", \
+            "0.013414, 0.014918, 0.016715, 0.020868, 0.02544" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003116, 0.00483, 0.006637, 0.01031, 0.01399", \
-            "0.003299, 0.004998, 0.006711, 0.01031, 0.014", \
-            "0.003427, 0.005186, 0.006891, 0.01037, 0.01401", \
-            "0.003605, 0.005675, 0.007572, 0.01113, 0.0146" ) ;
+            "0.003182, 0.004794, 0.006491, 0.00997, 0.01342", \
+            "0.003358, 0.004964, 0.006578, 0.00996, 0.01345", \
+            "0.00348, 0.005147, 0.006761, 0.01004, 0.01345", \
+            "0.003632, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004391, 0.005956, 0.007435, 0.010439, 0.014094", \
-            "0.004813, 0.00654, 0.008146, 0.011225, 0.014269", \
-            "0.005117, 0.006967, 0.008663, 0.011887, 0.01501", \
-            "0.00585, 0.008036, 0.010018, 0.013641, 0.017057" ) ;
+            "0.004406, 0.005905, 0.007319, 0.010139, 0.013564", \
+            "0.004831, 0.00648, 0.008012, 0.010948, 0.013803", \
+            "0.005137, 0.006902, 0.00852, 0.011589, 0.014563", \
+            "0.005881, 0.007964, 0.009858, 0.013321, 0.016572" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009104, 0.011309, 0.014326, 0.02133, 0.02873", \
-            "0.010256, 0.012582, 0.015326, 0.02186, 0.02903", \
-            "0.011426, 0.013584, 0.016436, 0.02258, 0.02949", \
-            "0.016623, 0.01849, 0.020722, 0.02614, 0.03243" ) ;
+            "0.009069, 0.011144, 0.01396, 0.02051, 0.02748", \
+            "0.010167, 0.012404, 0.014993, 0.02109, 0.02781", \
+            "0.011356, 0.013425, 0.016092, 0.02185, 0.0283", \
+            "0.016719, 0.018467, 0.02054, 0.02556, 0.0314" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00481, 0.006836, 0.010443, 0.018043, 0.025895", \
-            "0.006234, 0.008206, 0.010393, 0.017413, 0.025022", \
-            "0.007607, 0.009531, 0.011666, 0.01726, 0.024525", \
-            "0.013164, 0.014781, 0.016716, 0.021169, 0.026036" ) ;
+            "0.004881, 0.006806, 0.010167, 0.0173, 0.024687", \
+            "0.006327, 0.008192, 0.010227, 0.016743, 0.023877", \
+            "0.007729, 0.009536, 0.011551, 0.016676, 0.023452", \
+            "0.013414, 0.014918, 0.016715, 0.020868, 0.02544" ) ;
         }
       }
     }

@@ -115,11 +115,14 @@ def test_target_just_met_and_just_missed(tmp_path, device_table):
     worst = worst_delay(text)
     print(f"picked {picked} mA with {worst} ps at the slower corner")
 
-    met, met_text = size(tmp_path / "met", device_table, "-delay", f"{worst + 0.0005:.4f}")
+    # the estimate may use the target times the share in the size file
+    share = value(text, "goal_ps") / value(text, "delay_ps")
+    print(f"the pick keeps the estimate within {share} of the target")
+    met, met_text = size(tmp_path / "met", device_table, "-delay", f"{(worst + 0.0005) / share:.5f}")
     assert met.returncode == 0
     assert value(met_text, "grid_ma") == pytest.approx(picked)
 
-    missed, missed_text = size(tmp_path / "missed", device_table, "-delay", f"{worst - 0.0015:.4f}")
+    missed, missed_text = size(tmp_path / "missed", device_table, "-delay", f"{(worst - 0.0015) / share:.5f}")
     assert missed.returncode == 0
     assert value(missed_text, "grid_ma") > picked
     assert worst_delay(missed_text) <= worst - 0.0015
@@ -140,7 +143,7 @@ def test_cml_buf_heads_and_body_hold_the_tail_current(tmp_path, device_table):
 def test_unreachable_target_fails(tmp_path, device_table):
     result, text = size(tmp_path, device_table, "-delay", "1")
     assert result.returncode != 0
-    assert "meets 1 ps" in result.stderr
+    assert "meets 0.95 ps" in result.stderr
     assert text is None
     assert files_under(tmp_path) == []
 

@@ -8,9 +8,9 @@ module cml_buf (A, A_N, Y, Y_N, VBN, VCC, VEE);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (7.356, 8.186);
-    (A_N => Y) = (7.356, 8.186);
-    (A => Y_N) = (6.891, 8.663);
-    (A_N => Y_N) = (6.891, 8.663);
+    (A => Y) = (7.256, 8.012);
+    (A_N => Y) = (7.256, 8.012);
+    (A => Y_N) = (6.761, 8.520);
+    (A_N => Y_N) = (6.761, 8.520);
   endspecify
 endmodule
