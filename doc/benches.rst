@@ -115,7 +115,7 @@ The script fails on a missing file, a header that is not ``time`` and vector nam
 Results
 -------
 
-The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 34d4111 on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone. The timing and sensitivity rows come from ``.ci/run`` on a fresh clone of commit d488cff, which gave the same delays, swings and stress figures, and their schematic column from ``signoff sim --schematic`` on commit d488cff. cml_buf is the gate that the delay model sized at 0.816 mA.
+The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone. cml_buf is the gate that the delay model sized at 0.867 mA, with its output legs crossing on Metal3.
 
 .. list-table::
    :header-rows: 1
@@ -127,56 +127,56 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - Where
    * - cml_buf_vce
      - at most 1.6 V
-     - 1.047 V
-     - 1.045 V
+     - 1.049 V
+     - 1.048 V
      - ss, 2.625 V, -40 °C, the off transistor of the pair at a switching edge
    * - cml_buf_mos
      - at most 1.65 V
-     - 1.451 V
-     - 1.454 V
+     - 1.461 V
+     - 1.463 V
      - ss, 2.625 V, 125 °C, VDS of the tail below RD at the end of the VCC ramp
    * - cml_bias_mos
      - at most 1.65 V
-     - 0.925 V
-     - 0.925 V
+     - 0.924 V
+     - 0.924 V
      - ss, 2.625 V, 125 °C, VGS and VDS of the diode-connected master
    * - cml_buf_swing
      - 250 mV to 400 mV
-     - 254.2 mV
-     - 254.2 mV
+     - 255.2 mV
+     - 255.2 mV
      - ss (2.375 V, 125 °C)
    * - cml_buf_swing_extremes
      - 250 mV to 400 mV
-     - 254.2 mV to 325.6 mV
-     - 254.2 mV to 325.6 mV
+     - 255.2 mV to 327.9 mV
+     - 255.2 mV to 327.9 mV
      - ss, 2.375 V, 125 °C (least), tt, 2.625 V, -40 °C (greatest)
    * - cml_buf_delay
      - at most 15 ps
-     - 14.12 ps
-     - 14.82 ps
-     - ss (2.375 V, 125 °C), rising edge
+     - 13.40 ps
+     - 14.66 ps
+     - ss (2.375 V, 125 °C)
    * - cml_buf_skew
      - at most 2 ps
-     - 1.21 ps
-     - 0.24 ps
+     - 1.04 ps
+     - 0.20 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_rf_mismatch
      - at most 2 ps
-     - 0.023 ps
-     - 0.030 ps
+     - 0.025 ps
+     - 0.052 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_supply_sensitivity
      - at most 1 ps
-     - 0.14 ps
+     - 0.13 ps
      - 0.17 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_bias_sensitivity
      - at most 2 ps
-     - 0.20 ps
+     - 0.18 ps
      - 0.22 ps
      - ss (2.375 V, 125 °C)
 
-The tail VDS peaks as the VCC ramp ends, because VBN rises more slowly than VCC and the tail draws less than its current while the ramp runs. The headroom table puts its steady value at 1.33 V at most.
+The tail VDS peaks as the VCC ramp ends, because VBN rises more slowly than VCC and the tail draws less than its current while the ramp runs. The headroom table puts its steady value at 1.32 V at most.
 
 On the layout, at every point of the sweep (the delay is printed at every point, and its row judges tt and ss):
 
@@ -194,71 +194,71 @@ On the layout, at every point of the sweep (the delay is printed at every point,
    * - tt
      - 2.375 V
      - -40 °C
-     - 1.034 V
-     - 1.011 V
+     - 1.037 V
+     - 1.016 V
      - 0.751 V
-     - 283.3 mV
-     - 10.94 ps
+     - 285.3 mV
+     - 10.87 ps
    * - tt
      - 2.625 V
      - -40 °C
-     - 1.039 V
-     - 1.172 V
+     - 1.041 V
+     - 1.177 V
      - 0.781 V
-     - 325.6 mV
-     - 10.78 ps
+     - 327.9 mV
+     - 10.72 ps
    * - tt
      - 2.375 V
      - 125 °C
-     - 0.879 V
-     - 1.266 V
+     - 0.883 V
+     - 1.274 V
      - 0.861 V
-     - 261.4 mV
-     - 12.69 ps
+     - 262.4 mV
+     - 12.59 ps
    * - tt
      - 2.625 V
      - 125 °C
-     - 0.886 V
-     - 1.440 V
+     - 0.889 V
+     - 1.449 V
      - 0.906 V
-     - 299.0 mV
-     - 12.46 ps
+     - 300.1 mV
+     - 12.35 ps
    * - ss
      - 2.375 V
      - -40 °C
-     - 1.040 V
-     - 1.031 V
-     - 0.780 V
-     - 274.3 mV
-     - 12.72 ps
+     - 1.042 V
+     - 1.037 V
+     - 0.779 V
+     - 276.4 mV
+     - 12.61 ps
    * - ss
      - 2.625 V
      - -40 °C
-     - 1.045 V
-     - 1.192 V
-     - 0.810 V
-     - 316.1 mV
-     - 12.52 ps
+     - 1.048 V
+     - 1.197 V
+     - 0.809 V
+     - 318.4 mV
+     - 12.41 ps
    * - ss
      - 2.375 V
      - 125 °C
-     - 0.887 V
-     - 1.280 V
+     - 0.890 V
+     - 1.289 V
      - 0.880 V
-     - 254.2 mV
-     - 14.82 ps
+     - 255.2 mV
+     - 14.66 ps
    * - ss
      - 2.625 V
      - 125 °C
-     - 0.894 V
-     - 1.454 V
-     - 0.925 V
-     - 291.4 mV
-     - 14.51 ps
+     - 0.897 V
+     - 1.463 V
+     - 0.924 V
+     - 292.5 mV
+     - 14.35 ps
 
-At tt and 27 °C the layout gives a swing of 295.5 mV, a delay of 11.46 ps, a skew of 0.16 ps, a mismatch of 0.012 ps and sensitivities of 0.10 ps to VCC and 0.15 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (1.03 ps to 1.21 ps at the corners, and up to 1.69 ps at ss, 2.625 V, -40 °C) is several times that of the layout. The cause was not looked into. The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current, and it keeps 4.2 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
+At tt and 27 °C the layout gives a swing of 297.1 mV, a delay of 11.38 ps, a skew of 0.13 ps, a mismatch of 0.032 ps and sensitivities of 0.10 ps to VCC and 0.14 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (0.90 ps to 1.04 ps at the corners) is several times that of the layout. The cause was not looked into. The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current, and it keeps 5.2 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
 
 Fault
 -----
 
-tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.885 V (tt, 2.625 V, 125 °C), with 4 of the 8 points above 1.65 V.
+tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.883 V (tt, 2.625 V, 125 °C), with 4 of the 8 points above 1.65 V. The faults check builds the patched copy with ``make cell-views && make cells``.

@@ -37,7 +37,7 @@ A CML gate draws its tail current at all times, so its supply current hardly cha
 cml_buf
 -------
 
-The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit d488cff on 2026-12-22, at both corners. Both corners added a point at 15 ps and at 12.5 fF and 35 fF, so the tables are 4 slews by 5 loads.
+The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22, at both corners, for cml_buf as sized at 0.867 mA with its output legs crossing on Metal3. Both corners added a point at 15 ps and at 35 fF, and tt one at 12.5 fF as well, so the tables are 4 slews by 5 loads at tt and 4 by 4 at ss. Each table point is one transient from the state with A low, with a rising and then a falling edge, because a fresh operating point with A high failed to converge at ss on one layout.
 
 .. list-table::
    :header-rows: 1
@@ -46,44 +46,44 @@ The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit d4
      - tt (2.5 V, 27 °C)
      - ss (2.375 V, 125 °C)
    * - Y rise delay, 20 ps and 20 fF
-     - 7.04 ps
-     - 8.06 ps
+     - 7.26 ps
+     - 8.29 ps
    * - Y fall delay, 20 ps and 20 fF
-     - 8.38 ps
-     - 9.71 ps
+     - 8.01 ps
+     - 9.45 ps
    * - Y rise slew, 20 ps and 20 fF
-     - 15.80 ps
-     - 18.60 ps
+     - 16.14 ps
+     - 18.89 ps
    * - Y fall slew, 20 ps and 20 fF
-     - 11.35 ps
-     - 12.36 ps
+     - 11.56 ps
+     - 12.57 ps
    * - Slowest delay in the tables (40 ps, 50 fF, Y falling)
-     - 16.76 ps
-     - 18.90 ps
+     - 15.58 ps
+     - 17.90 ps
    * - A and A_N capacitance
-     - 7.63 fF
-     - 8.32 fF
+     - 7.71 fF
+     - 8.39 fF
    * - VBN capacitance
-     - 172.8 fF
-     - 160.7 fF
-   * - Static power, each input state
-     - 2018.3 µW
-     - 1506.7 µW
+     - 182.6 fF
+     - 169.8 fF
+   * - Static power, A high and A low
+     - 2149.8 µW and 2150.4 µW
+     - 1604.6 µW and 1604.9 µW
    * - Switching energy, rise and fall
-     - -0.71 fJ and -0.79 fJ
-     - -0.49 fJ and -0.57 fJ
+     - -0.74 fJ and -0.20 fJ
+     - -0.50 fJ and -0.13 fJ
    * - cml_bias static power
      - 2498.6 µW
      - 1880.2 µW
 
-The single-ended delays differ from the differential delay of the cml_buf_delay row (11.46 ps at tt), which is taken from a cml_buf edge between differential crossings under the row's load of two cml_buf inputs and 20 fF.
+The single-ended delays differ from the differential delay of the cml_buf_delay row (11.38 ps at tt), which is taken from a cml_buf edge between differential crossings under the row's load of two cml_buf inputs and 20 fF.
 
 Comparison with signoff
 -----------------------
 
-signoff's arcs check simulates each delay and slew table again at one grid point and at any sharp bend, and its logic check runs every legal input state through the extracted cell, the Liberty function and the Verilog model. In the signoff run of the CI run named above, every delay and slew item of cml_buf passed at tt and ss, and so did the pin capacitance of A and A_N (7.63 fF in the tables against 7.17 fF to 7.25 fF in signoff's runs at tt). signoff's leakage item of each input state fails. It reads the power of every source in its deck, the cml_bias fixture's reference included, and gets 4.52 mW at tt against the cell's 2.02 mW. That item stays pending as a tool row, and tests/test_char.py holds the static power to VCC times the sized tail current within 5 % in its place. signoff does not simulate the switching energy of a pin of a pair, because no legal input sequence switches one pin alone. tests/test_char.py compares the rising-edge energy at tt with a second simulation written in the test, within 0.3 fJ.
+signoff's arcs check simulates each delay and slew table again at one grid point and at any sharp bend, and its logic check runs every legal input state through the extracted cell, the Liberty function and the Verilog model. In the signoff run of the CI run named above, every delay and slew item of cml_buf passed at tt and ss, and so did the pin capacitance of A and A_N (7.71 fF in the tables against 7.18 fF to 7.27 fF in signoff's runs at tt, and 8.39 fF against 7.29 fF to 7.35 fF at ss). signoff's leakage item of each input state fails. It reads the power of every source in its deck, the cml_bias fixture's reference included, and gets 4.65 mW at tt against the cell's 2.15 mW. That item stays pending as a tool row, and tests/test_char.py holds the static power to VCC times the sized tail current within 5 % in its place. signoff does not simulate the switching energy of a pin of a pair, because no legal input sequence switches one pin alone. tests/test_char.py compares the rising-edge energy at tt with a second simulation written in the test, within 0.3 fJ. The falling edge starts while the rising edge's tail still settles, so its figure depends on the settling time and is the less certain of the two.
 
 Run time
 --------
 
-``make char`` runs one cell and corner a job. On the clone named above, after ``rm -rf build/char``, ``make char`` took 68 s on 8 cores with both corners side by side. Run alone, cml_buf took 57.5 s at tt and 58.6 s at ss, and cml_bias 0.2 s at each corner. Each cml_buf run simulates 13 points in its first deck (the 3 by 3 grid and 4 probes) and 8 more that the added index values need, each with both edges.
+``make char`` runs one cell and corner a job. On the clone named above, after ``rm -rf build/char``, ``make char`` took 67 s on 8 cores with both corners side by side. Run alone, cml_buf took 48.4 s at tt and 52.3 s at ss, and cml_bias 0.2 s at each corner on the clone of commit d488cff. Each cml_buf run simulates 13 points in its first deck (the 3 by 3 grid and 4 probes) and then the points that the added index values need, 8 at tt and 5 at ss.

@@ -83,7 +83,7 @@ The plan review found these cases before any cell was drawn. Figures in the fail
      - Metal1 carries 43 % of a stacked rail's current by conductance, so at 3.6 mA a segment puts 1.56 mA on Metal1 against its derated 1.2 mA, and cells bunched at one strap overload a segment while a sum between straps passes it.
      - high
      - A stacked segment is rated at 2.77 mA. The rail-current check treats each rail as a resistor line between straps, with each cell's current at its placed position.
-     - The rail-current check, with a test of cells bunched at one strap and one of a segment just over 2.77 mA. Pending as plan:check:rail_current.
+     - block/rails.tcl on the routed chain block in every CI run, and tests/test_rails.py, with cells bunched at one strap and segments just over and just under 2.77 mA. In the CI run of commit 5bfb34e the worst segment, on the VCC rail that both rows share, carried 2.209 mA of 2.77 mA (Routed block, Results).
    * - B4
      - A 2 µm rppd head holds one row of 6 contacts, which carry 0.33 mA each at a 2 mA tail, above the derated 0.15 mA. Any current above 0.9 mA overloads such a head.
      - high
@@ -137,3 +137,48 @@ The second review read the plan and the specification and simulated nothing. Cas
      - The quadrature order of cml_div2 is not stated, and an I/Q skew taken to the next Q crossing of either sense reads zero for both orders.
      - Holds for the plan. I leads Q by a quarter output period. The loop's inversion lies between master and slave, and the I/Q skew is measured from I rising to the next Q rising.
      - The cml_div2_iq_skew row (pending until cml_div2 is built).
+
+Review of the first landing
+---------------------------
+
+This review routed the first cells and read their views. Figures in the failing cases are the review's own, as it records them. Figures in the last column name the run that made them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 28 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - cml_buf put A and Y_N over its left transistor, so a link between two cells of one orientation crossed itself, and the placer could mirror cells about their vertical axis. Routed legs differed by 13 µm and two vias.
+     - medium
+     - The true pin of every pair lies left of its complement, at mirrored offsets about the centre line, with the output pair on the input pair's tracks. cml_buf's output legs cross the cell on Metal3, with equal layers and lengths. Every cell declares SYMMETRY X only.
+     - tests/test_lef.py (pin order of every pair, SYMMETRY X, a LEF with a swapped pair that fails). The link report of the chain block, in the CI run of commit 5bfb34e, found 7 of 13 links within 1.0 µm and the same via count. The other six, the two port links among them, stay pending as plan:check:link_balance (Routed block, Results).
+   * - R2
+     - The platform track file of the flow scripts puts Metal2 at 0.42 µm, leaving the pins off track and VBN unrouted.
+     - medium
+     - The block makes its tracks from the technology LEF.
+     - The chain block routes every net with no DRC marker, in the CI run of commit 5bfb34e. Cell template, Signal pins, says why.
+   * - R3
+     - A routed Metal2 wire ran 0.215 µm beside a wide Metal2 obstruction, where M2.e asks 0.24 µm.
+     - medium
+     - Every Metal2 obstruction wider than 0.39 µm carries DESIGNRULEWIDTH with its width in the LEF.
+     - tests/test_lef.py, and signoff's routed check, whose kit DRC of the block of two flipped rows found no violation in the CI run of commit 5bfb34e.
+   * - R4
+     - Gaps in a row cut VCC and VEE, which OpenROAD does not route.
+     - high
+     - pdngen draws followpins on Metal1 and Metal3 over every row, and VBN is routed as a signal across gaps.
+     - signoff's routed LVS of the block, placed at a utilisation of 0.80 with a free site beside every cell, in the CI run of commit 5bfb34e. A trial on a copy of the block found that LVS catches a VCC strap removed but not the VEE followpins removed, which the extraction joins through the substrate, so R4 holds for VCC only. The rail-current check reads the followpins of every row edge and fails on a row edge without them.
+   * - R5
+     - The simple reference leaves the tail 20 % low at ss.
+     - high
+     - The bandgap reference (B1).
+     - Pending as weft_cml:spec:cml_bias_tail and plan:cell:cml_bias.
+   * - R6
+     - A Liberty with its delay threshold at 94 % of VCC made signoff apply it to the input levels too, and a 2 by 2 table passed on a meaningless range.
+     - medium
+     - The Liberty keeps 50 % delay and 20 % and 80 % slew thresholds, which signoff reads on each pin's levels; every signal pin has levels; the tables are at least 3 by 3.
+     - signoff's arcs check, whose delay and slew items of cml_buf pass at tt and ss in the CI run of commit 5bfb34e, and tests/test_liberty.py, which refuses an index of two points. The second point of each table is compared by signoff at any sharp bend only; no bench of the project's own compares one yet.

@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on a fresh clone of commit d488cff on 2026-12-22, on a machine with 8 cores. The whole ``.ci/run``, with CI=true and an empty HOME, took 7 min 11 s and ended in SIGNOFF OPEN. After ``rm -rf build``, each step was then timed in turn on the same clone with ``make device``, ``make cells``, ``make extract``, ``make char``, ``make lib verilog``, ``make test`` and ``make signoff``. While ``make char`` ran there, a schematic run of the cml_buf bench shared the machine, so it was timed again alone after ``rm -rf build/char``, and that time is given. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The times below were measured on fresh clones on 2026-12-22, on a machine with 8 cores, with CI=true and an empty HOME. The whole ``.ci/run`` of commit 5bfb34e took 4 min 52 s and ended in SIGNOFF OPEN. On that clone, ``make block``, ``make char`` (after ``rm -rf build/char``) and ``make rails links`` were then timed on their own. The other steps were timed in turn after ``rm -rf build`` on the clone of commit d488cff, whose whole ``.ci/run`` took 7 min 11 s. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -37,30 +37,30 @@ The times below were measured on a fresh clone of commit d488cff on 2026-12-22, 
      - by layout
    * - Characterisation at tt and ss (``make char``), Liberty and Verilog
      - 10 min
-     - 68 s
+     - 67 s
      - by cell and corner
    * - Layout QA
      - 1 min
      - not built yet
      - by cell
-   * - Block place, route and GDS
+   * - Block place, route and GDS (``make block``), rail and link checks (``make rails links``)
      - 5 min
-     - not built yet
+     - 4.3 s and 0.3 s
      - no
    * - pytest
      - 2 min
-     - 48 s
+     - 37 s (5bfb34e)
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - 4 min 45 s
+     - 4 min 45 s (d488cff)
      - signoff's own
    * - Total
      - 60 min
-     - 7 min 11 s
+     - 4 min 52 s (5bfb34e)
      -
 
-In the whole signoff run of ``.ci/run``, the spec check took 190 s, logic 154 s and arcs 120 s, side by side, and the faults check 104 s. signoff ran each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The cml_buf bench holds five delay chains and a replica besides its cell under test, and it runs all of them at every point, although only the corner runs judge the timing rows. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. Run alone, the cml_buf characterisation took 57.5 s at tt and 58.6 s at ss, and cml_bias 0.2 s at each corner (Characterisation, Run time). ``make device`` took 4.4 s to 6.4 s on the clone of commit 34d4111.
+In the whole signoff run of ``.ci/run`` on the clone of commit 5bfb34e, the spec check took 133 s, logic 85 s and arcs 60 s, side by side, the faults check 71 s, and routed 5 s. On the clone of commit d488cff, spec took 190 s, logic 154 s and arcs 120 s. signoff runs each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The cml_buf bench holds five delay chains and a replica besides its cell under test, and it runs all of them at every point, although only the corner runs judge the timing rows. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. ``make device`` took 4.4 s to 6.4 s on the clone of commit 34d4111.
 
 Rebuilt views
 -------------

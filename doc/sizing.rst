@@ -63,7 +63,7 @@ Q_be is the base-emitter charge of one fan-out transistor as its VBE rises by th
 cml_buf
 -------
 
-cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The figures below come from ``.ci/run`` on a fresh clone of commit 34d4111 on 2026-12-22, and the size file that run wrote.
+cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The pick keeps the estimate within 94 % of the target (14.10 ps), because the estimate read up to 5.4 % fast against the extracted layout at ss (below). C_wire is 2.5 fF, since the output legs cross the cell on Metal3 (Cell template, Signal pins) and Magic extracts 2.48 fF on Y and 2.42 fF on Y_N. The figures below come from ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22, and the size file that run wrote. That commit kept the estimate within 95 % of the target, which picks the same current.
 
 .. list-table::
    :header-rows: 1
@@ -71,17 +71,17 @@ cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each
    * - Quantity
      - Value
    * - Grid current picked
-     - 0.80 mA (0.75 mA is estimated at 15.12 ps at ss)
+     - 0.85 mA (0.80 mA is estimated at 14.61 ps at ss)
    * - Tail current
-     - 0.816 mA at tt, 0.641 mA at ss
+     - 0.867 mA at tt, 0.681 mA at ss
    * - Tail NMOS
-     - W = 15.36 µm in 8 fingers, L = 1 µm
+     - W = 16.32 µm in 8 fingers, L = 1 µm
    * - Nx
      - 1 (peak-fT current 2.62 mA at tt and 2.08 mA at ss)
    * - R_L
-     - rppd 2.00 µm by 2.57 µm, 367.6 Ω, 6 head contacts
+     - rppd 2.00 µm by 2.41 µm, 346.0 Ω, 6 head contacts
    * - Drop resistor
-     - rppd 2.00 µm by 5.42 µm, 735.3 Ω, 6 head contacts
+     - rppd 2.00 µm by 5.08 µm, 692.0 Ω, 6 head contacts
 
 The model's estimate beside the delay of the extracted layout, from the cml_buf bench of the same signoff run, slower edge:
 
@@ -93,15 +93,17 @@ The model's estimate beside the delay of the extracted layout, from the cml_buf 
      - Extracted layout
      - Error of the estimate
    * - tt (2.5 V, 27 °C)
-     - 11.72 ps
-     - 11.46 ps
-     - +2.3 %
+     - 11.42 ps
+     - 11.38 ps
+     - +0.3 %
    * - ss (2.375 V, 125 °C)
-     - 14.27 ps
-     - 14.82 ps
-     - -3.7 %
+     - 13.87 ps
+     - 14.66 ps
+     - -5.4 %
 
-The estimate at ss is made of 12.32 ps for R_L into 44.1 fF, 0.77 ps for the base term and 1.18 ps of transit time. The two edges of the extracted layout differ by 0.01 ps at tt and 0.03 ps at ss. At ss the extracted delay meets its 15 ps with 0.18 ps to spare, which is less than the model's error there, so a cell sized to a tighter target must be checked by simulation as this one is. ``signoff sim --schematic`` on the same clone gave 10.97 ps at tt and 14.12 ps at ss, so the layout adds 0.5 ps and 0.7 ps.
+The estimate at ss is made of 11.94 ps for R_L into 45.4 fF, 0.79 ps for the base term and 1.14 ps of transit time. The two edges of the extracted layout differ by 0.03 ps at tt and 0.05 ps at ss, and the extracted delay meets its 15 ps at ss with 0.34 ps to spare.
+
+The first pick, at commit 34d4111, had C_wire at 1.3 fF from a layout whose output pins sat on their own collectors, and no share held back. It chose 0.80 mA, whose extracted delay was 14.82 ps at ss against an estimate of 14.27 ps (-3.7 %), and 11.46 ps at tt against 11.72 ps. After a first Metal3 crossing (4.34 µm, to inner pin tracks) was drawn, the same 0.80 mA cell took 15.21 ps at ss in the CI run of commit 22b3cb8, which failed its row. That run is why the wiring estimate was raised and the share added.
 
 rppd widths
 -----------
@@ -117,16 +119,16 @@ rppd widths
      - Carried per contact
    * - cml_buf
      - RL1, RL2
-     - 0.816 mA
+     - 0.867 mA
      - 2.00 µm
      - 6
-     - 0.136 mA
+     - 0.145 mA
    * - cml_buf
      - RD
-     - 0.816 mA
+     - 0.867 mA
      - 2.00 µm
      - 6
-     - 0.136 mA
+     - 0.145 mA
    * - cml_bias
      - RR1, RR2
      - 1.0 mA

@@ -61,6 +61,8 @@ The true pin of every pair lies left of its complement (A left of A_N, Y left of
 
 Every cell declares SYMMETRY X only in its LEF, so a placer never mirrors a cell about its vertical axis and crosses a link. The site declares SYMMETRY X as well.
 
+A routed block makes its tracks from the routing layers of the kit's technology LEF, which puts Metal2 at the 0.48 µm pitch of the pins. The track file of the flow scripts' platform sets Metal2 at 0.42 µm, which leaves the pins off track, and a first route with it stopped with DRT-0206 on VBN (design review R2). The chain block routes with the technology LEF's tracks (Routed block).
+
 In the LEF view, each pin is exactly its labelled shapes: the Metal2 strip of a signal pin, the Metal2 bias rail, and the Metal1 and Metal3 of a supply rail. Magic writes it with ``lef write -pinonly``, so the rest of each net's wiring inside the cell is an obstruction and no poly or Metal1 of a device reaches a pin. The kit's technology LEF leaves USEMINSPACING OBS on, so a router spaces its wires from an obstruction as from a minimum-width wire, while M2.e asks 0.24 µm beside a Metal2 shape wider than 0.39 µm. The layout library therefore writes every Metal2 obstruction wider than 0.39 µm under its own ``LAYER Metal2 DESIGNRULEWIDTH w``, with w its width.
 
 Wells and substrate

@@ -13,8 +13,8 @@ namespace eval sizing {
     variable ref_segments 2
 
     # share of a delay target that the estimate may use
-    # The estimate read 3.7 % fast against the extracted cml_buf at ss, so the pick keeps 5 % in hand.
-    variable target_share 0.95
+    # The estimate read 5.4 % fast against the extracted cml_buf at ss, so the pick keeps 6 % in hand.
+    variable target_share 0.94
 
     # tail current grid of the pick
     variable grid_first   0.30

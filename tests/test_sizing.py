@@ -143,7 +143,7 @@ def test_cml_buf_heads_and_body_hold_the_tail_current(tmp_path, device_table):
 def test_unreachable_target_fails(tmp_path, device_table):
     result, text = size(tmp_path, device_table, "-delay", "1")
     assert result.returncode != 0
-    assert "meets 0.95 ps" in result.stderr
+    assert "meets 0.94 ps" in result.stderr
     assert text is None
     assert files_under(tmp_path) == []
 

@@ -36,7 +36,7 @@ The supply is VCC = 2.5 V (2.375 V to 2.625 V) over VEE = 0 V, which is the subs
 
 ## Template
 
-Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so it joins by abutment along a row and one cml_bias drives it for the row. The router joins it across any gap. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in the Cell template note.
+Every cell is a row cell on the site `weft_cml` (0.48 µm by 18.90 µm). VCC and VEE are stacked Metal1 and Metal3 rails, 2.40 µm wide, centred on the top and bottom edges. VBN is a horizontal Metal2 rail that runs the full width of every cell, so one cml_bias drives it for a row. In the routed block the router joins it between cells. Signal pins are vertical Metal2 on the 0.48 µm grid, and the two pins of a pair lie at mirrored offsets. The template, its edge keep-outs and its current ratings are given in the Cell template note.
 
 ## Tools
 
@@ -85,6 +85,10 @@ A gate is sized for its load and delay target. The generator tries tail currents
 in fF, inputs and ps. A target that no current on the grid meets is refused, and the message gives the fastest estimate. The Gate sizing note gives the rules, the model and its error against the extracted layout, and the Headroom note gives the stack voltages that follow from the measured VBE. The notes are the .rst files in doc/.
 
 Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice process runs in its own folder under build/run/. `make cells` stops after the layouts, `make char` after the characterisation, and `make` goes on to the Liberty and Verilog views. After a change, `make views` copies the built schematics, symbols and LEF views over the committed ones in cells/ and lef/, then characterises the cells against them and copies the Liberty and Verilog views into lib/ and verilog/. Commit the result. `make review` reruns the schematic simulations behind the Design review note.
+
+## Routing a block
+
+The cells are row cells on the site `weft_cml`. To place and route them with OpenROAD, read the kit's technology LEF, lef/weft_cml_site.lef and the cell LEFs, and make the tracks from the technology LEF's layer pitches (Metal2 at 0.48 µm), not from the flow scripts' platform track file. Flip every second row so that rows share a rail. Build VCC and VEE with followpins on Metal1 and Metal3 over every row, and straps that land on Metal3, close enough that no stacked rail segment carries more than 2.77 mA. Route VBN as a signal; it runs as a Metal2 rail through every cell, and the router joins it across gaps. Each cell keeps one free site on each side, because detailed routing did not complete VBN between abutting cells. block/pnr.tcl does all of this for the chain block, and `make block`, `make rails` and `make links` build it and check its rail current and link balance. The Routed block note gives the floorplan and the figures.
 
 ## Timing views
 
