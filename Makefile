@@ -135,14 +135,14 @@ $(BUILD)/block/chain.gds: block/gds.tcl $(BUILD)/block/chain.def $(CELLS:%=$(BUI
 
 # rail current and link balance of the routed block
 # An unbalanced link (exit 3) passes only while signoff/pending holds plan:check:link_balance.
-rails: $(BUILD)/block/chain.def block/rails.tcl $(CHAR) $(CELLS:%=$(BUILD)/size/%.tcl)
+rails: $(BUILD)/block/chain.def block/rails.tcl block/load.tcl $(CHAR) $(CELLS:%=$(BUILD)/size/%.tcl)
 	rm -rf $(BUILD)/run/block/rails && mkdir -p $(BUILD)/run/block/rails
 	cd $(BUILD)/run/block/rails && PDK=$(PDK) WEFT_BLOCK=$(WEFT_ROOT)/$(BUILD)/block/chain.def \
 	    WEFT_CHAR=$(WEFT_ROOT)/$(BUILD)/char WEFT_SIZE=$(WEFT_ROOT)/$(BUILD)/size \
 	    openroad -exit -no_init $(WEFT_ROOT)/block/rails.tcl > rails.log 2>&1; \
 	    status=$$?; grep '^rails:' rails.log | tee $(WEFT_ROOT)/$(BUILD)/block/rails.rpt; exit $$status
 
-links: $(BUILD)/block/chain.def block/links.tcl
+links: $(BUILD)/block/chain.def block/links.tcl block/load.tcl
 	rm -rf $(BUILD)/run/block/links && mkdir -p $(BUILD)/run/block/links
 	cd $(BUILD)/run/block/links && PDK=$(PDK) WEFT_BLOCK=$(WEFT_ROOT)/$(BUILD)/block/chain.def \
 	    openroad -exit -no_init $(WEFT_ROOT)/block/links.tcl > links.log 2>&1; \

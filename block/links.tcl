@@ -5,36 +5,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set length_limit_um 1.0
 set via_limit 0
 
-proc setting {name default} {
-    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
-    return $default
-}
+source [file join [file dirname [file normalize [info script]]] load.tcl]
 
 proc missing {object} {
     return [expr {$object eq "NULL" || $object eq ""}]
-}
-
-# Read the technology and cell LEFs and the routed DEF, or the ODB alone
-proc load_block {root} {
-    if {[setting PDK ""] ne "ihp-sg13g2" || [setting PDK_ROOT ""] eq ""} { error "PDK must be ihp-sg13g2 and PDK_ROOT set" }
-    set path [setting WEFT_BLOCK $root/build/block/chain.def]
-    if {![file isfile $path] || ![file readable $path]} { error "cannot read block $path" }
-    if {[file extension $path] eq ".odb"} {
-        puts "links: reading $path"
-        if {[catch {read_db $path} message]} { error "cannot read $path ($message)" }
-    } else {
-        set lefs [list $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef]
-        lappend lefs $root/lef/weft_cml_site.lef {*}[lsort [glob -nocomplain $root/lef/cml_*.lef]]
-        foreach lef $lefs {
-            if {![file readable $lef]} { error "cannot read LEF $lef" }
-            read_lef $lef
-        }
-        puts "links: reading $path"
-        if {[catch {read_def $path} message]} { error "cannot parse $path ($message)" }
-    }
-    set block [ord::get_db_block]
-    if {[missing $block]} { error "no block in $path" }
-    return $block
 }
 
 # Sum a routed net's centre-line length, vias and LEF capacitance
@@ -87,7 +61,7 @@ proc measure {net dbu} {
 }
 
 proc check {} {
-    set block [load_block $::root]
+    set block [load_block $::root links]
     set dbu [$block getDbUnitsPerMicron]
     puts "links: capacitance is an estimate from the technology LEF (CPERSQDIST and EDGECAPACITANCE on the drawn widths, no coupling)"
 
