@@ -1,3 +1,4 @@
+# Test input for tests/test_rails.py: two flipped rows with one cml_bias, two cml_buf and Metal5 straps
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
