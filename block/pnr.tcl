@@ -36,7 +36,7 @@ set block [ord::get_db_block]
 set tech [ord::get_db_tech]
 say "read [llength [$block getInsts]] instances"
 
-# Size the core for two rows at the set utilisation
+# Size the core for two rows at the set utilisation, each cell with its padding
 foreach library [[ord::get_db] getLibs] {
     if {[set found [$library findSite weft_cml]] ne "NULL"} {
         set site $found
@@ -48,7 +48,8 @@ set cell_width 0.0
 foreach instance [$block getInsts] {
     set cell_width [expr {$cell_width + [ord::dbu_to_microns [[$instance getMaster] getWidth]]}]
 }
-set sites [expr {int(ceil($cell_width / $rows / $utilisation / $site_width))}]
+set padded_width [expr {$cell_width + 2 * $padding * $site_width * [llength [$block getInsts]]}]
+set sites [expr {int(ceil($padded_width / $rows / $utilisation / $site_width))}]
 set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
 

@@ -23,7 +23,7 @@ set npn_frequency 20e9
 set low_current_ma 0.02
 set falloff 0.5
 set temperatures {-40 27 125}
-set diode_currents_ma {0.25 0.5 1 1.5 2 3 4}
+set diode_currents_ma {0.015625 0.03125 0.0625 0.125 0.25 0.5 1 1.5 2 3 4}
 
 # sg13_lv_nmos benches
 set nmos_lengths {1.0 2.0}
@@ -32,7 +32,7 @@ set vgs_start 0.40
 set vgs_step 0.01
 set vgs_count 81
 set threshold_vds 1.0
-set tail_vds 1.0
+set tail_vds 0.85
 
 # resistor benches, widths and lengths in um
 set resistor_volts 0.1
@@ -238,7 +238,7 @@ proc master_geometry {} {
 proc measure_tail {setting} {
     global netlist tail_vds
     set geometry [master_geometry]
-    set output [simulate tail tail [list @MOS@ [dict get $setting mos] @RES@ [dict get $setting res] \
+    set output [simulate tail tail [list @MOS@ [dict get $setting mos] @RES@ [dict get $setting res] @HBT@ [dict get $setting hbt] \
         @NETLIST@ $netlist @TEMP@ [dict get $setting temp] @VCC@ [dict get $setting vcc] \
         @VDS@ $tail_vds @W@ [dict get $geometry w] @L@ [dict get $geometry l] @NG@ [dict get $geometry ng]]]
     lassign [lindex [records $output tail 1 2 tail] 0] current vbn

@@ -14,13 +14,13 @@ Device table
    * - Device
      - Content
    * - npn13G2, Nx = 1 to 10
-     - collector current and fT at peak fT, with the collector held at the base voltage (VBC = 0), at the corner's temperature; a curve of Ic, fT, Cbe, Cbc, Ccs and the real part of the input impedance from an AC run at 20 GHz at each bias; VBE against current at -40 °C, 27 °C and 125 °C
+     - collector current and fT at peak fT, with the collector held at the base voltage (VBC = 0), at the corner's temperature; a curve of Ic, fT, Cbe, Cbc, Ccs and the real part of the input impedance from an AC run at 20 GHz at each bias; VBE of a diode-connected device from 15.6 µA to 4 mA per emitter at -40 °C, 27 °C and 125 °C
    * - sg13_lv_nmos, L = 1 µm and 2 µm
      - drain current per µm of width of a diode-connected device against VGS, and the threshold extrapolated from sqrt(Id) at VDS = 1.0 V
    * - rppd, rsil
      - sheet resistance, width bias and head resistance at -40 °C, 27 °C and 125 °C, fitted to four drawn shapes, and the rppd capacitance per µm² and per µm of edge
    * - unit tail
-     - the current of one tail of the master's geometry, with its drain at 1.0 V, on the committed cml_bias at the corner's VCC and temperature
+     - the current of one tail of the master's geometry, with its drain at 0.85 V, on the committed cml_bias at the corner's VCC and temperature
 
 Every npn13G2 point at 125 °C converges only after ngspice's gmin stepping. The driver accepts a point whose fallback ends in a solution, and stops on any analysis that ngspice gives up.
 
@@ -39,13 +39,15 @@ Rules
    * - R_L
      - ΔV / I at tt, with ΔV = 300 mV
    * - Drop resistor
-     - 600 mV / I at tt
+     - V_drop / I at tt, where V_drop puts the tail's drain at the master's drain, two VBE under VCC (see below)
    * - Nx
      - the smallest Nx whose peak-fT current, times 0.8, holds I at both corners
    * - rppd width
      - wide enough for one row of head contacts at 0.15 mA each, for 1.2 mA per µm in the body, and at least 2.0 µm for matching; the length is then set for the resistance from the tt sheet, width bias and head resistance of the table
 
-The chosen overdrive is 0.58 V above the extrapolated threshold (0.231 V at tt), so VGS is 0.807 V and the density J is 52.7 µA/µm. At that point a 1.0 mA master and a 1 mA tail fit eight 2.4 µm fingers in the row. The mirror's master in cml_bias follows the same rule for its 1.0 mA unit current, and the simple reference's resistor is (VCC - VGS) / 1.0 mA with the VGS of the table.
+The chosen overdrive is 0.58 V above the extrapolated threshold (0.231 V at tt), so VGS is 0.807 V and the density J is 52.7 µA/µm. At that point a 1.0 mA master and a 1 mA tail fit eight 2.4 µm fingers in the row. The mirror's master in cml_bias follows the same rule for its 1.0 mA unit current.
+
+The master's drain is the emitter node of the bandgap core in cml_bias, VCC - VBE(QD) - VBE(Q2), which is where the tail of a two-level cell sits. A single-level tail sits at VCC - VBE(pair) - V_drop, so the drop resistor takes V_drop = VBE(QD) + VBE(Q2) - VBE(pair), each from the table at tt and 27 °C at its own current (QD at the reference resistor's current, Q2 at a core branch, the pair at the tail current). This is 0.793 V at 0.869 mA, where 600 mV stood before, and it keeps the mirror's error from a VDS difference small. cml_bias itself is sized as the Bias reference note describes.
 
 Delay model
 -----------

@@ -160,8 +160,8 @@ proc device::interpolate {curve x column {log 0}} {
     set previous [lindex $curve 0]
     foreach row [lrange $curve 1 end] {
         if {$x <= [lindex $row 0]} {
-            set x0 [lindex $previous 0]
-            set x1 [lindex $row 0]
+            set x0 [expr {double([lindex $previous 0])}]
+            set x1 [expr {double([lindex $row 0])}]
             if {$log} {
                 set share [expr {log($x / $x0) / log($x1 / $x0)}]
             } else {

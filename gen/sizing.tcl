@@ -3,14 +3,30 @@
 namespace eval sizing {
     # design point of every CML gate
     variable swing_mv     300.0
-    variable drop_mv      600.0
     variable ft_share     0.8
 
     # tail mirror, at this overdrive over the extrapolated threshold
     variable overdrive    0.58
     variable tail_length  1.0
     variable unit_ma      1.0
-    variable ref_segments 2
+
+    # bandgap reference of cml_bias: emitter ratio of the core, and the temperatures
+    # at which its current is held equal
+    variable ratio        8
+    variable flat_temps   {-40 125}
+
+    # drop across each core collector resistor, and the loop's fixed resistors in ohm
+    variable collector_v  0.25
+    variable loop_load    7000.0
+    variable follower     2700.0
+    variable latch        500.0
+
+    # loop pair tail as a share of the master, and the loop's compensation capacitor
+    variable loop_share   0.2
+    variable cap          {w 40.0 l 6.0 ng 8}
+
+    # width of the loop's resistors, whose matching sets only the loop's offset
+    variable loop_width   1.0
 
     # share of a delay target that the estimate may use
     # The estimate read 5.4 % fast against the extracted cml_buf at ss, so the pick keeps 6 % in hand.
@@ -110,14 +126,10 @@ proc sizing::tail_nmos {current_ma} {
     error "sizing: no even finger count draws a $width um tail on the grid"
 }
 
-# Return the mirror's master, the simple reference's VGS and its resistance
+# Return the mirror's master, the unit tail at the chosen overdrive
 proc sizing::master {} {
     variable unit_ma
-    variable tail_length
-    set master [tail_nmos $unit_ma]
-    set vgs [device::nmos_vgs tt $tail_length [expr {$unit_ma * 1000.0 / [dict get $master w]}]]
-    set vcc [device::get tt vcc]
-    return [dict create nmos $master vgs $vgs ref_ohm [expr {($vcc - $vgs) / $unit_ma * 1000.0}]]
+    return [dict create nmos [tail_nmos $unit_ma]]
 }
 
 # Return the tail current that a tail of this width draws at a corner
@@ -213,10 +225,19 @@ proc sizing::estimate {sizes corner load_ff fanout} {
         input_ff $input own_ff $own total_ff $total output_ps $output base_ps $base transit_ps $transit]
 }
 
+# Return the drop that puts a single-level tail's drain where the master's drain sits
+# The master's drain is two VBE under VCC (QD at the reference current, Q2 at a core branch),
+# and the tail's drain is one VBE of the pair at the tail current and the drop under VCC.
+proc sizing::drop_v {current_ma} {
+    set core [bandgap]
+    set temp [device::get tt temp]
+    set ref_ma [expr {[dict get $core vbe] / [dict get $core ref_ohm] * 1000.0}]
+    return [expr {[device::vbe tt 1 $temp $ref_ma] + [dict get $core vbe] - [device::vbe tt 1 $temp $current_ma]}]
+}
+
 # Size a single-level gate for a grid current
 proc sizing::single_level {current_ma} {
     variable swing_mv
-    variable drop_mv
     set tail [tail_nmos $current_ma]
     set corners {}
     foreach corner $device::corners {
@@ -224,8 +245,8 @@ proc sizing::single_level {current_ma} {
     }
     set actual [dict get $corners tt]
     set nx [npn_nx $corners]
-    set load [rppd [expr {$swing_mv / $actual}] $actual]
-    set drop [rppd [expr {$drop_mv / $actual}] $actual]
+    set load [rppd [expr {$swing_mv / $actual}] [format %.4f $actual]]
+    set drop [rppd [expr {[drop_v $actual] * 1000.0 / $actual}] [format %.4f $actual]]
     return [dict create grid_ma $current_ma tail_ma [format %.4f $actual] \
         corner_ma [dict map {corner value} $corners {format %.4f $value}] \
         swing_mv $swing_mv nx $nx load $load drop $drop tail $tail]
@@ -287,14 +308,102 @@ proc sizing::cml_buf {target} {
     return [dict merge [dict create cell cml_buf] $target [dict create goal_ps [format %.3f $goal]] $sizes]
 }
 
-# Size cml_bias with the simple reference, a resistor from VCC into the master
+# Return the thermal voltage at a temperature in degC
+proc sizing::thermal {celsius} {
+    return [expr {8.617333e-5 * ($celsius + 273.15)}]
+}
+
+# Return an rppd of a fixed width for a resistance
+proc sizing::rppd_fixed {ohm width current_ma} {
+    set width [template::snap $width]
+    set length [rppd_length $ohm $width]
+    return [dict create w $width l $length contacts [width_contacts $width] ohm [format %.1f $ohm] ma $current_ma]
+}
+
+# Return the ΔVBE of the core, Q2 at a branch current against one of the N devices of Q1
+proc sizing::delta_vbe {celsius branch_ma} {
+    variable ratio
+    return [expr {[device::vbe tt 1 $celsius $branch_ma] - [device::vbe tt 1 $celsius [expr {$branch_ma / $ratio}]]}]
+}
+
+# Solve the bandgap core at tt for R_ref and R_1
+# The master carries VBE2 / R_ref + 2 ΔVBE / R_1: the core's two branches at equal currents
+# of ΔVBE / R_1, and R_ref across the VBE of the single transistor Q2. ΔVBE comes from the
+# table, because the kit's npn13G2 gives about 1.1 times VT ln N at these currents. Both
+# resistors are rppd of one sheet, so each term scales with the sheet at its temperature.
+# The sums are held at the unit current at the table's temperature and equal at the two
+# flat temperatures.
+proc sizing::bandgap {} {
+    variable unit_ma
+    variable ratio
+    variable flat_temps
+    set nominal [device::get tt temp]
+    set sheet0 [dict get [rppd_model tt $nominal] sheet]
+    set branch [expr {$unit_ma / 8.0}]
+    for {set pass 0} {$pass < 8} {incr pass} {
+        set rows {}
+        foreach celsius [list $nominal {*}$flat_temps] {
+            set scale [expr {[dict get [rppd_model tt $celsius] sheet] / $sheet0}]
+            set a [expr {[device::vbe tt 1 $celsius $branch] / $scale}]
+            set b [expr {2.0 * [delta_vbe $celsius $branch] / $scale}]
+            lappend rows [list $a $b]
+        }
+        lassign $rows r0 r1 r2
+        lassign $r0 a0 b0
+        set a1 [expr {[lindex $r1 0] - [lindex $r2 0]}]
+        set b1 [expr {[lindex $r1 1] - [lindex $r2 1]}]
+        set det [expr {$a0 * $b1 - $b0 * $a1}]
+        if {abs($det) < 1e-12} {
+            error "sizing: the bandgap core has no solution at a ratio of $ratio"
+        }
+        set g_ref [expr {$unit_ma * $b1 / $det}]
+        set g_1 [expr {-$unit_ma * $a1 / $det}]
+        if {$g_ref <= 0 || $g_1 <= 0} {
+            error "sizing: the bandgap core needs a negative resistor at a ratio of $ratio"
+        }
+        set branch [expr {[delta_vbe $nominal $branch] * $g_1}]
+    }
+    set ref_ohm [expr {1000.0 / $g_ref}]
+    set r1_ohm [expr {1000.0 / $g_1}]
+    set vbe [device::vbe tt 1 $nominal $branch]
+    set delta [delta_vbe $nominal $branch]
+    set vref [expr {$vbe + 2.0 * $ref_ohm / $r1_ohm * $delta}]
+    return [dict create ref_ohm $ref_ohm r1_ohm $r1_ohm branch_ma $branch vbe $vbe delta $delta vref $vref]
+}
+
+# Size cml_bias: a bandgap core whose current sets the master of the tail mirror
 proc sizing::cml_bias {target} {
     variable unit_ma
-    variable ref_segments
-    set master [master]
-    set total [dict get $master ref_ohm]
-    set segment [rppd [expr {$total / $ref_segments}] $unit_ma]
-    return [dict create cell cml_bias tail_ma $unit_ma ref_ohm [format %.1f $total] \
-        master_vgs [format %.4f [dict get $master vgs]] segments $ref_segments ref $segment \
-        master [dict get $master nmos]]
+    variable ratio
+    variable collector_v
+    variable loop_load
+    variable follower
+    variable latch
+    variable loop_share
+    variable cap
+    variable loop_width
+    variable tail_length
+    set core [bandgap]
+    set branch [dict get $core branch_ma]
+    set ref_ma [format %.4f [expr {$unit_ma - 2.0 * $branch}]]
+    set branch_ma [format %.4f $branch]
+    set master [dict get [master] nmos]
+
+    # loop pair tail, a share of the master on the same pitch
+    set step $::template::pitch
+    set width [expr {max(2, int(round($loop_share * [dict get $master w] / $step / 2.0)) * 2) * $step}]
+    set loop_tail [dict create w [format %.2f $width] l $tail_length ng 2]
+    set loop_ma [expr {$unit_ma * $width / [dict get $master w]}]
+
+    return [dict create cell cml_bias tail_ma $unit_ma ratio $ratio \
+        vref_v [format %.4f [dict get $core vref]] vbe_v [format %.4f [dict get $core vbe]] \
+        delta_v [format %.4f [dict get $core delta]] \
+        branch_ma $branch_ma \
+        ref [rppd [dict get $core ref_ohm] $ref_ma] \
+        delta [rppd [dict get $core r1_ohm] $branch_ma] \
+        collector [rppd [expr {$collector_v / $branch * 1000.0}] $branch_ma] \
+        load [rppd_fixed $loop_load $loop_width [format %.4f [expr {$loop_ma / 2.0}]]] \
+        follower [rppd_fixed $follower $loop_width [format %.4f [expr {0.9 / $follower * 1000.0}]]] \
+        latch [rppd $latch 0.1] \
+        master $master loop_tail $loop_tail cap $cap]
 }

@@ -33,8 +33,8 @@ library (weft_cml_ss) {
     variable_2 : total_output_net_capacitance ;
   }
   cell (cml_bias) {
-    area : 235.8720 ;
-    cell_leakage_power : 1880.2 ;
+    area : 2113.7760 ;
+    cell_leakage_power : 3396.0 ;
     pg_pin (VCC) {
       voltage_name : VCC ;
       pg_type : primary_power ;
@@ -51,14 +51,14 @@ library (weft_cml_ss) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 1604.8 ;
+    cell_leakage_power : 1851.8 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 1604.6 ;
+      value : 1851.6 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
-      value : 1604.9 ;
+      value : 1852.1 ;
     }
     pg_pin (VCC) {
       voltage_name : VCC ;
@@ -70,35 +70,35 @@ library (weft_cml_ss) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008393 ;
+      capacitance : 0.008835 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000498") ;
+          values ("-0.000667") ;
         }
         fall_power (scalar) {
-          values ("-0.000132") ;
+          values ("-0.000355") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.008393 ;
+      capacitance : 0.008835 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000498") ;
+          values ("-0.000667") ;
         }
         fall_power (scalar) {
-          values ("-0.000132") ;
+          values ("-0.000355") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.169818 ;
+      capacitance : 0.182479 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004044, 0.007869, 0.011604, 0.015409", \
-            "0.004295, 0.008008, 0.011792, 0.015544", \
-            "0.004522, 0.008285, 0.011968, 0.015754", \
-            "0.005154, 0.009388, 0.013221, 0.016912" ) ;
+            "0.004326, 0.008089, 0.011795, 0.015594", \
+            "0.004602, 0.008297, 0.012052, 0.015782", \
+            "0.004817, 0.008596, 0.012268, 0.016034", \
+            "0.005328, 0.009639, 0.013512, 0.017218" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005128, 0.00819, 0.01122, 0.01496", \
-            "0.005504, 0.008938, 0.01202, 0.01509", \
-            "0.005741, 0.009445, 0.01272, 0.01585", \
-            "0.006115, 0.010524, 0.01435, 0.0179" ) ;
+            "0.005027, 0.008149, 0.01132, 0.01518", \
+            "0.005409, 0.008894, 0.01207, 0.01531", \
+            "0.005658, 0.009413, 0.01277, 0.01601", \
+            "0.006084, 0.010548, 0.01444, 0.01805" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010667, 0.015855, 0.022945, 0.030534", \
-            "0.012731, 0.017274, 0.023774, 0.031044", \
-            "0.014534, 0.01889, 0.024832, 0.031756", \
-            "0.021371, 0.025101, 0.030187, 0.036061" ) ;
+            "0.01009, 0.015562, 0.02274, 0.030349", \
+            "0.011839, 0.016818, 0.023481, 0.030804", \
+            "0.013498, 0.018307, 0.024458, 0.031462", \
+            "0.020727, 0.024582, 0.029744, 0.035668" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005339, 0.010999, 0.01879, 0.0269", \
-            "0.007108, 0.011079, 0.01816, 0.02593", \
-            "0.008826, 0.012571, 0.01812, 0.02545", \
-            "0.01571, 0.019021, 0.02314, 0.02768" ) ;
+            "0.005615, 0.011811, 0.01968, 0.02768", \
+            "0.00748, 0.0119, 0.01932, 0.02703", \
+            "0.009301, 0.013276, 0.0194, 0.02679", \
+            "0.016589, 0.019985, 0.02426, 0.02898" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004044, 0.007869, 0.011604, 0.015409", \
-            "0.004295, 0.008008, 0.011792, 0.015544", \
-            "0.004522, 0.008285, 0.011968, 0.015754", \
-            "0.005154, 0.009388, 0.013221, 0.016912" ) ;
+            "0.004326, 0.008089, 0.011795, 0.015594", \
+            "0.004602, 0.008297, 0.012052, 0.015782", \
+            "0.004817, 0.008596, 0.012268, 0.016034", \
+            "0.005328, 0.009639, 0.013512, 0.017218" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005128, 0.00819, 0.01122, 0.01496", \
-            "0.005504, 0.008938, 0.01202, 0.01509", \
-            "0.005741, 0.009445, 0.01272, 0.01585", \
-            "0.006115, 0.010524, 0.01435, 0.0179" ) ;
+            "0.005027, 0.008149, 0.01132, 0.01518", \
+            "0.005409, 0.008894, 0.01207, 0.01531", \
+            "0.005658, 0.009413, 0.01277, 0.01601", \
+            "0.006084, 0.010548, 0.01444, 0.01805" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010667, 0.015855, 0.022945, 0.030534", \
-            "0.012731, 0.017274, 0.023774, 0.031044", \
-            "0.014534, 0.01889, 0.024832, 0.031756", \
-            "0.021371, 0.025101, 0.030187, 0.036061" ) ;
+            "0.01009, 0.015562, 0.02274, 0.030349", \
+            "0.011839, 0.016818, 0.023481, 0.030804", \
+            "0.013498, 0.018307, 0.024458, 0.031462", \
+            "0.020727, 0.024582, 0.029744, 0.035668" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005339, 0.010999, 0.01879, 0.0269", \
-            "0.007108, 0.011079, 0.01816, 0.02593", \
-            "0.008826, 0.012571, 0.01812, 0.02545", \
-            "0.01571, 0.019021, 0.02314, 0.02768" ) ;
+            "0.005615, 0.011811, 0.01968, 0.02768", \
+            "0.00748, 0.0119, 0.01932, 0.02703", \
+            "0.009301, 0.013276, 0.0194, 0.02679", \
+            "0.016589, 0.019985, 0.02426, 0.02898" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003849, 0.007691, 0.01145, 0.01525", \
-            "0.004004, 0.00773, 0.01153, 0.0153", \
-            "0.004136, 0.007911, 0.0116, 0.0154", \
-            "0.004383, 0.008627, 0.01247, 0.01617" ) ;
+            "0.004112, 0.007888, 0.01161, 0.01541", \
+            "0.004287, 0.007991, 0.01176, 0.01551", \
+            "0.004401, 0.008188, 0.01187, 0.01565", \
+            "0.004504, 0.008824, 0.01271, 0.01642" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005318, 0.008378, 0.011482, 0.015261", \
-            "0.005791, 0.009226, 0.0123, 0.015433", \
-            "0.006123, 0.009827, 0.013099, 0.016219", \
-            "0.006875, 0.011281, 0.015102, 0.018645" ) ;
+            "0.005228, 0.008348, 0.011591, 0.015483", \
+            "0.005715, 0.0092, 0.012371, 0.015673", \
+            "0.006066, 0.009822, 0.013174, 0.016403", \
+            "0.0069, 0.01136, 0.015244, 0.018853" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010662, 0.015848, 0.02294, 0.03052", \
-            "0.012653, 0.017268, 0.02376, 0.03103", \
-            "0.014447, 0.018887, 0.02482, 0.03175", \
-            "0.021333, 0.025041, 0.03014, 0.03606" ) ;
+            "0.010101, 0.015557, 0.02273, 0.03034", \
+            "0.011798, 0.016822, 0.02347, 0.03079", \
+            "0.013457, 0.018317, 0.02445, 0.03145", \
+            "0.020697, 0.024531, 0.0297, 0.03567" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005324, 0.01121, 0.01907, 0.027215", \
-            "0.007097, 0.011182, 0.018401, 0.026229", \
-            "0.008815, 0.012548, 0.018306, 0.025727", \
-            "0.015695, 0.019005, 0.023116, 0.027634" ) ;
+            "0.0056, 0.012012, 0.01993, 0.027962", \
+            "0.00747, 0.012039, 0.019539, 0.027287", \
+            "0.009292, 0.013237, 0.019594, 0.027022", \
+            "0.016573, 0.019965, 0.024235, 0.028973" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003849, 0.007691, 0.01145, 0.01525", \
-            "0.004004, 0.00773, 0.01153, 0.0153", \
-            "0.004136, 0.007911, 0.0116, 0.0154", \
-            "0.004383, 0.008627, 0.01247, 0.01617" ) ;
+            "0.004112, 0.007888, 0.01161, 0.01541", \
+            "0.004287, 0.007991, 0.01176, 0.01551", \
+            "0.004401, 0.008188, 0.01187, 0.01565", \
+            "0.004504, 0.008824, 0.01271, 0.01642" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005318, 0.008378, 0.011482, 0.015261", \
-            "0.005791, 0.009226, 0.0123, 0.015433", \
-            "0.006123, 0.009827, 0.013099, 0.016219", \
-            "0.006875, 0.011281, 0.015102, 0.018645" ) ;
+            "0.005228, 0.008348, 0.011591, 0.015483", \
+            "0.005715, 0.0092, 0.012371, 0.015673", \
+            "0.006066, 0.009822, 0.013174, 0.016403", \
+            "0.0069, 0.01136, 0.015244, 0.018853" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010662, 0.015848, 0.02294, 0.03052", \
-            "0.012653, 0.017268, 0.02376, 0.03103", \
-            "0.014447, 0.018887, 0.02482, 0.03175", \
-            "0.021333, 0.025041, 0.03014, 0.03606" ) ;
+            "0.010101, 0.015557, 0.02273, 0.03034", \
+            "0.011798, 0.016822, 0.02347, 0.03079", \
+            "0.013457, 0.018317, 0.02445, 0.03145", \
+            "0.020697, 0.024531, 0.0297, 0.03567" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005324, 0.01121, 0.01907, 0.027215", \
-            "0.007097, 0.011182, 0.018401, 0.026229", \
-            "0.008815, 0.012548, 0.018306, 0.025727", \
-            "0.015695, 0.019005, 0.023116, 0.027634" ) ;
+            "0.0056, 0.012012, 0.01993, 0.027962", \
+            "0.00747, 0.012039, 0.019539, 0.027287", \
+            "0.009292, 0.013237, 0.019594, 0.027022", \
+            "0.016573, 0.019965, 0.024235, 0.028973" ) ;
         }
       }
     }

@@ -33,8 +33,8 @@ library (weft_cml_tt) {
     variable_2 : total_output_net_capacitance ;
   }
   cell (cml_bias) {
-    area : 235.8720 ;
-    cell_leakage_power : 2498.6 ;
+    area : 2113.7760 ;
+    cell_leakage_power : 3794.7 ;
     pg_pin (VCC) {
       voltage_name : VCC ;
       pg_type : primary_power ;
@@ -51,14 +51,14 @@ library (weft_cml_tt) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 2150.1 ;
+    cell_leakage_power : 2147.1 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 2149.8 ;
+      value : 2146.7 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
-      value : 2150.4 ;
+      value : 2147.5 ;
     }
     pg_pin (VCC) {
       voltage_name : VCC ;
@@ -70,35 +70,35 @@ library (weft_cml_tt) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.007713 ;
+      capacitance : 0.007701 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000736") ;
+          values ("-0.000727") ;
         }
         fall_power (scalar) {
-          values ("-0.000202") ;
+          values ("-0.00029") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.007713 ;
+      capacitance : 0.007701 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000736") ;
+          values ("-0.000727") ;
         }
         fall_power (scalar) {
-          values ("-0.000202") ;
+          values ("-0.00029") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.182648 ;
+      capacitance : 0.190522 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003435, 0.005039, 0.006727, 0.010176, 0.01363", \
-            "0.003738, 0.005337, 0.006944, 0.010307, 0.013774", \
-            "0.003986, 0.005648, 0.007256, 0.010517, 0.013916", \
-            "0.004639, 0.006609, 0.008416, 0.011795, 0.015068" ) ;
+            "0.003503, 0.005095, 0.006774, 0.010205, 0.013645", \
+            "0.003808, 0.005401, 0.007002, 0.010355, 0.013809", \
+            "0.004044, 0.005704, 0.007309, 0.010564, 0.013955", \
+            "0.004639, 0.00661, 0.008418, 0.011796, 0.015065" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004151, 0.005647, 0.007062, 0.00983, 0.0132", \
-            "0.00445, 0.006096, 0.007628, 0.01057, 0.01341", \
-            "0.004632, 0.006395, 0.008012, 0.01109, 0.01407", \
-            "0.00488, 0.006964, 0.008859, 0.01233, 0.01558" ) ;
+            "0.004086, 0.005573, 0.00699, 0.00979, 0.01324", \
+            "0.004395, 0.006038, 0.007573, 0.01054, 0.01342", \
+            "0.004589, 0.006351, 0.007972, 0.01107, 0.01408", \
+            "0.004872, 0.006954, 0.008851, 0.01232, 0.01559" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009148, 0.011155, 0.013972, 0.020526, 0.027493", \
-            "0.010253, 0.012456, 0.015, 0.0211, 0.027822", \
-            "0.011423, 0.013487, 0.01614, 0.021861, 0.028313", \
-            "0.016738, 0.018507, 0.020595, 0.025612, 0.031432" ) ;
+            "0.00901, 0.011041, 0.013875, 0.02043, 0.027382", \
+            "0.009964, 0.01227, 0.014851, 0.020979, 0.027696", \
+            "0.011097, 0.013255, 0.015953, 0.021711, 0.028169", \
+            "0.016529, 0.018297, 0.02039, 0.025421, 0.031247" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004883, 0.006744, 0.009952, 0.01701, 0.02436", \
-            "0.006326, 0.008196, 0.010187, 0.01649, 0.02357", \
-            "0.007727, 0.009537, 0.011558, 0.01648, 0.02317", \
-            "0.01342, 0.014918, 0.016714, 0.02088, 0.02545" ) ;
+            "0.004864, 0.006775, 0.01017, 0.01731, 0.02457", \
+            "0.00634, 0.008257, 0.010323, 0.01687, 0.02389", \
+            "0.007765, 0.009619, 0.011699, 0.01685, 0.02354", \
+            "0.013493, 0.015011, 0.016833, 0.02105, 0.02567" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003435, 0.005039, 0.006727, 0.010176, 0.01363", \
-            "0.003738, 0.005337, 0.006944, 0.010307, 0.013774", \
-            "0.003986, 0.005648, 0.007256, 0.010517, 0.013916", \
-            "0.004639, 0.006609, 0.008416, 0.011795, 0.015068" ) ;
+            "0.003503, 0.005095, 0.006774, 0.010205, 0.013645", \
+            "0.003808, 0.005401, 0.007002, 0.010355, 0.013809", \
+            "0.004044, 0.005704, 0.007309, 0.010564, 0.013955", \
+            "0.004639, 0.00661, 0.008418, 0.011796, 0.015065" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004151, 0.005647, 0.007062, 0.00983, 0.0132", \
-            "0.00445, 0.006096, 0.007628, 0.01057, 0.01341", \
-            "0.004632, 0.006395, 0.008012, 0.01109, 0.01407", \
-            "0.00488, 0.006964, 0.008859, 0.01233, 0.01558" ) ;
+            "0.004086, 0.005573, 0.00699, 0.00979, 0.01324", \
+            "0.004395, 0.006038, 0.007573, 0.01054, 0.01342", \
+            "0.004589, 0.006351, 0.007972, 0.01107, 0.01408", \
+            "0.004872, 0.006954, 0.008851, 0.01232, 0.01559" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009148, 0.011155, 0.013972, 0.020526, 0.027493", \
-            "0.010253, 0.012456, 0.015, 0.0211, 0.027822", \
-            "0.011423, 0.013487, 0.01614, 0.021861, 0.028313", \
-            "0.016738, 0.018507, 0.020595, 0.025612, 0.031432" ) ;
+            "0.00901, 0.011041, 0.013875, 0.02043, 0.027382", \
+            "0.009964, 0.01227, 0.014851, 0.020979, 0.027696", \
+            "0.011097, 0.013255, 0.015953, 0.021711, 0.028169", \
+            "0.016529, 0.018297, 0.02039, 0.025421, 0.031247" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004883, 0.006744, 0.009952, 0.01701, 0.02436", \
-            "0.006326, 0.008196, 0.010187, 0.01649, 0.02357", \
-            "0.007727, 0.009537, 0.011558, 0.01648, 0.02317", \
-            "0.01342, 0.014918, 0.016714, 0.02088, 0.02545" ) ;
+            "0.004864, 0.006775, 0.01017, 0.01731, 0.02457", \
+            "0.00634, 0.008257, 0.010323, 0.01687, 0.02389", \
+            "0.007765, 0.009619, 0.011699, 0.01685, 0.02354", \
+            "0.013493, 0.015011, 0.016833, 0.02105, 0.02567" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003182, 0.004794, 0.006491, 0.00997, 0.01342", \
-            "0.003358, 0.004964, 0.006578, 0.00996, 0.01345", \
-            "0.00348, 0.005147, 0.006761, 0.01004, 0.01345", \
-            "0.003632, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
+            "0.003246, 0.004845, 0.006534, 0.00999, 0.01343", \
+            "0.003425, 0.005024, 0.006631, 0.01, 0.01348", \
+            "0.003536, 0.005201, 0.006811, 0.01008, 0.01348", \
+            "0.00363, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004406, 0.005905, 0.007319, 0.010139, 0.013564", \
-            "0.004831, 0.00648, 0.008012, 0.010948, 0.013803", \
-            "0.005137, 0.006902, 0.00852, 0.011589, 0.014563", \
-            "0.005881, 0.007964, 0.009858, 0.013321, 0.016572" ) ;
+            "0.004338, 0.005828, 0.007244, 0.010091, 0.013592", \
+            "0.004775, 0.00642, 0.007955, 0.010916, 0.013816", \
+            "0.005094, 0.006858, 0.008479, 0.011569, 0.014576", \
+            "0.005874, 0.007955, 0.00985, 0.013319, 0.016581" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009069, 0.011144, 0.01396, 0.02051, 0.02748", \
-            "0.010167, 0.012404, 0.014993, 0.02109, 0.02781", \
-            "0.011356, 0.013425, 0.016092, 0.02185, 0.0283", \
-            "0.016719, 0.018467, 0.02054, 0.02556, 0.0314" ) ;
+            "0.008952, 0.011041, 0.013869, 0.02042, 0.02737", \
+            "0.00991, 0.012233, 0.014855, 0.02097, 0.02769", \
+            "0.011051, 0.013208, 0.015917, 0.0217, 0.02816", \
+            "0.016508, 0.018258, 0.020339, 0.02536, 0.03121" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004881, 0.006806, 0.010167, 0.0173, 0.024687", \
-            "0.006327, 0.008192, 0.010227, 0.016743, 0.023877", \
-            "0.007729, 0.009536, 0.011551, 0.016676, 0.023452", \
-            "0.013414, 0.014918, 0.016715, 0.020868, 0.02544" ) ;
+            "0.004862, 0.006833, 0.010387, 0.017585, 0.024884", \
+            "0.006342, 0.008253, 0.010374, 0.01711, 0.02417", \
+            "0.007768, 0.009617, 0.01169, 0.017044, 0.023809", \
+            "0.013489, 0.015011, 0.016832, 0.021041, 0.025654" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003182, 0.004794, 0.006491, 0.00997, 0.01342", \
-            "0.003358, 0.004964, 0.006578, 0.00996, 0.01345", \
-            "0.00348, 0.005147, 0.006761, 0.01004, 0.01345", \
-            "0.003632, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
+            "0.003246, 0.004845, 0.006534, 0.00999, 0.01343", \
+            "0.003425, 0.005024, 0.006631, 0.01, 0.01348", \
+            "0.003536, 0.005201, 0.006811, 0.01008, 0.01348", \
+            "0.00363, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004406, 0.005905, 0.007319, 0.010139, 0.013564", \
-            "0.004831, 0.00648, 0.008012, 0.010948, 0.013803", \
-            "0.005137, 0.006902, 0.00852, 0.011589, 0.014563", \
-            "0.005881, 0.007964, 0.009858, 0.013321, 0.016572" ) ;
+            "0.004338, 0.005828, 0.007244, 0.010091, 0.013592", \
+            "0.004775, 0.00642, 0.007955, 0.010916, 0.013816", \
+            "0.005094, 0.006858, 0.008479, 0.011569, 0.014576", \
+            "0.005874, 0.007955, 0.00985, 0.013319, 0.016581" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009069, 0.011144, 0.01396, 0.02051, 0.02748", \
-            "0.010167, 0.012404, 0.014993, 0.02109, 0.02781", \
-            "0.011356, 0.013425, 0.016092, 0.02185, 0.0283", \
-            "0.016719, 0.018467, 0.02054, 0.02556, 0.0314" ) ;
+            "0.008952, 0.011041, 0.013869, 0.02042, 0.02737", \
+            "0.00991, 0.012233, 0.014855, 0.02097, 0.02769", \
+            "0.011051, 0.013208, 0.015917, 0.0217, 0.02816", \
+            "0.016508, 0.018258, 0.020339, 0.02536, 0.03121" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004881, 0.006806, 0.010167, 0.0173, 0.024687", \
-            "0.006327, 0.008192, 0.010227, 0.016743, 0.023877", \
-            "0.007729, 0.009536, 0.011551, 0.016676, 0.023452", \
-            "0.013414, 0.014918, 0.016715, 0.020868, 0.02544" ) ;
+            "0.004862, 0.006833, 0.010387, 0.017585, 0.024884", \
+            "0.006342, 0.008253, 0.010374, 0.01711, 0.02417", \
+            "0.007768, 0.009617, 0.01169, 0.017044, 0.023809", \
+            "0.013489, 0.015011, 0.016832, 0.021041, 0.025654" ) ;
         }
       }
     }

@@ -7,7 +7,8 @@ import pytest
 from conftest import ROOT
 from test_netlist import netlist, parse
 
-BENCHES = {"cml_buf": "benches/cml_buf.sp", "cml_bias": "benches/cml_bias.sp"}
+# cml_bias writes its decks from benches/cml_bias.tcl, whose own test checks its vectors
+BENCHES = {"cml_buf": "benches/cml_buf.sp"}
 
 # vectors of each device kind, as terminal pairs
 TERMINALS = {

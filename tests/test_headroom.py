@@ -68,7 +68,7 @@ def test_missing_size_file_fails(device_table, tmp_path):
 
 def test_garbled_table_fails(device_table, size_file, tmp_path):
     table = tmp_path / "table.tcl"
-    table.write_text(device_table.read_text().replace("vbe {-40 {0.25 ", "vbe {-40 {0.25x ", 1))
+    table.write_text(device_table.read_text().replace("vbe {-40 {0.01562 ", "vbe {-40 {0.01562x ", 1))
     result = headroom(table)
     assert result.returncode != 0
     assert "device table" in result.stderr

@@ -194,3 +194,52 @@ def test_table_of_another_master_fails(tmp_path, device_table):
     assert result.returncode != 0
     assert "unit tail was measured on a master" in result.stderr
     assert size_text is None
+
+
+# interpolation between whole-number table points
+
+
+def test_interpolation_between_whole_numbers(tmp_path, device_table):
+    result = tcl("device::interpolate {{1 0.5} {2 0.7} {3 0.9}} 2.5 1", tmp_path, device_table)
+    assert float(result.stdout) == pytest.approx(0.8, abs=1e-9)
+    result = tcl("device::interpolate {{1 0.5} {2 0.7} {3 0.9}} 2.4494897 1 1", tmp_path, device_table)
+    assert float(result.stdout) == pytest.approx(0.8, abs=1e-6)
+
+
+# the bandgap core of cml_bias
+
+
+def bandgap(folder, table):
+    result = tcl("sizing::bandgap", folder, table)
+    assert result.returncode == 0, result.stderr
+    return {key: float(number) for key, number in zip(*[iter(result.stdout.split())] * 2)}
+
+
+def test_bandgap_current_is_the_unit_at_tt(tmp_path, device_table):
+    core = bandgap(tmp_path, device_table)
+    current_ma = 1000.0 * (core["vbe"] / core["ref_ohm"] + 2.0 * core["delta"] / core["r1_ohm"])
+    assert current_ma == pytest.approx(1.0, abs=1e-3)
+    assert core["vref"] == pytest.approx(current_ma * core["ref_ohm"] / 1000.0, rel=1e-3)
+
+
+def test_bandgap_branch_carries_delta_vbe_over_r1(tmp_path, device_table):
+    core = bandgap(tmp_path, device_table)
+    assert core["branch_ma"] == pytest.approx(1000.0 * core["delta"] / core["r1_ohm"], rel=1e-3)
+
+
+def test_bandgap_hand_calculation(tmp_path, device_table):
+    """VBE of Q2 and ΔVBE of the 8 to 1 ratio give V_REF, within the table's ΔVBE over VT ln 8."""
+    core = bandgap(tmp_path, device_table)
+    thermal = 8.617333e-5 * 300.15
+    assert 1.0 < core["delta"] / (thermal * 2.0794415) < 1.2
+    assert 1.05 < core["vref"] < 1.30
+
+
+def test_drop_puts_the_tail_drain_at_two_vbe(tmp_path, device_table):
+    script = (
+        "set core [sizing::bandgap]; "
+        "set ref_ma [expr {[dict get $core vbe] / [dict get $core ref_ohm] * 1000.0}]; "
+        "expr {[sizing::drop_v 0.9] + [device::vbe tt 1 27 0.9] - [device::vbe tt 1 27 $ref_ma] - [dict get $core vbe]}"
+    )
+    result = tcl(script, tmp_path, device_table)
+    assert float(result.stdout) == pytest.approx(0.0, abs=1e-9)

@@ -1,6 +1,7 @@
 * unit tail current from cml_bias
 .lib cornerMOSlv.lib @MOS@
 .lib cornerRES.lib @RES@
+.lib cornerHBT.lib @HBT@
 .include @NETLIST@
 .temp @TEMP@
 .option seed=1 reltol=1e-5

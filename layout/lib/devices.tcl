@@ -170,23 +170,27 @@ proc weft::nmos_half {sized} {
     return [expr {[dict get $sized ng] * [nmos_pitch $sized] / 2.0 + $cont_cut / 2.0 + 0.07}]
 }
 
-# Place an sg13_lv_nmos at x y with gate contacts on top, widen its strips, and return its geometry
-proc weft::nmos {name x y sized} {
+# Place an sg13_lv_nmos at x y with gate contacts on top or bottom, widen its strips, and return its geometry
+proc weft::nmos {name x y sized {gate_side top}} {
     variable strip_metal
     set fingers [dict get $sized ng]
     if {$fingers % 2 != 0} {
         fail "$name has $fingers fingers, and the layout needs an even count to end in source strips"
     }
+    if {$gate_side ni {top bottom}} {
+        fail "$name asks for gate contacts on the $gate_side side"
+    }
     set finger [expr {[dict get $sized w] / $fingers}]
     set l [dict get $sized l]
-    set parameters [list w $finger l $l nf $fingers guard 0 topc 1 botc 0 \
+    set top_contacts [expr {$gate_side eq "top"}]
+    set parameters [list w $finger l $l nf $fingers guard 0 topc $top_contacts botc [expr {!$top_contacts}] \
         viagate 0 viasrc 0 viadrn 0 full_metal 1 ccols 1]
     set definition [generate sg13_lv_nmos $parameters]
     place $definition $name $x $y
     say [format "%s sg13_lv_nmos, %d fingers of w %g l %g at (%.3f, %.3f)" $name $fingers $finger $l $x $y]
 
     # Work out where the generator put the strips, every other one a source from the first
-    # It pulls Activ down 0.095 and puts the gate contacts 0.22 above it.
+    # It moves Activ 0.095 away from the gate contacts and puts them 0.22 beyond it.
     set pitch [nmos_pitch $sized]
     set half [nmos_half $sized]
     set strips {}
@@ -201,7 +205,8 @@ proc weft::nmos {name x y sized} {
             lappend drains $strip
         }
     }
-    set bottom [expr {$y - $finger / 2.0 - 0.095}]
+    set shift [expr {$top_contacts ? -0.095 : 0.095}]
+    set bottom [expr {$y - $finger / 2.0 + $shift}]
     set top [expr {$bottom + $finger}]
     set metal_bottom [expr {$bottom + 0.07}]
     set metal_top [expr {$top - 0.07}]
@@ -219,30 +224,44 @@ proc weft::nmos {name x y sized} {
     }
     say [format "%s has %d source and %d drain strips, %g um of Metal1 each, %d vias into each drain" \
         $name [llength $sources] [llength $drains] $strip_metal $vias]
-    return [dict create left [expr {$x - $half}] right [expr {$x + $half}] \
+    set geometry [dict create left [expr {$x - $half}] right [expr {$x + $half}] \
         bottom $bottom top $top strips $strips sources $sources drains $drains pitch $pitch \
         metal $strip_metal metal_bottom $metal_bottom metal_top $metal_top \
         gate [expr {$top + 0.22}] gate_half [expr {($l - 0.04) / 2.0}] poly_top [expr {$top + 0.37}]]
+    if {!$top_contacts} {
+        dict set geometry gate [expr {$bottom - 0.22}]
+        dict set geometry gate_side bottom
+        dict set geometry poly_top [expr {$top + 0.18}]
+        dict set geometry poly_bottom [expr {$bottom - 0.37}]
+    }
+    return $geometry
 }
 
 # Tie an npn13G2 ring to Metal1 on three sides and return the tie
-proc weft::npn_tie {x y} {
+# The bare side faces the collector wire: the top for an upright cell, the bottom for one placed upside down.
+proc weft::npn_tie {x y {bare top}} {
     variable npn_ring_outer
     variable npn_ring_width
     lassign $npn_ring_outer left bottom right top
+    if {$bare eq "bottom"} {
+        lassign [list [expr {-$top}] [expr {-$bottom}]] bottom top
+    } elseif {$bare ne "top"} {
+        fail "an npn13G2 ring has no $bare side to leave bare"
+    }
     set inset [expr {$npn_ring_width / 2.0}]
     set metal [expr {$npn_ring_width - 0.10}]
     set x1 [expr {$x + $left + $inset}]
     set x2 [expr {$x + $right - $inset}]
     set y1 [expr {$y + $bottom + $inset}]
     set y2 [expr {$y + $top - $inset}]
+    set tied [expr {$bare eq "top" ? $y1 : $y2}]
 
-    # Leave the top side bare for the collector wire
+    # Tie both columns and the side opposite the collector wire
     set count [tie_column $x1 $y1 $y2]
     incr count [tie_column $x2 $y1 $y2]
-    incr count [tie_row [expr {$x1 + $weft::cont_pitch}] [expr {$x2 - $weft::cont_pitch}] $y1]
+    incr count [tie_row [expr {$x1 + $weft::cont_pitch}] [expr {$x2 - $weft::cont_pitch}] $tied]
     vwire m1 $x1 [expr {$y1 - $metal / 2.0}] [expr {$y2 + $metal / 2.0}] $metal
     vwire m1 $x2 [expr {$y1 - $metal / 2.0}] [expr {$y2 + $metal / 2.0}] $metal
-    hwire m1 [expr {$x1 - $metal / 2.0}] [expr {$x2 + $metal / 2.0}] $y1 $metal
-    return [dict create contacts $count left $x1 right $x2 bottom $y1 metal $metal]
+    hwire m1 [expr {$x1 - $metal / 2.0}] [expr {$x2 + $metal / 2.0}] $tied $metal
+    return [dict create contacts $count left $x1 right $x2 bottom $y1 top $y2 metal $metal]
 }

@@ -124,7 +124,42 @@ proc weft::join_gates {mos {reach {}}} {
         set last [expr {max($last, $reach)}]
     }
     set bottom [expr {[dict get $mos gate] - 0.08}]
+    if {[dict exists $mos gate_side] && [dict get $mos gate_side] eq "bottom"} {
+        set bottom [expr {[dict get $mos gate] - 0.14}]
+    }
     set top [expr {$bottom + 0.22}]
     rect m1 $first $bottom $last $top
     return [list $first $bottom $last $top]
+}
+
+# Paint a stack of cuts between the given metals at x y, with a pad on each metal, and return the cuts in each layer
+proc weft::stack {x y metals {columns 1} {rows 1} {pad 0.40}} {
+    variable via_cut
+    variable via_pitch
+    set across [expr {($columns - 1) * $via_pitch + $pad}]
+    set along [expr {($rows - 1) * $via_pitch + $pad}]
+    foreach metal $metals {
+        centred $metal $x $y $across $along
+    }
+    set order {m1 via1 m2 via2 m3 via3 m4}
+    foreach lower [lrange $metals 0 end-1] upper [lrange $metals 1 end] {
+        set level [lsearch -exact $order $lower]
+        set cut [lindex $order [expr {$level + 1}]]
+        if {$level < 0 || [lindex $order [expr {$level + 2}]] ne $upper} {
+            fail "no single cut joins $lower to $upper"
+        }
+        for {set i 0} {$i < $columns} {incr i} {
+            for {set j 0} {$j < $rows} {incr j} {
+                centred $cut [expr {$x + ($i - ($columns - 1) / 2.0) * $via_pitch}] \
+                    [expr {$y + ($j - ($rows - 1) / 2.0) * $via_pitch}] $via_cut $via_cut
+            }
+        }
+    }
+    return [expr {$columns * $rows}]
+}
+
+# Name a net inside the cell with a label on its metal, without making it a port
+proc weft::net_label {net layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $net c $layer
 }

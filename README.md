@@ -8,7 +8,7 @@ A Tcl generator sizes each cell, writes its xschem schematic, and draws its layo
 
 | Cell | Function | Status |
 |---|---|---|
-| cml_bias | VBN for every tail in the row (resistor reference into the mirror's master) | drawn and clean in DRC, abutment and LVS, with LEF, Liberty and Verilog views; within its NMOS voltage limit with 16 tails on VBN; its tail-current and loop rows wait for the bandgap reference |
+| cml_bias | VBN for every tail in the row, from a bandgap reference whose regulation loop sets the master's current to V_REF / R_ref | drawn and clean in DRC, abutment and LVS, with LEF, Liberty and Verilog views; holds 16 unit tails within its tail-current, loop and NMOS voltage rows, started from VCC ramps of 1 µs and 1 ns |
 | cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | sized by the delay model for two cml_buf and 20 fF on each leg; drawn and clean in DRC, abutment and LVS; characterised at tt and ss after extraction, with LEF, Liberty and Verilog views; within its voltage limits, swing bounds and 15 ps delay |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
@@ -96,7 +96,7 @@ The Liberty views describe every pin of a pair as its own pin. Delays run from t
 
 ## Benches
 
-The specification benches are ngspice decks under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. Each deck takes the cells from power-up through an idle input to switching at L1. The cml_buf deck prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. To run one bench on the cells that `make` has built:
+The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from power-up through an idle input to switching at L1. It prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. It writes the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. benches/cml_bias.tcl writes and runs the decks of cml_bias: the start-up from VCC ramps of 1 µs and 1 ns with 16 unit tails on VBN, whose currents give the tail error, and an AC run with the loop broken at the master's gate, which gives the phase margin. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
 
     signoff sim signoff/weft_cml.toml cml_buf
     signoff sim signoff/weft_cml.toml cml_buf --schematic
