@@ -117,22 +117,24 @@ Cells on the template
      - rppd heads
      - Closest TRANS to a side edge
    * - cml_bias
-     - 12.48 µm
-     - 26
-     - RR1, RR2: 7 contacts each for 1.0 mA
-     - no npn13G2
+     - 111.84 µm
+     - 233
+     - RREF: 6 contacts for 0.70 mA; R1, RC1, RC2, RX: 6 contacts each for 0.15 mA or less; RL1, RL2, RF: 3 contacts each for 0.33 mA or less
+     - 1.27 µm
    * - cml_buf
      - 19.20 µm
      - 40
      - RL1, RL2, RD: 7 contacts each for 1.0 mA
      - 4.25 µm
 
-The contact counts and TRANS distances were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30. Its CI run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original.
+The contact counts and TRANS distances of cml_buf were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30. Its CI run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original. The cml_bias row gives the bandgap reference of commit f538574: its contact counts are those of its size file, which the layout script checks against Magic's rppd heads, and its TRANS distance was measured on its layout while it was drawn.
+
+cml_bias holds all 19 npn13G2 in one row under VCC, sharing ring sides: QX, QL1, QL2, QS1 and QS2 on the left, the core in the middle (QDUM1, four Q1, Q2, four Q1, QDUM2, mirrored about Q2), and QF, QST and QD on the right. Cells whose collector is VCC stand upright and run their collector into the rail. The core, the dummies and QX stand upside down, so that their collectors face a channel of Metal2 tracks under the row (C1, C2, D, O1 and T), and their rings are tied on three sides. The base line B runs on Metal2 over their base cuts, and P on Metal2 inside the rings. Below the channel lie MT, RX and the loop resistors on the left, MC under the core, and MM with RREF, R1 and RF on the right. RC1 and RC2 stand end to end in one line, mirrored about the QS pair, because the height leaves no room for two 2 µm bodies side by side. Every internal net is labelled, so the extracted netlist keeps the schematic's names. The row needs 233 sites, and 232 would break the pSD keep-out at a side edge.
 
 Current paths
 ~~~~~~~~~~~~~
 
-Both cells carry a 1.0 mA tail current. The table gives the narrowest drawn width, or the cut count, of each path that carries it, read with KLayout from build/gds/CELL.gds of the same commit, against the limits above. The npn13G2 ring tie, the VBN strap, the gate bars and the pin vias carry no DC current and are left out, and so does the wiring inside the kit's npn13G2 cell.
+cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table gives the narrowest drawn width, or the cut count, of each path that carries it, read with KLayout from build/gds/CELL.gds of the same commit, against the limits above. The npn13G2 ring tie, the VBN strap, the gate bars and the pin vias carry no DC current and are left out, and so does the wiring inside the kit's npn13G2 cell.
 
 .. list-table::
    :header-rows: 1
@@ -180,16 +182,30 @@ Both cells carry a 1.0 mA tail current. The table gives the narrowest drawn widt
      - 0.25 mA
      - 0.30 mA
    * - cml_bias
-     - VCC feed into RR1, join of RR1 and RR2
-     - Metal1
-     - 2.20 µm
-     - 1.0 mA
-     - 1.1 mA
+     - QD's emitter to RREF
+     - Metal3, and each cut layer on the way
+     - 1.00 µm, 4 cuts
+     - 0.70 mA
+     - 1.0 mA, 0.8 mA
    * - cml_bias
-     - RR2 head into Metal2, and its drop to the master
-     - Via1, Metal2
-     - 10 cuts, 1.40 µm
+     - RREF's D head into Metal2
+     - Via1
+     - 4 cuts
+     - 0.70 mA
+     - 0.8 mA
+   * - cml_bias
+     - drain bus of MM
+     - Metal2
+     - 1.00 µm
      - 1.0 mA
-     - 2.0 mA, 1.4 mA
+     - 1.0 mA
+   * - cml_bias
+     - paths of 0.2 mA to 0.33 mA (loop pair, follower, RF)
+     - Metal1, and each cut layer
+     - 0.80 µm on RF, 2 cuts
+     - 0.33 mA
+     - 0.4 mA
+
+The cml_bias rows are the widths and cut counts that layout/cml_bias.tcl draws, against the currents of the schematic at tt.
 
 Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair and its emitter jog sit 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.816 mA in cml_buf, within the same limits. cml_bias keeps its 1.0 mA, and its master is eight 2.40 µm fingers in place of eight 2.50 µm fingers.

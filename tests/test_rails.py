@@ -9,7 +9,7 @@ from conftest import ROOT, kit_environment
 SCRIPT = ROOT / "block" / "rails.tcl"
 CASES = ROOT / "tests" / "cases" / "block"
 RATING_MA = 2.77
-WIDTH = {"cml_buf": 19.20, "cml_bias": 12.48}
+WIDTH = {"cml_buf": 19.20, "cml_bias": 111.84}
 ROW_Y = {0: (0, "N"), 1: (18900, "FS")}
 
 
@@ -141,12 +141,14 @@ def test_worst_segment_does_not_depend_on_order(tmp_path, order):
     # Each cell sits at the middle of its own segment, so each strap takes half its current
     write_char(tmp_path / "char", {"cml_buf": 1.0, "cml_bias": 6.0})
     masters = ["cml_bias", "cml_buf"] if order == "bias first" else ["cml_buf", "cml_bias"]
-    cells = [centred(f"cell{i}", master, centre, 0) for i, (master, centre) in enumerate(zip(masters, [35.0, 85.0]))]
-    block = write_block(tmp_path / "order.def", cells, vcc_straps=[10.0, 60.0, 110.0], vee_straps=[14.0, 64.0, 114.0])
+    cells = [centred(f"cell{i}", master, centre, 0) for i, (master, centre) in enumerate(zip(masters, [70.0, 190.0]))]
+    block = write_block(
+        tmp_path / "order.def", cells, vcc_straps=[10.0, 130.0, 250.0], vee_straps=[14.0, 134.0, 254.0], width=260.0
+    )
     result = run_rails(block, tmp_path / "char", tmp_path / "size")
     rail = [row for row in segments(result.stdout) if row[0] == "VCC"]
-    bias_segment = (10.0, 60.0) if order == "bias first" else (60.0, 110.0)
-    buf_segment = (60.0, 110.0) if order == "bias first" else (10.0, 60.0)
+    bias_segment = (10.0, 130.0) if order == "bias first" else (130.0, 250.0)
+    buf_segment = (130.0, 250.0) if order == "bias first" else (10.0, 130.0)
     assert rail[0][2:4] == bias_segment
     assert rail[0][4] == pytest.approx(3.0, abs=1e-4)
     assert [row[4] for row in rail if row[2:4] == buf_segment] == [pytest.approx(0.5, abs=1e-4)]
@@ -160,7 +162,7 @@ def test_size_file_stands_in_for_a_missing_characterisation(tmp_path):
     result = run_rails(CASES / "rails_chain.def", tmp_path / "char", tmp_path / "size")
     assert result.returncode == 0, result.stdout
     assert "cml_buf draws 0.7500 mA from the size file's tail current" in result.stdout
-    assert ("VCC", 18.9, 0.0, 10.0, 1.25) in segments(result.stdout)
+    assert ("VCC", 18.9, 110.0, 249.6, 1.25) in segments(result.stdout)
 
 
 def test_odb_input_gives_the_same_segments(tmp_path):

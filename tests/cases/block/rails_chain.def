@@ -1,21 +1,21 @@
-# Test input for tests/test_rails.py: two flipped rows with one cml_bias, two cml_buf and Metal5 straps
+# Test input for tests/test_rails.py: two flipped rows with two cml_buf between the straps, one cml_bias right of them, and Metal5 straps
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 DESIGN rails_chain ;
 UNITS DISTANCE MICRONS 1000 ;
-DIEAREA ( 0 0 ) ( 120000 37800 ) ;
-ROW row0 weft_cml 0 0 N DO 250 BY 1 STEP 480 0 ;
-ROW row1 weft_cml 0 18900 FS DO 250 BY 1 STEP 480 0 ;
+DIEAREA ( 0 0 ) ( 250000 37800 ) ;
+ROW row0 weft_cml 0 0 N DO 520 BY 1 STEP 480 0 ;
+ROW row1 weft_cml 0 18900 FS DO 520 BY 1 STEP 480 0 ;
 COMPONENTS 3 ;
-- bias0 cml_bias + PLACED ( 0 0 ) N ;
+- bias0 cml_bias + PLACED ( 120000 0 ) N ;
 - buf0 cml_buf + PLACED ( 24000 0 ) N ;
 - buf1 cml_buf + PLACED ( 60000 18900 ) FS ;
 END COMPONENTS
 SPECIALNETS 2 ;
 - VCC ( * VCC ) + USE POWER
-  + ROUTED Metal1 2400 + SHAPE FOLLOWPIN ( 0 18900 ) ( 120000 18900 )
-  NEW Metal3 2400 + SHAPE FOLLOWPIN ( 0 18900 ) ( 120000 18900 )
+  + ROUTED Metal1 2400 + SHAPE FOLLOWPIN ( 0 18900 ) ( 250000 18900 )
+  NEW Metal3 2400 + SHAPE FOLLOWPIN ( 0 18900 ) ( 250000 18900 )
   NEW Metal5 2000 + SHAPE STRIPE ( 10000 0 ) ( 10000 37800 )
   NEW Metal5 2000 + SHAPE STRIPE ( 110000 0 ) ( 110000 37800 )
   NEW Metal3 0 + SHAPE STRIPE ( 10000 18900 ) Via3_YX
@@ -23,10 +23,10 @@ SPECIALNETS 2 ;
   NEW Metal3 0 + SHAPE STRIPE ( 110000 18900 ) Via3_YX
   NEW Metal4 0 + SHAPE STRIPE ( 110000 18900 ) Via4_YX ;
 - VEE ( * VEE ) + USE GROUND
-  + ROUTED Metal1 2400 + SHAPE FOLLOWPIN ( 0 0 ) ( 120000 0 )
-  NEW Metal3 2400 + SHAPE FOLLOWPIN ( 0 0 ) ( 120000 0 )
-  NEW Metal1 2400 + SHAPE FOLLOWPIN ( 0 37800 ) ( 120000 37800 )
-  NEW Metal3 2400 + SHAPE FOLLOWPIN ( 0 37800 ) ( 120000 37800 )
+  + ROUTED Metal1 2400 + SHAPE FOLLOWPIN ( 0 0 ) ( 250000 0 )
+  NEW Metal3 2400 + SHAPE FOLLOWPIN ( 0 0 ) ( 250000 0 )
+  NEW Metal1 2400 + SHAPE FOLLOWPIN ( 0 37800 ) ( 250000 37800 )
+  NEW Metal3 2400 + SHAPE FOLLOWPIN ( 0 37800 ) ( 250000 37800 )
   NEW Metal5 2000 + SHAPE STRIPE ( 20000 0 ) ( 20000 37800 )
   NEW Metal5 2000 + SHAPE STRIPE ( 100000 0 ) ( 100000 37800 )
   NEW Metal3 0 + SHAPE STRIPE ( 20000 0 ) Via3_YX
