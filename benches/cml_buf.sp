@@ -1,10 +1,12 @@
 * cml_buf stress, swing, delay and sensitivity bench
 
-* supply ramp from 0 V, then held at the corner's VCC
-Vcc VCC 0 PWL(0 0 2n {vdd})
+* supply at the corner's VCC from the start
+* The bandgap reference settles about 20 ns after a fast power-up, so the cells that are measured
+* start from the operating point. benches/powerup.tcl runs the power-up in a deck of its own.
+Vcc VCC 0 DC {vdd}
 
-* inputs set below VCC, so both legs follow the ramp
-* Both legs sit at VCC through power-up, then idle at mid-swing, then switch at L1.
+* inputs set below VCC
+* Both legs sit at VCC, then idle at mid-swing, then switch at L1.
 Va VCC A PWL(0 0 3n 0 3.02n 0.15 5n 0.15 5.02n 0 6n 0 6.02n 0.3 7n 0.3 7.02n 0 8n 0 8.02n 0.3)
 Van VCC A_N PWL(0 0 3n 0 3.02n 0.15 5n 0.15 5.02n 0.3 6n 0.3 6.02n 0 7n 0 7.02n 0.3 8n 0.3 8.02n 0)
 
@@ -36,17 +38,25 @@ Czn Z_N 0 20f
 xnominal D D_N Z Z_N VBN VCC 0 delay_chain
 
 * chains at VCC + 5 % and VCC - 5 %, each with its own cml_bias on its supply
-Vcc_high VCC_HIGH 0 PWL(0 0 2n {1.05 * vdd})
+Vcc_high VCC_HIGH 0 DC {1.05 * vdd}
 xbias_vcc_high VBN_VCC_HIGH VCC_HIGH 0 cml_bias
 xvcc_high D_VCC_HIGH D_N_VCC_HIGH Z_VCC_HIGH Z_N_VCC_HIGH VBN_VCC_HIGH VCC_HIGH 0 delay_chain
-Vcc_low VCC_LOW 0 PWL(0 0 2n {0.95 * vdd})
+Vcc_low VCC_LOW 0 DC {0.95 * vdd}
 xbias_vcc_low VBN_VCC_LOW VCC_LOW 0 cml_bias
 xvcc_low D_VCC_LOW D_N_VCC_LOW Z_VCC_LOW Z_N_VCC_LOW VBN_VCC_LOW VCC_LOW 0 delay_chain
 
-* final supply levels, for the DC analyses
-.csparam vcc_dc = {vdd}
-.csparam vcc_high_dc = {1.05 * vdd}
-.csparam vcc_low_dc = {0.95 * vdd}
+* starting guesses for the operating points of the three references, at their nodes' values at 27 degC
+* Without them, a cold operating point of this deck at ss and 125 degC ends in gmin stepping
+* in the loop pair of cml_bias and fails. Each guess lies within about 0.15 V of the solution.
+.nodeset v(vbn)=0.84 v(xbias.o1)=1.65 v(xbias.o2)={vdd - 0.7} v(xbias.b)={vdd - 0.83}
++ v(xbias.d)={vdd - 1.62} v(xbias.p)={vdd - 1.56} v(xbias.s1)={vdd - 0.83} v(xbias.s2)={vdd - 0.83}
++ v(xbias.c1)={vdd - 1.08} v(xbias.c2)={vdd - 1.09} v(xbias.t)={vdd - 1.88} v(xbias.x)={vdd - 0.9}
+.nodeset v(vbn_vcc_high)=0.84 v(xbias_vcc_high.o1)=1.65 v(xbias_vcc_high.o2)={1.05 * vdd - 0.7} v(xbias_vcc_high.b)={1.05 * vdd - 0.83}
++ v(xbias_vcc_high.d)={1.05 * vdd - 1.62} v(xbias_vcc_high.p)={1.05 * vdd - 1.56} v(xbias_vcc_high.s1)={1.05 * vdd - 0.83} v(xbias_vcc_high.s2)={1.05 * vdd - 0.83}
++ v(xbias_vcc_high.c1)={1.05 * vdd - 1.08} v(xbias_vcc_high.c2)={1.05 * vdd - 1.09} v(xbias_vcc_high.t)={1.05 * vdd - 1.88} v(xbias_vcc_high.x)={1.05 * vdd - 0.9}
+.nodeset v(vbn_vcc_low)=0.84 v(xbias_vcc_low.o1)=1.65 v(xbias_vcc_low.o2)={0.95 * vdd - 0.7} v(xbias_vcc_low.b)={0.95 * vdd - 0.83}
++ v(xbias_vcc_low.d)={0.95 * vdd - 1.62} v(xbias_vcc_low.p)={0.95 * vdd - 1.56} v(xbias_vcc_low.s1)={0.95 * vdd - 0.83} v(xbias_vcc_low.s2)={0.95 * vdd - 0.83}
++ v(xbias_vcc_low.c1)={0.95 * vdd - 1.08} v(xbias_vcc_low.c2)={0.95 * vdd - 1.09} v(xbias_vcc_low.t)={0.95 * vdd - 1.88} v(xbias_vcc_low.x)={0.95 * vdd - 0.9}
 
 * chains on the nominal VBN plus the steps that move a tail by +10 % and -10 %
 * Take VBN through a unity VCVS, so that xbias keeps the load and settling time it has without these chains.
@@ -65,12 +75,6 @@ Vran VCC_REPLICA A_N_REPLICA DC 0.3
 xreplica A_REPLICA A_N_REPLICA Y_REPLICA Y_N_REPLICA VBN_REPLICA VCC_REPLICA 0 cml_buf
 
 .control
-* hold every supply at its final level for the DC analyses
-* A chain left at 0 V leaves nodes of its cml_bias floating, and at 125 degC the operating point then fails.
-alter vcc dc = $&vcc_dc
-alter vcc_high dc = $&vcc_high_dc
-alter vcc_low dc = $&vcc_low_dc
-
 * sweep the replica's VBN step from -100 mV to +100 mV in 1 mV
 * Search one DC sweep rather than bisect with op. Each sweep point starts from the one before,
 * where a cold op of this deck takes seconds at 125 degC.

@@ -1,18 +1,18 @@
 Specification benches
 =====================
 
-The benches are ngspice decks under benches/, one for each cell, which signoff runs on the extracted netlists at the tt and ss corners. The stress rows also run at 2.375 V and 2.625 V and at -40 °C and 125 °C within each corner. Each deck prints its figures as ``name = number``, and signoff judges them against the rows of the specification. You can run a bench while you work with ``signoff sim signoff/weft_cml.toml cml_buf``, and add ``--schematic`` to run it on the schematic netlists.
+The benches are ngspice benches under benches/, one for each cell, which signoff runs on the extracted netlists at the tt and ss corners. cml_buf has a deck, and cml_bias a Tcl script that writes and runs its decks. The stress rows also run at 2.375 V and 2.625 V and at -40 °C and 125 °C within each corner. Each deck prints its figures as ``name = number``, and signoff judges them against the rows of the specification. You can run a bench while you work with ``signoff sim signoff/weft_cml.toml cml_buf``, and add ``--schematic`` to run it on the schematic netlists.
 
 Stimulus
 --------
 
-Both decks share one transient of 9 ns, with a 1 ps time step on the ``tran`` line. Each input leg is set as an offset below VCC, so that it follows the supply through power-up as the output of an L1 driver does.
+The cml_buf deck runs one transient of 9 ns, with a 1 ps time step on the ``tran`` line, from the operating point at the corner's VCC, because the bandgap reference needs about 20 ns to settle after a fast power-up (Bias reference, Results). The power-up runs in a second deck, benches/cml_buf_powerup.sp, which benches/powerup.tcl runs after the first: the same cell under test, with its own cml_bias and the load of the delay row, on a supply that ramps from 0 V to the corner's VCC in 2 ns, for 30 ns with a 1 ps step. The script takes the models, temperature and parameters from the header of signoff's run deck, so both decks run at the same point, and it fails on any ngspice error. Each input leg is set as an offset below VCC, so that in the power-up deck it follows the supply through power-up as the output of an L1 driver does.
 
 .. list-table::
    :header-rows: 1
 
    * - Time
-     - VCC
+     - VCC in the power-up deck
      - A
      - A_N
    * - 0 to 2 ns
@@ -32,9 +32,9 @@ Both decks share one transient of 9 ns, with a 1 ps time step on the ``tran`` li
      - VCC, then VCC - 0.3 V, toggled every 1 ns
      - the complement of A
 
-Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference.
+Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference. The operating points of the first deck need starting guesses (``.nodeset``) for the internal nodes of each cml_bias, at their values at 27 °C. Without them ngspice ended in gmin stepping in the loop pair of cml_bias and failed at ss and 125 °C. With the power-up copy in the same deck at 0 V, the operating point failed at -40 °C, which is why the power-up has a deck of its own.
 
-The cml_buf deck also holds five delay chains. Each chain has its own ideal input pair, which follows its supply through the ramp, sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
+The cml_buf deck also holds five delay chains. Each chain has its own ideal input pair, which sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The cml_buf deck also holds five delay chains. Each chain has its own ideal inpu
      - VCC, with the cell under test of the stress rows
      - the cml_bias of the deck
    * - vcc_high, vcc_low
-     - VCC + 5 % and VCC - 5 %, each ramped from 0 V
+     - VCC + 5 % and VCC - 5 %
      - a cml_bias of its own on that supply
    * - vbn_high, vbn_low
      - VCC
@@ -71,7 +71,7 @@ Loads
      - the same as above
    * - cml_bias
      - one cml_bias
-     - 16 cml_buf on VBN, switching together, which is the fan-out that the bench states for the resistor reference
+     - 16 unit tails on VBN (sg13_lv_nmos of the master's geometry), 8 below a two-level replica and 8 below a single-level replica
 
 Measurements
 ------------
@@ -98,7 +98,7 @@ The deck writes the input and output differentials of every chain and the two ou
 
 The script fails on a missing file or vector, an unexpected header, a value that is not a finite number, too few time points, and a differential or leg that does not cross, or crosses more than once, in its window. tests/test_timing.py holds these cases, unequal edges in both orders, and a file of straight ramps whose crossings are worked out by hand in the test. With a 0.2 ps step in place of 1 ps, ``signoff sim --corner ss`` on the clone of commit 34d4111 gave a delay of 14.81 ps in place of 14.82 ps.
 
-For the stress rows, each deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test to stress.dat with ``wrdata``, at every time point of the transient. benches/stress.tcl runs after the deck, takes the largest magnitude of each vector over the whole run, and prints the largest over every vector of a group.
+For the stress rows, each cml_buf deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test with ``wrdata``, at every time point of the transient, the first to stress.dat and the power-up deck to powerup.dat. benches/stress.tcl runs on each file, takes the largest magnitude of each vector over the whole run, and prints the largest over every vector of a group, so each stress figure is printed twice and both are judged.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,27 @@ For the stress rows, each deck writes the terminal voltages of every npn13G2 and
    * - ``mos_max_v``
      - ``vgs_DEVICE``, ``vds_DEVICE`` and ``vgd_DEVICE`` of each sg13_lv_nmos
 
-The script fails on a missing file, a header that is not ``time`` and vector names, a vector of no group, a group with no vector, a row with a missing value, a value that is not a finite number, and a file with no time points. tests/test_benches.py checks that each deck writes every npn13G2 and sg13_lv_nmos of the committed schematic, across the right terminals.
+The script fails on a missing file, a header that is not ``time`` and vector names, a vector of no group, a group with no vector, a row with a missing value, a value that is not a finite number, and a file with no time points. tests/test_benches.py checks that both decks write every npn13G2 and sg13_lv_nmos of the committed schematic, across the right terminals. tests/test_powerup.py runs benches/powerup.tcl with a stand-in for ngspice: the largest magnitudes of a small vector file, the deck's header and body, an ngspice error line or exit status, a run deck without its cells, temperature or VCC, a body without a title and a garbled vector file, each of which must fail.
+
+cml_bias bench
+--------------
+
+benches/cml_bias.tcl runs once for each corner and point of the sweep. signoff gives it the extracted netlist, and it writes three decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Stimulus
+     - Figures
+   * - ramp_1us, ramp_1ns
+     - VCC from 0 V to the corner's VCC in 1 µs or in 1 ns, then held for 2 µs
+     - ``tail_error_pct``, the largest magnitude of I / 1.0 mA - 1 over the 32 tails of both runs at their last time point; ``tail_ma``, the mean tail current, and ``supply_ma``, the cell's own VCC current, both at the end of the 1 µs run; ``mos_max_v`` over both runs, ramps included, from benches/stress.tcl
+   * - loop
+     - the master's fingers opened at their gates, which a 1 GH inductor joins to VBN for DC and a 1 F capacitor feeds from an AC source, ``ac dec 20 1k 100G``
+     - ``phase_margin_deg``, 180° plus the phase of -v(VBN) / v(gate) at the least favourable unity-gain crossing; ``master_ma``, ``ref_ohm`` (R_ref as drawn, from the device table at the run's corner and temperature), ``vref_v`` (their product) and ``vbe_v`` (v(B) - v(D)) from the operating point
+
+A two-level replica is two diode-connected npn13G2 from a supply of their own, so that the tail's drain sits at VCC - 2 VBE at its own current. A single-level replica is one diode and an rppd of cml_buf's drop resistor. The script opens the netlist at every sg13_lv_nmos whose gate is on VBN and whose drain or source is on D, which are the master's fingers and nothing else, and fails if it finds none. A run that stops short or leaves no vector file counts as a tail error of 100 %, so a core that does not start fails the row. A loop with no unity-gain crossing, a gain below 0 dB at 1 kHz or a feedback of the wrong sense fails the bench. The ramp decks use Gear integration with reltol = 1e-4, because at the default setting ngspice stopped on a time step too small in the self-heating npn13G2 diodes on VCC. tests/test_bias_bench.py holds each figure's limits, worst cases in both orders, garbled and missing inputs, and a two-pole loop whose phase margin is worked out by hand in the test.
 
 Results
 -------

@@ -65,7 +65,7 @@ Q_be is the base-emitter charge of one fan-out transistor as its VBE rises by th
 cml_buf
 -------
 
-cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The pick keeps the estimate within 94 % of the target (14.10 ps), because the estimate read up to 5.4 % fast against the extracted layout at ss (below). C_wire is 2.5 fF, since the output legs cross the cell on Metal3 (Cell template, Signal pins) and Magic extracts 2.48 fF on Y and 2.42 fF on Y_N. The figures below come from ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22, and the size file that run wrote. That commit kept the estimate within 95 % of the target, which picks the same current.
+cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The pick keeps the estimate within 94 % of the target (14.10 ps), because the estimate read up to 5.4 % fast against the extracted layout at ss in the CI run of commit 5bfb34e. C_wire is 2.5 fF, since the output legs cross the cell on Metal3 (Cell template, Signal pins) and Magic extracts 2.48 fF on Y and 2.42 fF on Y_N. The figures below come from ``.ci/run`` on a fresh clone of commit @FINAL@ on 2026-12-23, and the size file that run wrote. The tail now mirrors the bandgap reference, so the table's unit tail at ss is 0.937 mA where the resistor reference gave 0.801 mA, and the ss tail current of the same grid point rose from 0.681 mA to 0.797 mA.
 
 .. list-table::
    :header-rows: 1
@@ -73,17 +73,17 @@ cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each
    * - Quantity
      - Value
    * - Grid current picked
-     - 0.85 mA (0.80 mA is estimated at 14.61 ps at ss)
+     - 0.85 mA (0.80 mA is estimated at 14.57 ps at ss)
    * - Tail current
-     - 0.867 mA at tt, 0.681 mA at ss
+     - 0.869 mA at tt, 0.797 mA at ss
    * - Tail NMOS
      - W = 16.32 µm in 8 fingers, L = 1 µm
    * - Nx
      - 1 (peak-fT current 2.62 mA at tt and 2.08 mA at ss)
    * - R_L
-     - rppd 2.00 µm by 2.41 µm, 346.0 Ω, 6 head contacts
+     - rppd 2.00 µm by 2.40 µm, 345.3 Ω, 6 head contacts
    * - Drop resistor
-     - rppd 2.00 µm by 5.08 µm, 692.0 Ω, 6 head contacts
+     - rppd 2.00 µm by 6.79 µm, 912.6 Ω, 6 head contacts (V_drop 0.793 V)
 
 The model's estimate beside the delay of the extracted layout, from the cml_buf bench of the same signoff run, slower edge:
 

@@ -8,7 +8,7 @@ from conftest import ROOT
 from test_netlist import netlist, parse
 
 # cml_bias writes its decks from benches/cml_bias.tcl, whose own test checks its vectors
-BENCHES = {"cml_buf": "benches/cml_buf.sp"}
+BENCHES = [("cml_buf", "benches/cml_buf.sp"), ("cml_buf", "benches/cml_buf_powerup.sp")]
 
 # vectors of each device kind, as terminal pairs
 TERMINALS = {
@@ -65,14 +65,14 @@ def same_net(left, right):
     return left == right or (left in GROUND and right in GROUND)
 
 
-@pytest.mark.parametrize("cell", sorted(BENCHES))
-def test_every_device_has_its_terminal_vectors(cell):
-    deck = (ROOT / BENCHES[cell]).read_text()
+@pytest.mark.parametrize("cell, path", BENCHES)
+def test_every_device_has_its_terminal_vectors(cell, path):
+    deck = (ROOT / path).read_text()
     ports, devices = parse(netlist(cell))
     found = vectors(deck, ports, instance_nets(deck, cell))
-    written = re.search(r"^wrdata\s+stress\.dat\s+(.+)$", deck, re.M).group(1).split()
+    written = re.search(r"^wrdata\s+(?:stress|powerup)\.dat\s+(.+)$", deck, re.M).group(1).split()
     for name, (plus, minus) in expected(devices).items():
-        print(f"{cell}: {name} should read {plus} - {minus}, bench reads {found.get(name)}")
+        print(f"{path}: {name} should read {plus} - {minus}, bench reads {found.get(name)}")
         assert name in found
         assert same_net(found[name][0], plus) and same_net(found[name][1], minus)
         assert name in written

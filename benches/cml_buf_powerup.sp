@@ -1,0 +1,34 @@
+* cml_buf power-up bench, device stress through a VCC ramp
+
+* supply ramp from 0 V, then held at the corner's VCC
+Vcc VCC 0 PWL(0 0 2n {vdd})
+
+* inputs set below VCC, so both legs follow the ramp
+* Both legs sit at VCC through power-up, then idle at mid-swing, then switch at L1 while the
+* bandgap reference still settles.
+Va VCC A PWL(0 0 3n 0 3.02n 0.15 5n 0.15 5.02n 0 6n 0 6.02n 0.3 7n 0.3 7.02n 0 8n 0 8.02n 0.3)
+Van VCC A_N PWL(0 0 3n 0 3.02n 0.15 5n 0.15 5.02n 0.3 6n 0.3 6.02n 0 7n 0 7.02n 0.3 8n 0.3 8.02n 0)
+
+* bias, cell under test, and the delay row's load of two cml_buf and 20 fF on each leg
+xbias VBN VCC 0 cml_bias
+xdut A A_N Y Y_N VBN VCC 0 cml_buf
+xload1 Y Y_N L1 L1_N VBN VCC 0 cml_buf
+xload2 Y Y_N L2 L2_N VBN VCC 0 cml_buf
+Cy Y 0 20f
+Cyn Y_N 0 20f
+
+.control
+tran 1p 30n
+
+* terminal voltages of every npn13G2 and sg13_lv_nmos, for benches/stress.tcl
+let vce_q1 = v(y_n) - v(xdut.e)
+let vce_q2 = v(y) - v(xdut.e)
+let vgs_mt = v(vbn)
+let vds_mt = v(xdut.t)
+let vgd_mt = v(vbn) - v(xdut.t)
+set wr_vecnames
+set wr_singlescale
+option numdgt=7
+wrdata powerup.dat vce_q1 vce_q2 vgs_mt vds_mt vgd_mt
+.endc
+.end

@@ -96,7 +96,7 @@ The Liberty views describe every pin of a pair as its own pin. Delays run from t
 
 ## Benches
 
-The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from power-up through an idle input to switching at L1. It prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. It writes the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. benches/cml_bias.tcl writes and runs the decks of cml_bias: the start-up from VCC ramps of 1 µs and 1 ns with 16 unit tails on VBN, whose currents give the tail error, and an AC run with the loop broken at the master's gate, which gives the phase margin. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
+The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from an idle input to switching at L1 at the corner's VCC, and a second deck, which benches/powerup.tcl runs after it, takes the same cell through a VCC ramp from 0 V. It prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. benches/cml_bias.tcl writes and runs the decks of cml_bias: the start-up from VCC ramps of 1 µs and 1 ns with 16 unit tails on VBN, whose currents give the tail error, and an AC run with the loop broken at the master's gate, which gives the phase margin. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
 
     signoff sim signoff/weft_cml.toml cml_buf
     signoff sim signoff/weft_cml.toml cml_buf --schematic
