@@ -135,7 +135,7 @@ A two-level replica is two diode-connected npn13G2 from a supply of their own, s
 Results
 -------
 
-The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22 (extracted netlists), and from ``signoff sim --schematic`` on the same clone. cml_buf is the gate that the delay model sized at 0.867 mA, with its output legs crossing on Metal3.
+The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23 (extracted netlists), and from ``signoff sim signoff/weft_cml.toml cml_buf --schematic`` on the same clone. The schematic figures of cml_bias come from ``signoff sim --schematic`` of its bench on the working tree of commit f538574, whose cml_bias is the same. cml_buf is the gate that the delay model sized at 0.869 mA, on the bandgap reference.
 
 .. list-table::
    :header-rows: 1
@@ -147,58 +147,68 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - Where
    * - cml_buf_vce
      - at most 1.6 V
-     - 1.049 V
-     - 1.048 V
-     - ss, 2.625 V, -40 °C, the off transistor of the pair at a switching edge
+     - 1.067 V
+     - 1.066 V
+     - ss, 2.625 V, -40 °C, the off transistor of the pair at a switching edge in the power-up deck
    * - cml_buf_mos
      - at most 1.65 V
-     - 1.461 V
-     - 1.463 V
-     - ss, 2.625 V, 125 °C, VDS of the tail below RD at the end of the VCC ramp
+     - 1.448 V
+     - 1.413 V
+     - tt, 2.625 V, 125 °C, VGS of the tail as VBN overshoots at the end of the 2 ns VCC ramp
    * - cml_bias_mos
      - at most 1.65 V
-     - 0.924 V
-     - 0.924 V
-     - ss, 2.625 V, 125 °C, VGS and VDS of the diode-connected master
+     - 1.408 V
+     - 1.374 V
+     - tt, 2.625 V, 125 °C, during the 1 ns VCC ramp
+   * - cml_bias_tail
+     - at most 15 %
+     - 10.73 %
+     - 10.73 %
+     - ss, 2.375 V, -40 °C
+   * - cml_bias_loop
+     - at least 45°
+     - 59.9°
+     - 55.1°
+     - ss, 2.375 V, -40 °C
    * - cml_buf_swing
      - 250 mV to 400 mV
-     - 255.2 mV
-     - 255.2 mV
+     - 293.2 mV
+     - 293.2 mV
      - ss (2.375 V, 125 °C)
    * - cml_buf_swing_extremes
      - 250 mV to 400 mV
-     - 255.2 mV to 327.9 mV
-     - 255.2 mV to 327.9 mV
-     - ss, 2.375 V, 125 °C (least), tt, 2.625 V, -40 °C (greatest)
+     - 287.6 mV to 305.0 mV
+     - 287.6 mV to 305.0 mV
+     - ss, 2.375 V, -40 °C (least), tt, 2.625 V, 125 °C (greatest)
    * - cml_buf_delay
      - at most 15 ps
-     - 13.40 ps
-     - 14.66 ps
+     - 13.28 ps
+     - 14.42 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_skew
      - at most 2 ps
-     - 1.04 ps
-     - 0.20 ps
-     - ss (2.375 V, 125 °C)
+     - 0.92 ps
+     - 0.41 ps
+     - tt (2.5 V, 27 °C)
    * - cml_buf_rf_mismatch
      - at most 2 ps
-     - 0.025 ps
-     - 0.052 ps
+     - 0.031 ps
+     - 0.043 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_supply_sensitivity
      - at most 1 ps
-     - 0.13 ps
-     - 0.17 ps
+     - 0.076 ps
+     - 0.069 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_bias_sensitivity
      - at most 2 ps
-     - 0.18 ps
-     - 0.22 ps
+     - 0.14 ps
+     - 0.20 ps
      - ss (2.375 V, 125 °C)
 
-The tail VDS peaks as the VCC ramp ends, because VBN rises more slowly than VCC and the tail draws less than its current while the ramp runs. The headroom table puts its steady value at 1.32 V at most.
+In the measured deck, which starts from the operating point, the largest NMOS voltage is 1.05 V (tt, 2.625 V, 125 °C). The power-up deck puts the tail's VGS at 1.41 V there, because VBN follows the loop's output up with VCC before the loop pulls it back (Bias reference, Results).
 
-On the layout, at every point of the sweep (the delay is printed at every point, and its row judges tt and ss):
+On the layout, at every point of the sweep (the delay is printed at every point, and its row judges tt and ss). The cml_buf stress figures are the larger of the two decks.
 
 .. list-table::
    :header-rows: 1
@@ -214,71 +224,71 @@ On the layout, at every point of the sweep (the delay is printed at every point,
    * - tt
      - 2.375 V
      - -40 °C
-     - 1.037 V
-     - 1.016 V
-     - 0.751 V
-     - 285.3 mV
+     - 1.050 V
+     - 1.031 V
+     - 1.023 V
+     - 289.2 mV
      - 10.87 ps
    * - tt
      - 2.625 V
      - -40 °C
-     - 1.041 V
-     - 1.177 V
-     - 0.781 V
-     - 327.9 mV
-     - 10.72 ps
+     - 1.058 V
+     - 1.234 V
+     - 1.199 V
+     - 294.6 mV
+     - 10.83 ps
    * - tt
      - 2.375 V
      - 125 °C
-     - 0.883 V
-     - 1.274 V
-     - 0.861 V
-     - 262.4 mV
-     - 12.59 ps
+     - 0.895 V
+     - 1.229 V
+     - 1.192 V
+     - 295.2 mV
+     - 12.45 ps
    * - tt
      - 2.625 V
      - 125 °C
-     - 0.889 V
-     - 1.449 V
-     - 0.906 V
-     - 300.1 mV
-     - 12.35 ps
+     - 0.900 V
+     - 1.413 V
+     - 1.374 V
+     - 305.0 mV
+     - 12.36 ps
    * - ss
      - 2.375 V
      - -40 °C
-     - 1.042 V
-     - 1.037 V
-     - 0.779 V
-     - 276.4 mV
-     - 12.61 ps
+     - 1.050 V
+     - 0.991 V
+     - 1.128 V
+     - 287.6 mV
+     - 12.57 ps
    * - ss
      - 2.625 V
      - -40 °C
-     - 1.048 V
-     - 1.197 V
-     - 0.809 V
-     - 318.4 mV
-     - 12.41 ps
+     - 1.066 V
+     - 1.191 V
+     - 1.157 V
+     - 292.9 mV
+     - 12.52 ps
    * - ss
      - 2.375 V
      - 125 °C
-     - 0.890 V
-     - 1.289 V
-     - 0.880 V
-     - 255.2 mV
-     - 14.66 ps
+     - 0.903 V
+     - 1.193 V
+     - 1.154 V
+     - 293.2 mV
+     - 14.42 ps
    * - ss
      - 2.625 V
      - 125 °C
-     - 0.897 V
-     - 1.463 V
-     - 0.924 V
-     - 292.5 mV
-     - 14.35 ps
+     - 0.910 V
+     - 1.378 V
+     - 1.332 V
+     - 302.9 mV
+     - 14.32 ps
 
-At tt and 27 °C the layout gives a swing of 297.1 mV, a delay of 11.38 ps, a skew of 0.13 ps, a mismatch of 0.032 ps and sensitivities of 0.10 ps to VCC and 0.14 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (0.90 ps to 1.04 ps at the corners) is several times that of the layout. The cause was not looked into. The swing is lowest at 125 °C and 2.375 V, where the resistor reference gives the least tail current, and it keeps 5.2 mV above its bound there. The bandgap reference takes this dependence on VCC away (cml_bias_tail, pending).
+At tt and 27 °C the layout gives a swing of 295.5 mV, a delay of 11.40 ps, a skew of 0.41 ps, a mismatch of 0.032 ps and sensitivities of 0.028 ps to VCC and 0.146 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (0.43 ps to 1.54 ps over the sweep) is several times that of the layout. The cause was not looked into. The swing now stays within 287.6 mV to 305.0 mV over the whole sweep, where the resistor reference gave 255.2 mV to 327.9 mV (CI run of commit 5bfb34e), because it is V_REF times a resistor ratio. The skew at tt on the layout rose from 0.13 ps to 0.41 ps, within its 2 ps. The cause was not looked into either.
 
 Fault
 -----
 
-tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.883 V (tt, 2.625 V, 125 °C), with 4 of the 8 points above 1.65 V. The faults check builds the patched copy with ``make cell-views && make cells``.
+tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.869 V (tt, 2.625 V, 125 °C), with 8 of its 16 values above 1.65 V. The faults check builds the patched copy with ``make cell-views && make cells``.

@@ -47,11 +47,11 @@ block/links.tcl gives, for every pair of nets ``name`` and ``name_N``, each leg'
 Results
 -------
 
-The figures come from ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22.
+The figures come from ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23, where cml_bias is the bandgap reference, 111.84 µm wide. The core is sized with each cell's width and its free site on each side, because global placement refused the padded cells at 103.6 % of the 0.80 density when the core was sized for the bare widths (a run of commit f538574).
 
-``make block`` took 4.3 s on that clone, and signoff's routed check passed: the block uses both cells as now drawn, the kit's KLayout decks find no violation, and LVS matches 75 devices.
+The die is 235.20 µm by 75.60 µm with a core of 221.76 µm by 37.80 µm at 77.2 % utilisation. signoff's routed check passed: the block uses both cells as now drawn, the kit's KLayout decks find no violation, and LVS matches 102 devices. ``make block`` took 4.3 s on the clone of commit 5bfb34e.
 
-The rail-current check passed on 15 segments of three rails and eight straps. Each cell draws the larger of its two corners' currents, 0.860 mA for cml_buf and 0.999 mA for cml_bias, both at tt.
+The rail-current check passed on 20 segments of three rails and the straps. Each cell draws the larger of its two corners' currents, 0.859 mA for cml_buf and 1.518 mA for cml_bias, both at tt.
 
 .. list-table::
    :header-rows: 1
@@ -61,19 +61,19 @@ The rail-current check passed on 15 segments of three rails and eight straps. Ea
      - Current
      - Margin to 2.77 mA
    * - VCC at 37.80 µm, shared by both rows
-     - 116.72 µm to 156.72 µm
-     - 2.209 mA
-     - 0.561 mA
+     - 156.72 µm to 196.72 µm
+     - 1.807 mA
+     - 0.963 mA
    * - VCC at 37.80 µm
-     - 36.72 µm to 76.72 µm
-     - 2.058 mA
-     - 0.713 mA
-   * - VEE at 56.70 µm
-     - 16.72 µm to 56.72 µm
-     - 1.221 mA
-     - 1.549 mA
+     - 6.72 µm to 36.72 µm
+     - 1.718 mA
+     - 1.052 mA
+   * - VEE at 18.90 µm
+     - 136.72 µm to 176.72 µm
+     - 1.360 mA
+     - 1.410 mA
 
-The link report found 7 of 13 links within 1.0 µm and the same via count, and 6 outside:
+The link report found 4 of 13 links within 1.0 µm and the same via count, and 9 outside:
 
 .. list-table::
    :header-rows: 1
@@ -81,25 +81,34 @@ The link report found 7 of 13 links within 1.0 µm and the same via count, and 6
    * - Link
      - Legs
      - Difference
-   * - link3
-     - 16.86 µm with 6 vias, 16.86 µm with 4 vias
+   * - link5
+     - 17.34 µm with 4 vias, 17.34 µm with 6 vias
      - 2 vias
-   * - link9
+   * - link6
      - 23.10 µm with 4 vias, 23.10 µm with 2 vias
      - 2 vias
-   * - link8
-     - 25.44 µm, 23.10 µm, 2 vias each
-     - 2.34 µm
+   * - link3
+     - 26.40 µm with 4 vias, 23.10 µm with 2 vias
+     - 3.30 µm and 2 vias
+   * - link4
+     - 39.00 µm with 6 vias, 43.20 µm with 4 vias
+     - 4.20 µm and 2 vias
    * - link7
-     - 22.68 µm, 23.94 µm, 4 vias each
+     - 33.24 µm, 35.76 µm, 4 vias each
+     - 2.52 µm
+   * - link2
+     - 24.12 µm, 22.62 µm, 4 vias each
+     - 1.50 µm
+   * - link11
+     - 44.94 µm, 43.68 µm, 4 vias each
      - 1.26 µm
    * - A (block input)
-     - 26.16 µm, 34.14 µm
-     - 7.98 µm
+     - 136.32 µm, 143.88 µm
+     - 7.56 µm
    * - Y (block output)
-     - 32.64 µm, 25.92 µm
-     - 6.72 µm
+     - 89.52 µm with 1 via, 83.52 µm with 3 vias
+     - 6.00 µm and 2 vias
 
-The two port links differ because the pin placer puts A and A_N, and Y and Y_N, apart on the die edge. The others are the router's choices for legs that start and end at equal offsets. These links stay pending as plan:check:link_balance. The worst capacitance difference between the legs of a cell-to-cell link was 0.22 fF (link8).
+The two port links differ because the pin placer puts A and A_N, and Y and Y_N, apart on the die edge. The others are the router's choices for legs that start and end at equal offsets. These links stay pending as plan:check:link_balance. The worst capacitance difference between the legs of a cell-to-cell link was 0.38 fF (link4). The wide cml_bias now splits the chain, so link1 (100.3 µm) and link9 (81.2 µm) are long, and both are balanced.
 
 A first drawing of cml_buf put Y and Y_N 2.88 µm apart against 6.72 µm for A and A_N, and in a run of the working tree before commit 5bfb34e every link differed by 2.04 µm to 7.56 µm. The output pins now share the input pins' tracks (Cell template, Signal pins).

@@ -37,7 +37,7 @@ A CML gate draws its tail current at all times, so its supply current hardly cha
 cml_buf
 -------
 
-The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit 5bfb34e on 2026-12-22, at both corners, for cml_buf as sized at 0.867 mA with its output legs crossing on Metal3. Both corners added a point at 15 ps and at 35 fF, and tt one at 12.5 fF as well, so the tables are 4 slews by 5 loads at tt and 4 by 4 at ss. Each table point is one transient from the state with A low, with a rising and then a falling edge, because a fresh operating point with A high failed to converge at ss on one layout.
+The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23, at both corners, for cml_buf as sized at 0.869 mA (0.797 mA at ss) on the bandgap reference, with its output legs crossing on Metal3 and its tail's drain two VBE under VCC. Both corners added a point at 15 ps and at 35 fF, and tt one at 12.5 fF as well, so the tables are 4 slews by 5 loads at tt and 4 by 4 at ss. Each table point is one transient from the state with A low, with a rising and then a falling edge, because a fresh operating point with A high failed to converge at ss on one layout.
 
 .. list-table::
    :header-rows: 1
@@ -46,44 +46,44 @@ The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit 5b
      - tt (2.5 V, 27 °C)
      - ss (2.375 V, 125 °C)
    * - Y rise delay, 20 ps and 20 fF
-     - 7.26 ps
-     - 8.29 ps
+     - 7.31 ps
+     - 8.60 ps
    * - Y fall delay, 20 ps and 20 fF
-     - 8.01 ps
-     - 9.45 ps
+     - 7.97 ps
+     - 9.41 ps
    * - Y rise slew, 20 ps and 20 fF
-     - 16.14 ps
-     - 18.89 ps
+     - 15.95 ps
+     - 18.31 ps
    * - Y fall slew, 20 ps and 20 fF
-     - 11.56 ps
-     - 12.57 ps
+     - 11.70 ps
+     - 13.28 ps
    * - Slowest delay in the tables (40 ps, 50 fF, Y falling)
-     - 15.58 ps
-     - 17.90 ps
+     - 15.59 ps
+     - 18.05 ps
    * - A and A_N capacitance
-     - 7.71 fF
-     - 8.39 fF
+     - 7.70 fF
+     - 8.84 fF
    * - VBN capacitance
-     - 182.6 fF
-     - 169.8 fF
+     - 190.5 fF
+     - 182.5 fF
    * - Static power, A high and A low
-     - 2149.8 µW and 2150.4 µW
-     - 1604.6 µW and 1604.9 µW
+     - 2146.7 µW and 2147.5 µW
+     - 1851.6 µW and 1852.1 µW
    * - Switching energy, rise and fall
-     - -0.74 fJ and -0.20 fJ
-     - -0.50 fJ and -0.13 fJ
+     - -0.73 fJ and -0.29 fJ
+     - -0.67 fJ and -0.36 fJ
    * - cml_bias static power
-     - 2498.6 µW
-     - 1880.2 µW
+     - 3794.7 µW
+     - 3396.0 µW
 
-The single-ended delays differ from the differential delay of the cml_buf_delay row (11.38 ps at tt), which is taken from a cml_buf edge between differential crossings under the row's load of two cml_buf inputs and 20 fF.
+The single-ended delays differ from the differential delay of the cml_buf_delay row (11.40 ps at tt), which is taken from a cml_buf edge between differential crossings under the row's load of two cml_buf inputs and 20 fF.
 
 Comparison with signoff
 -----------------------
 
-signoff's arcs check simulates each delay and slew table again at one grid point and at any sharp bend, and its logic check runs every legal input state through the extracted cell, the Liberty function and the Verilog model. In the signoff run of the CI run named above, every delay and slew item of cml_buf passed at tt and ss, and so did the pin capacitance of A and A_N (7.71 fF in the tables against 7.18 fF to 7.27 fF in signoff's runs at tt, and 8.39 fF against 7.29 fF to 7.35 fF at ss). signoff's leakage item of each input state fails. It reads the power of every source in its deck, the cml_bias fixture's reference included, and gets 4.65 mW at tt against the cell's 2.15 mW. That item stays pending as a tool row, and tests/test_char.py holds the static power to VCC times the sized tail current within 5 % in its place. signoff does not simulate the switching energy of a pin of a pair, because no legal input sequence switches one pin alone. tests/test_char.py compares the rising-edge energy at tt with a second simulation written in the test, within 0.3 fJ. The falling edge starts while the rising edge's tail still settles, so its figure depends on the settling time and is the less certain of the two.
+signoff's arcs check simulates each delay and slew table again at one grid point and at any sharp bend, and its logic check runs every legal input state through the extracted cell, the Liberty function and the Verilog model. In the signoff run of the CI run named above, every delay and slew item of cml_buf passed at tt and ss, and so did the pin capacitance of A and A_N (7.70 fF in the tables against 7.17 fF to 7.25 fF in signoff's runs at tt, and 8.84 fF against 7.54 fF to 7.57 fF at ss). signoff's leakage item of each input state fails. It reads the power of every source in its deck, the cml_bias fixture's bandgap reference included, and gets 5.95 mW at tt against the cell's 2.15 mW. That item stays pending as a tool row, and tests/test_char.py holds the static power to VCC times the sized tail current within 5 % in its place. signoff does not simulate the switching energy of a pin of a pair, because no legal input sequence switches one pin alone. tests/test_char.py compares the rising-edge energy at tt with a second simulation written in the test, within 0.3 fJ. The falling edge starts while the rising edge's tail still settles, so its figure depends on the settling time and is the less certain of the two.
 
 Run time
 --------
 
-``make char`` runs one cell and corner a job. On the clone named above, after ``rm -rf build/char``, ``make char`` took 67 s on 8 cores with both corners side by side. Run alone, cml_buf took 48.4 s at tt and 52.3 s at ss, and cml_bias 0.2 s at each corner on the clone of commit d488cff. Each cml_buf run simulates 13 points in its first deck (the 3 by 3 grid and 4 probes) and then the points that the added index values need, 8 at tt and 5 at ss.
+``make char`` runs one cell and corner a job. On the clone of commit 5bfb34e, after ``rm -rf build/char``, ``make char`` took 67 s on 8 cores with both corners side by side. Run alone, cml_buf took 48.4 s at tt and 52.3 s at ss, and cml_bias 0.2 s at each corner on the clone of commit d488cff. Each cml_buf run simulates 13 points in its first deck (the 3 by 3 grid and 4 probes) and then the points that the added index values need, 8 at tt and 5 at ss.

@@ -73,7 +73,7 @@ The plan review found these cases before any cell was drawn. Figures in the fail
      - With a resistor from VCC into a diode as the reference, I_T = k(VCC - VGS)/R_ref falls 19.7 % at ss, 2.375 V and 125 °C, and 23.9 % for a two-level tail at -40 °C, against 15 % in the cml_bias_tail row.
      - high
      - cml_bias takes its reference from a bandgap core of npn13G2 and rppd with a regulation loop, a start-up path and a latch guard. The master's drain is the core's emitter node, two VBE under VCC, and cml_buf's drop resistor puts its tail's drain at the same voltage (Bias reference).
-     - The cml_bias_tail, cml_bias_loop and cml_bias_mos rows over the sweep on the layout, in the CI run of commit 5a69755: the worst tail error is 10.7 % (ss, 2.375 V, -40 °C), the least phase margin 55.1° and the largest NMOS voltage 1.374 V, with the core started from VCC ramps of 1 µs and 1 ns at every point. The Bias reference note splits the error into the rppd, V_REF and mirror parts at the worst points. tests/test_reference.py holds the tail to k · V_REF / R_ref and V_REF to VBE2 + 2 (R_ref / R1) VT ln 8 at tt and 27 °C within 5 %. cml_buf's supply-sensitivity and swing rows in the Gate sizing note show the effect on a gate.
+     - The cml_bias_tail, cml_bias_loop and cml_bias_mos rows over the sweep on the layout, in the CI run of commit 1d0d2dc: the worst tail error is 10.7 % (ss, 2.375 V, -40 °C), the least phase margin 55.1° and the largest NMOS voltage 1.374 V, with the core started from VCC ramps of 1 µs and 1 ns at every point. The Bias reference note splits the error into the rppd, V_REF and mirror parts at the worst points. tests/test_reference.py holds the tail to k · V_REF / R_ref and V_REF to VBE2 + 2 (R_ref / R1) VT ln 8 at tt and 27 °C within 5 %. cml_buf's supply-sensitivity and swing rows in the Gate sizing note show the effect on a gate.
    * - B2
      - A follower pick that meets its delay at tt with little to spare is at least 1.25 times slower at ss, and the CML gate estimate had no rppd corner values.
      - medium
@@ -176,7 +176,7 @@ This review routed the first cells and read their views. Figures in the failing 
      - The simple reference leaves the tail 20 % low at ss.
      - high
      - The bandgap reference (B1).
-     - The cml_bias_tail row, met at 10.7 % at worst over the sweep on the layout in the CI run of commit 5a69755, with the unit tail at 0.917 mA at ss, 2.375 V and 125 °C, where the resistor reference gave 0.795 mA (B1).
+     - The cml_bias_tail row, met at 10.7 % at worst over the sweep on the layout in the CI run of commit 1d0d2dc, with the unit tail at 0.917 mA at ss, 2.375 V and 125 °C, where the resistor reference gave 0.795 mA (B1).
    * - R6
      - A Liberty with its delay threshold at 94 % of VCC made signoff apply it to the input levels too, and a 2 by 2 table passed on a meaningless range.
      - medium

@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on fresh clones on 2026-12-22, on a machine with 8 cores, with CI=true and an empty HOME. The whole ``.ci/run`` of commit 5bfb34e took 4 min 52 s and ended in SIGNOFF OPEN. On that clone, ``make block``, ``make char`` (after ``rm -rf build/char``) and ``make rails links`` were then timed on their own. The other steps were timed in turn after ``rm -rf build`` on the clone of commit d488cff, whose whole ``.ci/run`` took 7 min 11 s. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The times below were measured on fresh clones on 2026-12-22 and 2026-12-23, on a machine with 8 cores, with CI=true and an empty HOME. The whole ``.ci/run`` of commit 1d0d2dc took 16 min 30 s and ended in SIGNOFF OPEN, against 4 min 52 s for commit 5bfb34e before the bandgap reference. On the clone of commit 5bfb34e, ``make block``, ``make char`` (after ``rm -rf build/char``) and ``make rails links`` were then timed on their own. The other steps were timed in turn after ``rm -rf build`` on the clone of commit d488cff, whose whole ``.ci/run`` took 7 min 11 s. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -49,18 +49,18 @@ The times below were measured on fresh clones on 2026-12-22, on a machine with 8
      - no
    * - pytest
      - 2 min
-     - 37 s (5bfb34e)
+     - 1 min 58 s (1d0d2dc)
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - 4 min 45 s (d488cff)
+     - not timed on its own for 1d0d2dc; 4 min 45 s (d488cff)
      - signoff's own
    * - Total
      - 60 min
-     - 4 min 52 s (5bfb34e)
+     - 16 min 30 s (1d0d2dc)
      -
 
-In the whole signoff run of ``.ci/run`` on the clone of commit 5bfb34e, the spec check took 133 s, logic 85 s and arcs 60 s, side by side, the faults check 71 s, and routed 5 s. On the clone of commit d488cff, spec took 190 s, logic 154 s and arcs 120 s. signoff runs each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The cml_buf bench holds five delay chains and a replica besides its cell under test, and it runs all of them at every point, although only the corner runs judge the timing rows. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. ``make device`` took 4.4 s to 6.4 s on the clone of commit 34d4111.
+In the whole signoff run of ``.ci/run`` on the clone of commit 1d0d2dc, the spec check took 446 s, logic 242 s and arcs 177 s, side by side, the faults check 268 s, and routed 41 s (on the clone of commit 5bfb34e, 133 s, 85 s, 60 s, 71 s and 5 s). The spec and faults checks grew most, because each run of the cml_buf bench now solves its operating point at full VCC with three bandgap references in it, and then runs the power-up deck as well, about 3 minutes a run at 125 °C. On the clone of commit d488cff, spec took 190 s, logic 154 s and arcs 120 s. signoff runs each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The cml_buf bench holds five delay chains and a replica besides its cell under test, and it runs all of them at every point, although only the corner runs judge the timing rows. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. ``make device`` took 4.4 s to 6.4 s on the clone of commit 34d4111.
 
 Rebuilt views
 -------------

@@ -65,7 +65,7 @@ Q_be is the base-emitter charge of one fan-out transistor as its VBE rises by th
 cml_buf
 -------
 
-cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The pick keeps the estimate within 94 % of the target (14.10 ps), because the estimate read up to 5.4 % fast against the extracted layout at ss in the CI run of commit 5bfb34e. C_wire is 2.5 fF, since the output legs cross the cell on Metal3 (Cell template, Signal pins) and Magic extracts 2.48 fF on Y and 2.42 fF on Y_N. The figures below come from ``.ci/run`` on a fresh clone of commit @FINAL@ on 2026-12-23, and the size file that run wrote. The tail now mirrors the bandgap reference, so the table's unit tail at ss is 0.937 mA where the resistor reference gave 0.801 mA, and the ss tail current of the same grid point rose from 0.681 mA to 0.797 mA.
+cml_buf is sized for its specification row: two cml_buf inputs and 20 fF on each leg, within 15 ps at both corners. The pick keeps the estimate within 94 % of the target (14.10 ps), because the estimate read up to 5.4 % fast against the extracted layout at ss in the CI run of commit 5bfb34e. C_wire is 2.5 fF, since the output legs cross the cell on Metal3 (Cell template, Signal pins) and Magic extracts 2.48 fF on Y and 2.42 fF on Y_N. The figures below come from ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23, and the size file that run wrote. The tail now mirrors the bandgap reference, so the table's unit tail at ss is 0.937 mA where the resistor reference gave 0.801 mA, and the ss tail current of the same grid point rose from 0.681 mA to 0.797 mA.
 
 .. list-table::
    :header-rows: 1
@@ -95,15 +95,43 @@ The model's estimate beside the delay of the extracted layout, from the cml_buf 
      - Extracted layout
      - Error of the estimate
    * - tt (2.5 V, 27 °C)
-     - 11.42 ps
      - 11.38 ps
-     - +0.3 %
+     - 11.40 ps
+     - -0.2 %
    * - ss (2.375 V, 125 °C)
-     - 13.87 ps
-     - 14.66 ps
-     - -5.4 %
+     - 13.80 ps
+     - 14.42 ps
+     - -4.3 %
 
-The estimate at ss is made of 11.94 ps for R_L into 45.4 fF, 0.79 ps for the base term and 1.14 ps of transit time. The two edges of the extracted layout differ by 0.03 ps at tt and 0.05 ps at ss, and the extracted delay meets its 15 ps at ss with 0.34 ps to spare.
+The estimate at ss is made of 11.92 ps for R_L into 45.4 fF, 0.82 ps for the base term and 1.06 ps of transit time. The two edges of the extracted layout differ by 0.03 ps at tt and 0.04 ps at ss, and the extracted delay meets its 15 ps at ss with 0.58 ps to spare.
+
+With the bandgap reference the rows that follow the tail current moved, on the layout in the same run (in the CI run of commit 5bfb34e, with the resistor reference, in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt (2.5 V, 27 °C)
+     - ss (2.375 V, 125 °C)
+     - Over the sweep
+   * - cml_buf_delay
+     - 11.40 ps (11.38 ps)
+     - 14.42 ps (14.66 ps)
+     -
+   * - cml_buf_swing, each leg
+     - 295.5 mV (297.1 mV)
+     - 293.2 mV (255.2 mV)
+     - 287.6 mV to 305.0 mV (255.2 mV to 327.9 mV)
+   * - cml_buf_supply_sensitivity
+     - 0.028 ps (0.10 ps)
+     - 0.069 ps (0.17 ps)
+     -
+   * - cml_buf_bias_sensitivity
+     - 0.146 ps (0.14 ps)
+     - 0.203 ps (0.22 ps)
+     -
+
+The swing now holds within 6 % of its 300 mV over the whole sweep, since it is V_REF times R_L / R_ref, and the delay's change for a 5 % VCC step fell to less than half. The ss tail current rose with the reference, so the ss delay fell by 0.24 ps.
 
 The first pick, at commit 34d4111, had C_wire at 1.3 fF from a layout whose output pins sat on their own collectors, and no share held back. It chose 0.80 mA, whose extracted delay was 14.82 ps at ss against an estimate of 14.27 ps (-3.7 %), and 11.46 ps at tt against 11.72 ps. After a first Metal3 crossing (4.34 µm, to inner pin tracks) was drawn, the same 0.80 mA cell took 15.21 ps at ss in the CI run of commit 22b3cb8, which failed its row. That run is why the wiring estimate was raised and the share added.
 
@@ -121,19 +149,43 @@ rppd widths
      - Carried per contact
    * - cml_buf
      - RL1, RL2
-     - 0.867 mA
+     - 0.869 mA
      - 2.00 µm
      - 6
      - 0.145 mA
    * - cml_buf
      - RD
-     - 0.867 mA
+     - 0.869 mA
      - 2.00 µm
      - 6
      - 0.145 mA
    * - cml_bias
-     - RR1, RR2
-     - 1.0 mA
-     - 2.34 µm
-     - 7
-     - 0.143 mA
+     - RREF
+     - 0.697 mA
+     - 2.00 µm
+     - 6
+     - 0.116 mA
+   * - cml_bias
+     - R1, RC1, RC2
+     - 0.153 mA
+     - 2.00 µm
+     - 6
+     - 0.026 mA
+   * - cml_bias
+     - RX
+     - none in operation, sized for 0.1 mA
+     - 2.00 µm
+     - 6
+     - 0.017 mA
+   * - cml_bias
+     - RL1, RL2
+     - 0.100 mA
+     - 1.00 µm
+     - 3
+     - 0.033 mA
+   * - cml_bias
+     - RF
+     - 0.333 mA
+     - 1.00 µm
+     - 3
+     - 0.111 mA

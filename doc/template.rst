@@ -208,4 +208,4 @@ cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table giv
 
 The cml_bias rows are the widths and cut counts that layout/cml_bias.tcl draws, against the currents of the schematic at tt.
 
-Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair and its emitter jog sit 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.816 mA in cml_buf, within the same limits. cml_bias keeps its 1.0 mA, and its master is eight 2.40 µm fingers in place of eight 2.50 µm fingers.
+Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair and its emitter jog sit 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.869 mA in cml_buf since commit f538574, within the same limits. From that commit RD is 6.79 µm long for its drop of 0.793 V and grows upwards from the same lower end, and cml_buf passes drc, abutment and lvs in the CI run of commit 1d0d2dc.

@@ -308,11 +308,6 @@ proc sizing::cml_buf {target} {
     return [dict merge [dict create cell cml_buf] $target [dict create goal_ps [format %.3f $goal]] $sizes]
 }
 
-# Return the thermal voltage at a temperature in degC
-proc sizing::thermal {celsius} {
-    return [expr {8.617333e-5 * ($celsius + 273.15)}]
-}
-
 # Return an rppd of a fixed width for a resistance
 proc sizing::rppd_fixed {ohm width current_ma} {
     set width [template::snap $width]
@@ -339,6 +334,8 @@ proc sizing::bandgap {} {
     variable flat_temps
     set nominal [device::get tt temp]
     set sheet0 [dict get [rppd_model tt $nominal] sheet]
+
+    # Start from an eighth of the unit current in each branch, and refine ΔVBE at the solved branch
     set branch [expr {$unit_ma / 8.0}]
     for {set pass 0} {$pass < 8} {incr pass} {
         set rows {}
