@@ -47,7 +47,8 @@ xvcc_low D_VCC_LOW D_N_VCC_LOW Z_VCC_LOW Z_N_VCC_LOW VBN_VCC_LOW VCC_LOW 0 delay
 
 * starting guesses for the operating points of the three references, at their nodes' values at 27 degC
 * Without them, a cold operating point of this deck at ss and 125 degC ends in gmin stepping
-* in the loop pair of cml_bias and fails. Each guess lies within about 0.15 V of the solution.
+* in the loop pair of cml_bias and fails. In operating points of the schematic over the sweep,
+* each guess lay within 0.16 V of the solution (D at -40 degC the farthest).
 .nodeset v(vbn)=0.84 v(xbias.o1)=1.65 v(xbias.o2)={vdd - 0.7} v(xbias.b)={vdd - 0.83}
 + v(xbias.d)={vdd - 1.62} v(xbias.p)={vdd - 1.56} v(xbias.s1)={vdd - 0.83} v(xbias.s2)={vdd - 0.83}
 + v(xbias.c1)={vdd - 1.08} v(xbias.c2)={vdd - 1.09} v(xbias.t)={vdd - 1.88} v(xbias.x)={vdd - 0.9}
