@@ -17,16 +17,20 @@ namespace eval sizing {
 
     # drop across each core collector resistor, and the loop's fixed resistors in ohm
     variable collector_v  0.25
-    variable loop_load    7000.0
+    variable loop_load    5500.0
     variable follower     2700.0
+    variable bleed        18000.0
+    variable isolation    10000.0
     variable latch        500.0
 
-    # loop pair tail as a share of the master, and the loop's compensation capacitor
+    # loop pair tail as a share of the master, and the gate capacitor on VBN
     variable loop_share   0.2
     variable cap          {w 40.0 l 6.0 ng 8}
 
-    # width of the loop's resistors, whose matching sets only the loop's offset
+    # widths of the loop's resistors, whose matching sets only the loop's offset
+    # The bleed and the isolating resistor carry no more than 0.1 mA, so they take the narrowest rppd.
     variable loop_width   1.0
+    variable narrow_width 0.5
 
     # share of a delay target that the estimate may use
     # The estimate read 5.4 % fast against the extracted cml_buf at ss, so the pick keeps 6 % in hand.
@@ -375,10 +379,13 @@ proc sizing::cml_bias {target} {
     variable collector_v
     variable loop_load
     variable follower
+    variable bleed
+    variable isolation
     variable latch
     variable loop_share
     variable cap
     variable loop_width
+    variable narrow_width
     variable tail_length
     set core [bandgap]
     set branch [dict get $core branch_ma]
@@ -401,6 +408,8 @@ proc sizing::cml_bias {target} {
         collector [rppd [expr {$collector_v / $branch * 1000.0}] $branch_ma] \
         load [rppd_fixed $loop_load $loop_width [format %.4f [expr {$loop_ma / 2.0}]]] \
         follower [rppd_fixed $follower $loop_width [format %.4f [expr {0.9 / $follower * 1000.0}]]] \
+        bleed [rppd_fixed $bleed $narrow_width [format %.4f [expr {1.0 / $bleed * 1000.0}]]] \
+        isolation [rppd_fixed $isolation $narrow_width 0.0] \
         latch [rppd $latch 0.1] \
         master $master loop_tail $loop_tail cap $cap]
 }

@@ -101,44 +101,47 @@ C {lab_pin.sym} 3780 0 0 0 {name=l73 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 3820 30 0 0 {name=l74 sig_type=std_logic lab=T}
 C {lab_pin.sym} 3820 0 0 0 {name=l75 sig_type=std_logic lab=VEE}
 C {sg13g2_pr/npn13G2.sym} 4000 0 0 0 {name=QL2 model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 4020 -30 0 0 {name=l76 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 4020 -30 0 0 {name=l76 sig_type=std_logic lab=B}
 C {lab_pin.sym} 3980 0 0 0 {name=l77 sig_type=std_logic lab=C2}
 C {lab_pin.sym} 4020 30 0 0 {name=l78 sig_type=std_logic lab=T}
 C {lab_pin.sym} 4020 0 0 0 {name=l79 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=RL1 model=rppd spiceprefix=X b=0 m=1 w=1u l=26.97u body=VEE}
+C {sg13g2_pr/rppd.sym} 4200 0 0 0 {name=RL1 model=rppd spiceprefix=X b=0 m=1 w=1u l=21.14u body=VEE}
 C {lab_pin.sym} 4200 -30 0 0 {name=l80 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4200 30 0 0 {name=l81 sig_type=std_logic lab=O1}
-C {sg13g2_pr/rppd.sym} 4400 0 0 0 {name=RL2 model=rppd spiceprefix=X b=0 m=1 w=1u l=26.97u body=VEE}
-C {lab_pin.sym} 4400 -30 0 0 {name=l82 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 4400 30 0 0 {name=l83 sig_type=std_logic lab=O2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X m=1 w=3.84u l=1u ng=2}
-C {lab_pin.sym} 4620 -30 0 0 {name=l84 sig_type=std_logic lab=T}
-C {lab_pin.sym} 4580 0 0 0 {name=l85 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 4620 30 0 0 {name=l86 sig_type=std_logic lab=VEE}
-C {lab_pin.sym} 4620 0 0 0 {name=l87 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4800 0 0 0 {name=MC model=sg13_lv_nmos spiceprefix=X m=1 w=40u l=6u ng=8}
-C {lab_pin.sym} 4820 -30 0 0 {name=l88 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 4780 0 0 0 {name=l89 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 4820 30 0 0 {name=l90 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 4820 0 0 0 {name=l91 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 5000 0 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5020 -30 0 0 {name=l92 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 4980 0 0 0 {name=l93 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 5020 30 0 0 {name=l94 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5020 0 0 0 {name=l95 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=RF model=rppd spiceprefix=X b=0 m=1 w=1u l=10.24u body=VEE}
-C {lab_pin.sym} 5200 -30 0 0 {name=l96 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5200 30 0 0 {name=l97 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 5400 0 0 0 {name=QST model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5420 -30 0 0 {name=l98 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 5380 0 0 0 {name=l99 sig_type=std_logic lab=D}
-C {lab_pin.sym} 5420 30 0 0 {name=l100 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 5420 0 0 0 {name=l101 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/npn13G2.sym} 5600 0 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 5620 -30 0 0 {name=l102 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 5580 0 0 0 {name=l103 sig_type=std_logic lab=B}
-C {lab_pin.sym} 5620 30 0 0 {name=l104 sig_type=std_logic lab=X}
-C {lab_pin.sym} 5620 0 0 0 {name=l105 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rppd.sym} 5800 0 0 0 {name=RX model=rppd spiceprefix=X b=0 m=1 w=2u l=3.6u body=VEE}
-C {lab_pin.sym} 5800 -30 0 0 {name=l106 sig_type=std_logic lab=X}
-C {lab_pin.sym} 5800 30 0 0 {name=l107 sig_type=std_logic lab=C2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 0 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X m=1 w=3.84u l=1u ng=2}
+C {lab_pin.sym} 4420 -30 0 0 {name=l82 sig_type=std_logic lab=T}
+C {lab_pin.sym} 4380 0 0 0 {name=l83 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 4420 30 0 0 {name=l84 sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 4420 0 0 0 {name=l85 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 4600 0 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 4620 -30 0 0 {name=l86 sig_type=std_logic lab=B}
+C {lab_pin.sym} 4580 0 0 0 {name=l87 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 4620 30 0 0 {name=l88 sig_type=std_logic lab=F}
+C {lab_pin.sym} 4620 0 0 0 {name=l89 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/rppd.sym} 4800 0 0 0 {name=RF model=rppd spiceprefix=X b=0 m=1 w=1u l=10.24u body=VEE}
+C {lab_pin.sym} 4800 -30 0 0 {name=l90 sig_type=std_logic lab=F}
+C {lab_pin.sym} 4800 30 0 0 {name=l91 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/rppd.sym} 5000 0 0 0 {name=RB model=rppd spiceprefix=X b=0 m=1 w=0.5u l=35.17u body=VEE}
+C {lab_pin.sym} 5000 -30 0 0 {name=l92 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 5000 30 0 0 {name=l93 sig_type=std_logic lab=F}
+C {sg13g2_pr/rppd.sym} 5200 0 0 0 {name=RV model=rppd spiceprefix=X b=0 m=1 w=0.5u l=19.42u body=VEE}
+C {lab_pin.sym} 5200 -30 0 0 {name=l94 sig_type=std_logic lab=F}
+C {lab_pin.sym} 5200 30 0 0 {name=l95 sig_type=std_logic lab=VBN}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 0 0 0 {name=MV model=sg13_lv_nmos spiceprefix=X m=1 w=40u l=6u ng=8}
+C {lab_pin.sym} 5420 -30 0 0 {name=l96 sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 5380 0 0 0 {name=l97 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5420 30 0 0 {name=l98 sig_type=std_logic lab=VEE}
+C {lab_pin.sym} 5420 0 0 0 {name=l99 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 5600 0 0 0 {name=QST model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5620 -30 0 0 {name=l100 sig_type=std_logic lab=B}
+C {lab_pin.sym} 5580 0 0 0 {name=l101 sig_type=std_logic lab=D}
+C {lab_pin.sym} 5620 30 0 0 {name=l102 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 5620 0 0 0 {name=l103 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/npn13G2.sym} 5800 0 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 5820 -30 0 0 {name=l104 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 5780 0 0 0 {name=l105 sig_type=std_logic lab=B}
+C {lab_pin.sym} 5820 30 0 0 {name=l106 sig_type=std_logic lab=X}
+C {lab_pin.sym} 5820 0 0 0 {name=l107 sig_type=std_logic lab=VEE}
+C {sg13g2_pr/rppd.sym} 6000 0 0 0 {name=RX model=rppd spiceprefix=X b=0 m=1 w=2u l=3.6u body=VEE}
+C {lab_pin.sym} 6000 -30 0 0 {name=l108 sig_type=std_logic lab=X}
+C {lab_pin.sym} 6000 30 0 0 {name=l109 sig_type=std_logic lab=C2}

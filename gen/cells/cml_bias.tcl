@@ -2,8 +2,8 @@
 # A bandgap core sets the current of the mirror's master: Q2 and the N-fold Q1 share the
 # base line B, R_1 carries their ΔVBE, and R_ref carries the VBE of Q2, so the master draws
 # VBE2 / R_ref + 2 VT ln N / R_1 = V_REF / R_ref. The loop pair compares the core's collector
-# currents and drives VBN through a follower. The master's drain, the core's emitter node D,
-# sits at VCC - 2 VBE, the lower emitter node of a two-level cell.
+# currents and drives VBN through a follower and an isolating resistor. The master's drain,
+# the core's emitter node D, sits at VCC - 2 VBE, the lower emitter node of a two-level cell.
 
 namespace eval cells::cml_bias {
     variable ports {
@@ -17,7 +17,7 @@ namespace eval cells::cml_bias {
 # Return the devices of cml_bias for a size dict
 proc cells::cml_bias::devices {size} {
     set npn {Nx 1}
-    foreach key {ref delta collector load follower latch} {
+    foreach key {ref delta collector load follower bleed isolation latch} {
         set r($key) [list w [dict get $size $key w] l [dict get $size $key l]]
     }
 
@@ -45,22 +45,29 @@ proc cells::cml_bias::devices {size} {
     # master of the tail mirror, on the core's emitter node
     lappend devices [list MM sg13_lv_nmos {D D G VBN S VEE B VEE} [dict get $size master]]
 
-    # loop pair, its loads and its tail on VBN
+    # loop pair, its load and its tail on VBN
+    # QL2's collector sits on B, so its VCE stays near VBE + 0.25 V whatever the loop does.
     lappend devices [list QL1 npn13G2 {C O1 B C1 E T S VEE} $npn]
-    lappend devices [list QL2 npn13G2 {C O2 B C2 E T S VEE} $npn]
+    lappend devices [list QL2 npn13G2 {C B B C2 E T S VEE} $npn]
     lappend devices [list RL1 rppd {P VCC M O1 B VEE} $r(load)]
-    lappend devices [list RL2 rppd {P VCC M O2 B VEE} $r(load)]
     lappend devices [list MT sg13_lv_nmos {D T G VBN S VEE B VEE} [dict get $size loop_tail]]
 
-    # compensation: the channel of MC on O1 under a gate on VCC
-    lappend devices [list MC sg13_lv_nmos {D O1 G VCC S O1 B VEE} [dict get $size cap]]
+    # follower from O1 onto F, collector on B, and its pull-down
+    lappend devices [list QF npn13G2 {C B B O1 E F S VEE} $npn]
+    lappend devices [list RF rppd {P F M VEE B VEE} $r(follower)]
 
-    # follower onto VBN and its pull-down
-    lappend devices [list QF npn13G2 {C VCC B O1 E VBN S VEE} $npn]
-    lappend devices [list RF rppd {P VBN M VEE B VEE} $r(follower)]
+    # bleed across the follower's base and emitter
+    # It keeps a current in RL1 when the loop drives O1 high, so O1 stays below VCC and
+    # QL1 within its VCE limit during power-up.
+    lappend devices [list RB rppd {P O1 M F B VEE} $r(bleed)]
+
+    # VBN behind an isolating resistor, held by a gate capacitor to VEE
+    # RV and the capacitor set the loop's dominant pole, and VBN follows VEE, not VCC, through a supply step.
+    lappend devices [list RV rppd {P F M VBN B VEE} $r(isolation)]
+    lappend devices [list MV sg13_lv_nmos {D VEE G VBN S VEE B VEE} [dict get $size cap]]
 
     # start-up: pulls VBN up while D floats high with the core off
-    lappend devices [list QST npn13G2 {C VCC B D E VBN S VEE} $npn]
+    lappend devices [list QST npn13G2 {C B B D E VBN S VEE} $npn]
 
     # latch guard: pulls O1 down if the core's collectors collapse
     lappend devices [list QX npn13G2 {C O1 B B E X S VEE} $npn]
