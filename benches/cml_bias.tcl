@@ -5,21 +5,27 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set stress_script [file join $root benches stress.tcl]
 
 # fan-out on VBN, the first half under two-level replicas
-set fanout 16
-set two_level 8
+set fanout 32
+set two_level 16
 
-# transient runs, each with its ramp, end and label, the 1 us run first
+# VCC ramps from 0 V, each with its rise time, end and label
+# The second is the fastest ramp that the datasheet allows.
 set ramps {
     ramp_1us {1e-6 3e-6 "1 us"}
-    ramp_1ns {1e-9 2.001e-6 "1 ns"}
+    ramp_100ns {1e-7 2.1e-6 "100 ns"}
 }
+
+# supply step: 5 % of VCC toward the middle of the range in 100 ps, held, and back
+# The run powers up with a 1 us ramp first, so that no cold operating point is needed.
+set step {rise 1e-6 at 3e-6 edge 1e-10 hold 2e-7 end 3.4e-6 share 0.05 middle 2.5}
 
 set usage "usage: cml_bias.tcl ?decks?
        cml_bias.tcl open NETLIST OUT
        cml_bias.tcl tail -nominal MA -stop SECONDS FILE ?-stop SECONDS FILE ...?
+       cml_bias.tcl step -at SECONDS -end SECONDS FILE
        cml_bias.tcl loop FILE
        cml_bias.tcl reference -table FILE -size FILE -corner NAME -temp DEGC LOG
-       cml_bias.tcl mos FILE ?FILE ...?"
+       cml_bias.tcl stress FILE ?FILE ...?"
 
 # Stop the current part with a message
 # Each subcommand exits on it. The bench prints it and goes on with its other parts.
@@ -77,9 +83,8 @@ proc on_net {node net} {
     return [expr {[string equal -nocase $node $net] || [string match -nocase ${net}__* $node]}]
 }
 
-# Return cml_bias opened at its master fingers, the fingers and the ports
-# A master finger is an sg13_lv_nmos with its gate on VBN and D on its drain or source.
-proc open_netlist {text} {
+# Return the lines of a netlist with continuation lines joined
+proc logical_lines {text} {
     set lines {}
     foreach line [split $text \n] {
         set trimmed [string trimleft $line]
@@ -89,35 +94,95 @@ proc open_netlist {text} {
             lappend lines $line
         }
     }
-    foreach name {MASTER_GATE MASTER_SOURCE} {
+    return $lines
+}
+
+# Return the ports and the npn13G2 and sg13_lv_nmos devices of one cell in a netlist
+# Each device is its name, its model and its four nets in the model's pin order.
+proc cell_devices {text cell} {
+    set inside 0
+    set ports ""
+    set devices {}
+    foreach line [logical_lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] $cell]} {
+            if {$ports ne ""} {
+                fail "the netlist holds .subckt $cell twice"
+            }
+            set inside 1
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string match *=* $word] || [string equal -nocase $word params:]} {
+                    break
+                }
+                lappend ports $word
+            }
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [string index $first 0] eq "x"} {
+            set model [lsearch -inline -nocase -regexp $words {^(npn13G2|sg13_lv_nmos)$}]
+            if {$model eq ""} {
+                continue
+            }
+            set at [lsearch -exact $words $model]
+            if {$at != 5} {
+                fail "[lindex $words 0] of $cell has [expr {$at - 1}] nets before its model $model, not 4"
+            }
+            lappend devices [list [lindex $words 0] [string tolower $model] [lrange $words 1 4]]
+        }
+    }
+    if {$ports eq ""} {
+        fail "the netlist has no .subckt $cell"
+    }
+    if {$inside} {
+        fail "the netlist's .subckt $cell has no .ends"
+    }
+    return [list $ports $devices]
+}
+
+# Return cml_bias opened for the loop run, the follower, the master fingers and the ports
+# The follower's base moves to FOLLOWER_BASE and the net it left becomes a port, so the deck
+# breaks the loop there, where the main loop and the one through the loop pair's tail both pass.
+# Each master finger's source moves to MASTER_SOURCE, through which the deck reads its current.
+proc open_netlist {text} {
+    foreach name {MASTER_SOURCE FOLLOWER_BASE} {
         if {[regexp -nocase "(^|\\s)${name}(\\s|\$)" $text]} {
             fail "the netlist already has a node $name"
         }
     }
+    lassign [cell_devices $text cml_bias] ports devices
+
+    # Find the follower, the one npn13G2 from O1 onto F
+    set followers {}
+    foreach device $devices {
+        lassign $device name model nets
+        lassign $nets collector base emitter
+        if {$model eq "npn13g2" && [on_net $base O1] && [on_net $emitter F]} {
+            lappend followers $name
+            set return_node $base
+        }
+    }
+    if {[llength $followers] != 1} {
+        fail "cml_bias has [llength $followers] npn13G2 with the base on O1 and the emitter on F, not one"
+    }
+
     set inside 0
-    set cell_found 0
     set fingers {}
     set written {}
-    foreach line $lines {
+    foreach line [logical_lines $text] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [string equal -nocase [lindex $words 1] cml_bias]} {
             set inside 1
-            set cell_found 1
-            set ports {}
-            set rest {}
-            foreach word [lrange $words 2 end] {
-                if {[llength $rest] == 0 && ![string match *=* $word] && ![string equal -nocase $word params:]} {
-                    lappend ports $word
-                } else {
-                    lappend rest $word
-                }
-            }
-            set line [join [list .subckt cml_bias_open {*}$ports MASTER_GATE MASTER_SOURCE {*}$rest]]
-            set cell_ports $ports
+            set rest [lrange $words [expr {2 + [llength $ports]}] end]
+            set line [join [list .subckt cml_bias_open {*}$ports MASTER_SOURCE FOLLOWER_BASE $return_node {*}$rest]]
         } elseif {$inside && $first eq ".ends"} {
             set inside 0
             set line ".ends cml_bias_open"
+        } elseif {$inside && [string equal [lindex $words 0] [lindex $followers 0]]} {
+            lset words 2 FOLLOWER_BASE
+            set line [join $words]
         } elseif {$inside && [regexp {^[xm]} $first] && [string equal -nocase [lindex $words 5] sg13_lv_nmos]} {
             lassign [lrange $words 1 4] drain gate source
             if {[on_net $gate VBN] && ([on_net $drain D] || [on_net $source D])} {
@@ -125,7 +190,6 @@ proc open_netlist {text} {
                 if {![on_net [lindex $words $other] VEE]} {
                     fail "master finger [lindex $words 0] has [lindex $words $other] opposite D, not VEE"
                 }
-                lset words 2 MASTER_GATE
                 lset words $other MASTER_SOURCE
                 set line [join $words]
                 lappend fingers [lindex $words 0]
@@ -133,46 +197,81 @@ proc open_netlist {text} {
         }
         lappend written $line
     }
-    if {!$cell_found} {
-        fail "the netlist has no .subckt cml_bias"
-    }
-    if {$inside} {
-        fail "the netlist's .subckt cml_bias has no .ends"
-    }
     if {[llength $fingers] == 0} {
         fail "no master finger in cml_bias: no sg13_lv_nmos has its gate on VBN and D on its drain or source"
     }
-    return [list [join $written \n] $fingers $cell_ports]
+    return [list [join $written \n] [lindex $followers 0] $fingers $ports]
 }
 
 # Write the opened netlist and return the cell's ports
 proc open_part {netlist out} {
-    lassign [open_netlist [read_text $netlist]] text fingers ports
+    lassign [open_netlist [read_text $netlist]] text follower fingers ports
     write_text $out $text
-    puts "master fingers rewired from $netlist into $out: [join $fingers { }]"
+    puts "loop opened at the base of $follower and master sources rewired from $netlist into $out: [join $fingers { }]"
     return $ports
 }
 
-# Map the cell's ports to the bench's nets
-proc port_nets {ports} {
+# Map a cell's ports to the bench's nets
+# cml_bias takes VBN, VCC and VEE, and cml_buf its pins as well.
+proc port_nets {cell ports} {
+    set wanted [dict get {cml_bias {VBN VCC VEE} cml_buf {A A_N Y Y_N VBN VCC VEE}} $cell]
     set nets {}
     foreach port $ports {
-        switch -nocase -- $port {
-            VBN - VCC {
-                lappend nets [string toupper $port]
-            }
-            VEE {
-                lappend nets 0
-            }
-            default {
-                fail "cml_bias has a port $port besides VBN, VCC and VEE"
-            }
+        set upper [string toupper $port]
+        if {$upper ni $wanted} {
+            fail "$cell has a port $port besides [join $wanted {, }]"
         }
+        lappend nets [expr {$upper eq "VEE" ? 0 : $upper}]
     }
-    if {[lsort $nets] ne {0 VBN VCC}} {
-        fail "cml_bias has the ports [join $ports { }], not VBN, VCC and VEE"
+    if {[llength [lsort -unique $nets]] != [llength $wanted]} {
+        fail "$cell has the ports [join $ports { }], not [join $wanted { }]"
     }
     return $nets
+}
+
+# Return the probe of a cml_bias net in the bench, or nothing for VEE
+proc probe {net ports nets} {
+    set at [lsearch -exact -nocase $ports $net]
+    if {$at >= 0} {
+        set top [lindex $nets $at]
+        return [expr {$top eq "0" ? "" : "v([string tolower $top])"}]
+    }
+    return "v(xdut.[string tolower $net])"
+}
+
+# Return the let lines and names of the terminal voltages of every npn13G2 and sg13_lv_nmos
+# A pair of terminals on one net reads zero at every time point and gets no vector.
+proc stress_vectors {devices ports nets} {
+    set pairs {
+        npn13g2 {vce {0 2}}
+        sg13_lv_nmos {vgs {1 2} vds {0 2} vgd {1 0}}
+    }
+    set lines {}
+    set names {}
+    foreach device $devices {
+        lassign $device name model terminals
+        set tag [string tolower [regsub {^[xX]} $name {}]]
+        foreach {prefix pins} [dict get $pairs $model] {
+            lassign $pins plus minus
+            set high [lindex $terminals $plus]
+            set low [lindex $terminals $minus]
+            if {[string equal -nocase $high $low]} {
+                continue
+            }
+            set a [probe $high $ports $nets]
+            set b [probe $low $ports $nets]
+            if {$a eq "" && $b eq ""} {
+                continue
+            }
+            set expression [expr {$b eq "" ? $a : ($a eq "" ? "0 - $b" : "$a - $b")}]
+            if {"${prefix}_$tag" in $names} {
+                fail "two devices of cml_bias give the vector ${prefix}_$tag"
+            }
+            lappend lines "let ${prefix}_$tag = $expression"
+            lappend names ${prefix}_$tag
+        }
+    }
+    return [list $lines $names]
 }
 
 # Print the tail figures of transient runs
@@ -263,10 +362,10 @@ proc read_sweep {path} {
     return $vectors
 }
 
-# Print the phase margin of -v(VBN)/v(gate), the least over all unity-gain crossings
+# Print the phase margin of -v(return)/v(inject), the least over all unity-gain crossings
 proc loop_part {path} {
     set vectors [read_sweep $path]
-    foreach name {vbn_re vbn_im gate_re gate_im} {
+    foreach name {return_re return_im inject_re inject_im} {
         if {$name ni [dict get $vectors names]} {
             fail "$path holds no $name"
         }
@@ -280,7 +379,7 @@ proc loop_part {path} {
     # Form the loop gain and unwrap its phase from the lowest frequency
     set gains {}
     set phases {}
-    foreach f $hz vr $vbn_re vi $vbn_im gr $gate_re gi $gate_im {
+    foreach f $hz vr $return_re vi $return_im gr $inject_re gi $inject_im {
         set size [expr {$gr * $gr + $gi * $gi}]
         if {$f <= 0 || $size == 0} {
             fail "$path: no loop gain at $f Hz"
@@ -339,6 +438,78 @@ proc loop_part {path} {
     puts [format "loop gain %.2f dB at %g Hz, %d unity-gain crossings, least margin at %.4g MHz" \
         $dc_db [lindex $hz 0] $crossings [expr {$unity_hz / 1e6}]]
     puts [format "phase_margin_deg = %.2f" $margin]
+}
+
+
+# Print the tail excursion and the cml_buf swing through a supply step
+# Each tail is compared with its own value at the last time point before the step. The swing
+# is v(Y) - v(Y_N) of the cml_buf on the same VBN, and its least and greatest values after the
+# step are both printed under one name.
+proc step_part {path at end} {
+    set vectors [read_vectors $path]
+    set times [dict get $vectors times]
+    if {[lindex $times end] < $end * (1 - 1e-6)} {
+        fail "[file tail $path] stopped at [lindex $times end] s, short of $end s"
+    }
+    set names [lsearch -all -inline -regexp [dict get $vectors names] {^tail[0-9]+$}]
+    if {[llength $names] == 0} {
+        fail "$path holds no tail currents"
+    }
+    if {"swing" ni [dict get $vectors names]} {
+        fail "$path holds no swing"
+    }
+    set before -1
+    set index 0
+    foreach time $times {
+        if {$time > $at} {
+            break
+        }
+        set before $index
+        incr index
+    }
+    if {$before < 0 || $before == [llength $times] - 1} {
+        fail "$path has no time point on both sides of the step at $at s"
+    }
+
+    # Take each tail's largest excursion from its value before the step
+    set worst -1.0
+    foreach name $names {
+        set column [dict get $vectors columns $name]
+        set start [lindex $column $before]
+        if {$start <= 0} {
+            fail "$name carries [expr {1000.0 * $start}] mA before the step"
+        }
+        foreach value [lrange $column $before+1 end] {
+            set excursion [expr {abs($value / $start - 1.0) * 100.0}]
+            if {$excursion > $worst} {
+                set worst $excursion
+                set where [format "%s %+.3f %% from %.4f mA" $name [expr {($value / $start - 1.0) * 100.0}] [expr {1000.0 * $start}]]
+            }
+        }
+    }
+
+    # Take the swing before and through the step
+    set swing [dict get $vectors columns swing]
+    set settled [expr {1000.0 * [lindex $swing $before]}]
+    set low ""
+    set high ""
+    foreach time [lrange $times $before+1 end] value [lrange $swing $before+1 end] {
+        set mv [expr {1000.0 * $value}]
+        if {$low eq "" || $mv < $low} {
+            set low $mv
+            set low_at $time
+        }
+        if {$high eq "" || $mv > $high} {
+            set high $mv
+            set high_at $time
+        }
+    }
+    puts "largest tail excursion through the step: $where"
+    puts [format "cml_buf swing %.1f mV before the step, %.1f mV at %.3f ns and %.1f mV at %.3f ns through it" \
+        $settled $low [expr {($low_at - $at) * 1e9}] $high [expr {($high_at - $at) * 1e9}]]
+    puts [format "step_tail_pct = %.3f" $worst]
+    puts [format "step_swing_mv = %.2f" $low]
+    puts [format "step_swing_mv = %.2f" $high]
 }
 
 # Return an rppd's resistance as drawn, from the device table
@@ -419,29 +590,36 @@ proc reference_part {table_path size_path corner temp log {res ""}} {
     puts [format "vbe_v = %.4f" [expr {[dict get $op base_v] - [dict get $op emitter_v]}]]
 }
 
-# Print the largest MOS stress of all runs
-proc mos_part {paths} {
+
+# Print the largest VCE and the largest MOS voltage of all runs, and the runs where they fall
+proc stress_part {paths} {
     if {[llength $paths] == 0} {
         fail "no stress file given"
     }
-    set largest ""
+    foreach group {vce mos} {
+        set largest($group) ""
+    }
     foreach path $paths {
-        if {[catch {exec [info nameofexecutable] $::stress_script -file $path mos} output]} {
+        if {[catch {exec [info nameofexecutable] $::stress_script -file $path vce mos} output]} {
             fail "stress.tcl on $path: $output"
         }
-        set found [regexp -all -inline -line {^mos_max_v = (\S+)$} $output]
-        if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
-            fail "stress.tcl on $path printed no single mos_max_v"
-        }
-        if {[regexp -line {^largest mos: .*$} $output progress]} {
-            puts "[file rootname [file tail $path]]: $progress"
-        }
-        set value [lindex $found 1]
-        if {$largest eq "" || $value > $largest} {
-            set largest $value
+        foreach group {vce mos} figure {vce_max_v mos_max_v} {
+            set found [regexp -all -inline -line "^$figure = (\\S+)\$" $output]
+            if {[llength $found] != 2 || ![finite [lindex $found 1]]} {
+                fail "stress.tcl on $path printed no single $figure"
+            }
+            set value [lindex $found 1]
+            regexp -line "^largest $group: (\\S+)" $output -> device
+            if {$largest($group) eq "" || $value > $largest($group)} {
+                set largest($group) $value
+                set worst($group) "$device in [file rootname [file tail $path]]"
+            }
         }
     }
-    puts [format "mos_max_v = %.5f" $largest]
+    foreach group {vce mos} figure {vce_max_v mos_max_v} {
+        puts "largest $group: $worst($group)"
+        puts [format "%s = %.5f" $figure $largest($group)]
+    }
 }
 
 # Return the load on VBN
@@ -465,56 +643,94 @@ proc load_lines {master drop} {
     return $lines
 }
 
-# Return a supply ramp deck
-proc ramp_deck {run ramp stop label nets master drop} {
+# Return the control lines that write the tail currents and the terminal voltages
+proc record_lines {run stress extra} {
     global fanout
-    set lines [list "* cml_bias start-up, tail currents and stress, VCC ramp of $label" \
-        ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" ""]
-    lappend lines "* supplies of the cell and of the replicas"
-    lappend lines "Vcc VCC 0 PWL(0 0 $ramp {vdd})" "Vload VCC_LOAD 0 PWL(0 0 $ramp {vdd})" ""
-    lappend lines "* reference under test" "xdut $nets cml_bias" ""
-    lappend lines {*}[load_lines $master $drop]
-    lappend lines "" "* Integrate by gear at reltol=1e-4. Under trapezoidal steps or a looser reltol," \
-        "* the self-heating npn13G2 diodes on VCC stall the time step in the ramp."
-    lappend lines ".option method=gear reltol=1e-4" ""
-    lappend lines ".control" "set num_threads=1"
-    lappend lines "tran 0.1n $stop 0 1n" ""
-    lappend lines "* tail currents and the cell's own supply current"
+    set lines [list "* tail currents" "set wr_vecnames" "set wr_singlescale" "option numdgt=7"]
     set tails {}
     for {set i 1} {$i <= $fanout} {incr i} {
         lappend lines "let tail$i = i(vtail$i)"
         lappend tails tail$i
     }
-    lappend lines "let supply = -i(vcc)" "set wr_vecnames" "set wr_singlescale" "option numdgt=7"
-    lappend lines "wrdata ${run}_tails.dat [join $tails { }] supply" ""
-    lappend lines "* terminal voltages of every sg13_lv_nmos in cml_bias, for benches/stress.tcl"
-    lappend lines "let vgs_mm = v(vbn)" "let vds_mm = v(xdut.d)" "let vgd_mm = v(vbn) - v(xdut.d)"
-    lappend lines "let vgs_mt = v(vbn)" "let vds_mt = v(xdut.t)" "let vgd_mt = v(vbn) - v(xdut.t)"
-    lappend lines "let vgs_mc = v(vcc) - v(xdut.o1)" "let vgd_mc = v(vcc) - v(xdut.o1)"
-    lappend lines "wrdata ${run}_stress.dat vgs_mm vds_mm vgd_mm vgs_mt vds_mt vgd_mt vgs_mc vgd_mc"
+    lappend lines {*}[dict get $extra lines]
+    lappend lines "wrdata ${run}_tails.dat [join $tails { }] [join [dict get $extra names] { }]" ""
+    lassign $stress lets names
+    lappend lines "* terminal voltages of every npn13G2 and sg13_lv_nmos in cml_bias, for benches/stress.tcl"
+    lappend lines {*}$lets
+    lappend lines "wrdata ${run}_stress.dat [join $names { }]"
+    return $lines
+}
+
+# Return the head of a transient deck
+proc transient_head {title} {
+    return [list "* $title" ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" ""]
+}
+
+# Return the integration lines of a transient deck
+proc integration_lines {} {
+    return [list "* Integrate by gear at reltol=1e-4. Under trapezoidal steps or a looser reltol," \
+        "* the self-heating npn13G2 diodes on VCC stall the time step in the ramp." \
+        ".option method=gear reltol=1e-4" ""]
+}
+
+# Return a supply ramp deck
+proc ramp_deck {run ramp stop label nets stress master drop} {
+    set lines [transient_head "cml_bias start-up, tail currents and stress, VCC ramp of $label"]
+    lappend lines "* supplies of the cell and of the replicas"
+    lappend lines "Vcc VCC 0 PWL(0 0 $ramp {vdd})" "Vload VCC_LOAD 0 PWL(0 0 $ramp {vdd})" ""
+    lappend lines "* reference under test" "xdut $nets cml_bias" ""
+    lappend lines {*}[load_lines $master $drop] ""
+    lappend lines {*}[integration_lines]
+    lappend lines ".control" "set num_threads=1" "tran 0.1n $stop 0 1n" ""
+    lappend lines {*}[record_lines $run $stress {lines {"let supply = -i(vcc)"} names supply}]
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# Return the supply step deck, with one cml_buf on VBN at a static L1 input
+proc step_deck {vdd nets buffer stress master drop} {
+    global step
+    dict with step {}
+    set sign [expr {$vdd < $middle ? 1 : -1}]
+    set moved "{vdd*[expr {1.0 + $sign * $share}]}"
+    set points [list 0 0]
+    foreach {time level} [list $rise {{vdd}} $at {{vdd}} [expr {$at + $edge}] $moved \
+            [expr {$at + $hold}] $moved [expr {$at + $hold + $edge}] {{vdd}}] {
+        lappend points [format %.6g $time] $level
+    }
+    set lines [transient_head [format "cml_bias supply step of %g %% toward the middle of the range, with a cml_buf on VBN" [expr {100 * $share}]]]
+    lappend lines "* supplies of the cells and of the replicas, ramped up, then stepped and back"
+    lappend lines "Vcc VCC 0 PWL([join $points { }])" "Vload VCC_LOAD 0 PWL([join $points { }])" ""
+    lappend lines "* reference under test" "xdut $nets cml_bias" ""
+    lappend lines "* cml_buf with A high at L1 and 20 fF on each leg" "Va VCC A DC 0" "Van VCC A_N DC 0.3" \
+        "xbuf $buffer cml_buf" "Cy Y 0 20f" "Cyn Y_N 0 20f" ""
+    lappend lines {*}[load_lines $master $drop] ""
+    lappend lines {*}[integration_lines]
+    lappend lines ".control" "set num_threads=1" "tran 0.1n $end [expr {$at - 1e-7}] 0.2n" ""
+    lappend lines {*}[record_lines step $stress {lines {"let swing = v(y) - v(y_n)"} names swing}]
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
 
 # Return the loop gain deck
 proc loop_deck {open nets master drop} {
-    set lines [list "* cml_bias loop gain, opened at the master's gate, and its operating point" \
+    set lines [list "* cml_bias loop gain, opened at the follower's base, and its operating point" \
         ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$open\"" ""]
     lappend lines "* supplies of the cell and of the replicas"
     lappend lines "Vcc VCC 0 {vdd}" "Vload VCC_LOAD 0 {vdd}" ""
     lappend lines "* reference under test, master current read through a 0 V source"
-    lappend lines "xdut $nets MASTER_GATE MASTER_SOURCE cml_bias_open" "Vsense MASTER_SOURCE 0 0" ""
-    lappend lines "* loop break, closed at DC and driven at AC"
-    lappend lines "Lbreak VBN MASTER_GATE 1G" "Cinject INJECT MASTER_GATE 1" "Vinject INJECT 0 DC 0 AC 1" ""
+    lappend lines "xdut $nets MASTER_SOURCE FOLLOWER_BASE LOOP_RETURN cml_bias_open" "Vsense MASTER_SOURCE 0 0" ""
+    lappend lines "* loop break at the follower's base, closed at DC and driven at AC"
+    lappend lines "Lbreak LOOP_RETURN FOLLOWER_BASE 1G" "Cinject INJECT FOLLOWER_BASE 1" "Vinject INJECT 0 DC 0 AC 1" ""
     lappend lines {*}[load_lines $master $drop]
     lappend lines "" ".control" "set num_threads=1" "op"
     lappend lines "let master_ma = 1000 * i(vsense)" "let base_v = v(xdut.b)" "let emitter_v = v(xdut.d)"
     lappend lines "print master_ma base_v emitter_v" ""
     lappend lines "ac dec 20 1k 100G"
-    lappend lines "let vbn_re = real(v(vbn))" "let vbn_im = imag(v(vbn))"
-    lappend lines "let gate_re = real(v(master_gate))" "let gate_im = imag(v(master_gate))"
+    lappend lines "let return_re = real(v(loop_return))" "let return_im = imag(v(loop_return))"
+    lappend lines "let inject_re = real(v(follower_base))" "let inject_im = imag(v(follower_base))"
     lappend lines "set wr_vecnames" "set wr_singlescale" "option numdgt=7"
-    lappend lines "wrdata loop.dat vbn_re vbn_im gate_re gate_im"
+    lappend lines "wrdata loop.dat return_re return_im inject_re inject_im"
     lappend lines ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -565,22 +781,32 @@ proc write_decks {} {
     foreach key {w l} {
         dict set drop $key [number_at [read_setting $buf_size size] $buf_size drop $key]
     }
-    set settings [dict create dir [file normalize $dir] corner $corner vdd $vdd temp $temp \
+    set folder [file normalize $dir]
+    set settings [dict create dir $folder corner $corner vdd $vdd temp $temp \
         nominal_ma [number_at $size $bias_size tail_ma] bias_size $bias_size]
-    set open [file join [dict get $settings dir] cml_bias_open.spice]
-    set nets [port_nets [open_part $::env(SIGNOFF_NETLIST) $open]]
+
+    # Read both cells from the netlist and open cml_bias for the loop run
+    set text [read_text $::env(SIGNOFF_NETLIST)]
+    lassign [cell_devices $text cml_bias] ports devices
+    set nets [port_nets cml_bias $ports]
+    set buffer [port_nets cml_buf [lindex [cell_devices $text cml_buf] 0]]
+    set stress [stress_vectors $devices $ports $nets]
+    set open [file join $folder cml_bias_open.spice]
+    open_part $::env(SIGNOFF_NETLIST) $open
+
     dict for {run times} $ramps {
         lassign $times ramp stop label
-        write_text [file join [dict get $settings dir] $run.sp] [ramp_deck $run $ramp $stop $label $nets $master $drop]
+        write_text [file join $folder $run.sp] [ramp_deck $run $ramp $stop $label $nets $stress $master $drop]
     }
-    write_text [file join [dict get $settings dir] loop.sp] [loop_deck $open $nets $master $drop]
-    puts "decks for $corner, $vdd V, $temp degC in [dict get $settings dir]"
+    write_text [file join $folder step.sp] [step_deck $vdd $nets $buffer $stress $master $drop]
+    write_text [file join $folder loop.sp] [loop_deck $open $nets $master $drop]
+    puts "decks for $corner, $vdd V, $temp degC in $folder, [llength [lindex $stress 1]] stress vectors of [llength $devices] devices"
     return $settings
 }
 
 # Run the bench at one corner and point
 proc bench {} {
-    global root ramps
+    global root ramps step
     set settings [write_decks]
     cd [dict get $settings dir]
 
@@ -591,7 +817,7 @@ proc bench {} {
 
     # Run the decks
     set failures {}
-    foreach run [list {*}[dict keys $ramps] loop] {
+    foreach run [list {*}[dict keys $ramps] step loop] {
         set problem [simulate $run]
         if {$problem ne ""} {
             puts stderr "cml_bias: $problem"
@@ -606,13 +832,15 @@ proc bench {} {
         lappend runs ${run}_tails.dat [lindex $times 1]
         lappend stress ${run}_stress.dat
     }
+    lappend stress step_stress.dat
     set table [file join $root build device table.tcl]
     set res [expr {[info exists ::env(SIGNOFF_RES)] ? $::env(SIGNOFF_RES) : ""}]
     set parts [list \
         [list tail_part [dict get $settings nominal_ma] $runs] \
+        [list step_part step_tails.dat [dict get $step at] [dict get $step end]] \
         [list loop_part loop.dat] \
         [list reference_part $table [dict get $settings bias_size] [dict get $settings corner] [dict get $settings temp] loop.log $res] \
-        [list mos_part $stress]]
+        [list stress_part $stress]]
     foreach part $parts {
         if {[catch $part message]} {
             puts stderr "cml_bias: $message"
@@ -632,6 +860,15 @@ proc option {words name} {
         fail "missing $name\n$::usage"
     }
     return [lindex $words $i+1]
+}
+
+# Return a positive number given to an option, or fail
+proc positive {words name} {
+    set value [option $words $name]
+    if {![finite $value] || $value <= 0} {
+        fail "$name takes a positive number\n$::usage"
+    }
+    return $value
 }
 
 # Run a subcommand
@@ -674,6 +911,12 @@ proc main {words} {
             }
             tail_part $nominal $runs
         }
+        step {
+            if {[llength $rest] != 5} {
+                fail $::usage
+            }
+            step_part [lindex $rest end] [positive $rest -at] [positive $rest -end]
+        }
         loop {
             if {[llength $rest] != 1} {
                 fail $::usage
@@ -690,8 +933,8 @@ proc main {words} {
             }
             reference_part [option $rest -table] [option $rest -size] [option $rest -corner] $temp [lindex $rest end]
         }
-        mos {
-            mos_part $rest
+        stress {
+            stress_part $rest
         }
         default {
             fail $::usage

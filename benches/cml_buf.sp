@@ -48,16 +48,17 @@ xvcc_low D_VCC_LOW D_N_VCC_LOW Z_VCC_LOW Z_N_VCC_LOW VBN_VCC_LOW VCC_LOW 0 delay
 * starting guesses for the operating points of the three references, at their nodes' values at 27 degC
 * Without them, a cold operating point of this deck at ss and 125 degC ends in gmin stepping
 * in the loop pair of cml_bias and fails. In operating points of the schematic over the sweep,
-* each guess lay within 0.16 V of the solution (D at -40 degC the farthest).
-.nodeset v(vbn)=0.84 v(xbias.o1)=1.65 v(xbias.o2)={vdd - 0.7} v(xbias.b)={vdd - 0.83}
+* at VCC and 5 % either side of it, each guess lay within 0.20 V of the solution (P at -40 degC
+* the farthest).
+.nodeset v(vbn)=0.84 v(xbias.o1)=1.65 v(xbias.f)=0.84 v(xbias.b)={vdd - 0.83}
 + v(xbias.d)={vdd - 1.62} v(xbias.p)={vdd - 1.56} v(xbias.s1)={vdd - 0.83} v(xbias.s2)={vdd - 0.83}
-+ v(xbias.c1)={vdd - 1.08} v(xbias.c2)={vdd - 1.09} v(xbias.t)={vdd - 1.88} v(xbias.x)={vdd - 0.9}
-.nodeset v(vbn_vcc_high)=0.84 v(xbias_vcc_high.o1)=1.65 v(xbias_vcc_high.o2)={1.05 * vdd - 0.7} v(xbias_vcc_high.b)={1.05 * vdd - 0.83}
++ v(xbias.c1)={vdd - 1.08} v(xbias.c2)={vdd - 1.09} v(xbias.t)={vdd - 1.88} v(xbias.x)={vdd - 1.09}
+.nodeset v(vbn_vcc_high)=0.84 v(xbias_vcc_high.o1)=1.65 v(xbias_vcc_high.f)=0.84 v(xbias_vcc_high.b)={1.05 * vdd - 0.83}
 + v(xbias_vcc_high.d)={1.05 * vdd - 1.62} v(xbias_vcc_high.p)={1.05 * vdd - 1.56} v(xbias_vcc_high.s1)={1.05 * vdd - 0.83} v(xbias_vcc_high.s2)={1.05 * vdd - 0.83}
-+ v(xbias_vcc_high.c1)={1.05 * vdd - 1.08} v(xbias_vcc_high.c2)={1.05 * vdd - 1.09} v(xbias_vcc_high.t)={1.05 * vdd - 1.88} v(xbias_vcc_high.x)={1.05 * vdd - 0.9}
-.nodeset v(vbn_vcc_low)=0.84 v(xbias_vcc_low.o1)=1.65 v(xbias_vcc_low.o2)={0.95 * vdd - 0.7} v(xbias_vcc_low.b)={0.95 * vdd - 0.83}
++ v(xbias_vcc_high.c1)={1.05 * vdd - 1.08} v(xbias_vcc_high.c2)={1.05 * vdd - 1.09} v(xbias_vcc_high.t)={1.05 * vdd - 1.88} v(xbias_vcc_high.x)={1.05 * vdd - 1.09}
+.nodeset v(vbn_vcc_low)=0.84 v(xbias_vcc_low.o1)=1.65 v(xbias_vcc_low.f)=0.84 v(xbias_vcc_low.b)={0.95 * vdd - 0.83}
 + v(xbias_vcc_low.d)={0.95 * vdd - 1.62} v(xbias_vcc_low.p)={0.95 * vdd - 1.56} v(xbias_vcc_low.s1)={0.95 * vdd - 0.83} v(xbias_vcc_low.s2)={0.95 * vdd - 0.83}
-+ v(xbias_vcc_low.c1)={0.95 * vdd - 1.08} v(xbias_vcc_low.c2)={0.95 * vdd - 1.09} v(xbias_vcc_low.t)={0.95 * vdd - 1.88} v(xbias_vcc_low.x)={0.95 * vdd - 0.9}
++ v(xbias_vcc_low.c1)={0.95 * vdd - 1.08} v(xbias_vcc_low.c2)={0.95 * vdd - 1.09} v(xbias_vcc_low.t)={0.95 * vdd - 1.88} v(xbias_vcc_low.x)={0.95 * vdd - 1.09}
 
 * chains on the nominal VBN plus the steps that move a tail by +10 % and -10 %
 * Take VBN through a unity VCVS, so that xbias keeps the load and settling time it has without these chains.

@@ -119,7 +119,7 @@ Cells on the template
    * - cml_bias
      - 111.84 µm
      - 233
-     - RREF: 6 contacts for 0.70 mA; R1, RC1, RC2, RX: 6 contacts each for 0.15 mA or less; RL1, RL2, RF: 3 contacts each for 0.33 mA or less
+     - RREF: 6 contacts for 0.70 mA; R1, RC1, RC2, RX: 6 contacts each for 0.15 mA or less; RL1, RF: 3 contacts each for 0.33 mA or less; RB, RV: 1 contact each for 0.06 mA or less
      - 1.27 µm
    * - cml_buf
      - 19.20 µm
@@ -127,9 +127,9 @@ Cells on the template
      - RL1, RL2, RD: 7 contacts each for 1.0 mA
      - 4.25 µm
 
-The contact counts and TRANS distances of cml_buf were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30. Its CI run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original. The cml_bias row gives the bandgap reference of commit f538574: its contact counts are those of its size file, which the layout script checks against Magic's rppd heads, and its TRANS distance was measured on its layout while it was drawn.
+The contact counts and TRANS distances of cml_buf were read with KLayout from build/gds/CELL.gds, and the widths from the LEF views, of commit 0a56d30. Its CI run passed drc, abutment (10 side-by-side junctions in 6 rows), lvs, pex, lef and original. The cml_bias row gives the bandgap reference of commit f538574: its contact counts are those of its size file, which the layout script checks against Magic's rppd heads, and its TRANS distance was measured on its layout while it was drawn. The redrawn cml_bias, with the follower and the loop pair on B and VBN behind RV, keeps the width of 233 sites, because the row of 19 npn13G2 sets it.
 
-cml_bias holds all 19 npn13G2 in one row under VCC, sharing ring sides: QX, QL1, QL2, QS1 and QS2 on the left, the core in the middle (QDUM1, four Q1, Q2, four Q1, QDUM2, mirrored about Q2), and QF, QST and QD on the right. Cells whose collector is VCC stand upright and run their collector into the rail. The core, the dummies and QX stand upside down, so that their collectors face a channel of Metal2 tracks under the row (C1, C2, D, O1 and T), and their rings are tied on three sides. The base line B runs on Metal2 over their base cuts, and P on Metal2 inside the rings. Below the channel lie MT, RX and the loop resistors on the left, MC under the core, and MM with RREF, R1 and RF on the right. RC1 and RC2 stand end to end in one line, mirrored about the QS pair, because the height leaves no room for two 2 µm bodies side by side. Every internal net is labelled, so the extracted netlist keeps the schematic's names. The row needs 233 sites, and 232 would break the pSD keep-out at a side edge.
+cml_bias holds all 19 npn13G2 in one row under VCC, sharing ring sides: QX, QL1, QL2, QS1 and QS2 on the left, the core in the middle (QDUM1, four Q1, Q2, four Q1, QDUM2, mirrored about Q2), and QF, QST and QD on the right. QD, QS1 and QS2, whose collectors are VCC, stand upright and run their collectors into the rail. QL1, QL2, QF and QST stand upright too. The collectors of QL2, QF and QST rise onto B, and QL1's drops to RL1. The core, the dummies and QX stand upside down, so that their collectors face a channel of Metal2 tracks under the row (C1, C2, D, O1 and T), and their rings are tied on three sides. The base line B runs on Metal2 over their base cuts, 1.40 µm wide from QF to QD, where it also carries the collector currents of QF and QST into QD's emitter, and P on Metal2 inside the rings. Below the channel lie MT, RX and RL1 on the left, the gate capacitor MV under the core, and MM with RREF and R1 on the right. RB, RV and RF share the bottom line beside the VEE rail, joined at F on Metal3, and a Metal1 plate joins MV's gate bar to the VBN rail. RC1 and RC2 stand end to end in one line, mirrored about the QS pair, because the height leaves no room for two 2 µm bodies side by side. Every internal net is labelled, so the extracted netlist keeps the schematic's names. The row needs 233 sites, and 232 would break the pSD keep-out at a side edge.
 
 Current paths
 ~~~~~~~~~~~~~
@@ -205,6 +205,18 @@ cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table giv
      - 0.80 µm on RF, 2 cuts
      - 0.33 mA
      - 0.4 mA
+   * - cml_bias
+     - collectors of QF and QST onto B
+     - Metal1, Via1
+     - 1.85 µm, 12 cuts each
+     - 0.35 mA
+     - 0.9 mA, 2.4 mA
+   * - cml_bias
+     - B from QF to QD's emitter
+     - Metal2
+     - 1.40 µm
+     - 1.2 mA
+     - 1.4 mA
 
 The cml_bias rows are the widths and cut counts that layout/cml_bias.tcl draws, against the currents of the schematic at tt.
 

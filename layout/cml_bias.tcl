@@ -2,7 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] lib library.tcl]
 weft::begin cml_bias 111.84
-foreach key {ref delta collector load follower latch master loop_tail cap ratio} {
+foreach key {ref delta collector load follower bleed isolation latch master loop_tail cap ratio} {
     set $key [dict get $weft::size $key]
 }
 if {$ratio != 8} {
@@ -12,10 +12,11 @@ if {$ratio != 8} {
 # Floor plan
 # All nineteen npn13G2 stand in one row under VCC and share ring sides. The core sits in the
 # middle, QDUM1, four Q1, Q2, four Q1 and QDUM2, with the loop pairs and QX on its left and QF,
-# QST and QD on its right. Cells whose collector is VCC stand upright and run the collector
-# straight into the rail. The others stand upside down, so that their collectors face the
-# channel under the row. Below the channel lie MT, RX and the loop resistors on the left, MC
-# under the core, and MM with RREF, R1 and RF on the right.
+# QST and QD on its right. Cells whose collector is VCC or B stand upright, with the collector
+# at the top, where it runs into the rail or onto lane B. The others stand upside down, so
+# that their collectors face the channel under the row. Below the channel lie MT, RX and RL1
+# on the left, MV under the core, and MM with RREF and R1 on the right. RB, RV and RF lie end
+# to end on the bottom line beside the VEE rail, under RL1, MV and the right-hand end of the row.
 set pitch [weft::npn_pitch]
 lassign $weft::npn_ring_outer ring_left ring_low ring_right ring_high
 set first_x [expr {($weft::width - 18 * $pitch) / 2.0}]
@@ -32,14 +33,17 @@ set ring_bottom [expr {$upright_y + $ring_low}]
 
 # Lanes in the row
 # Lane B covers the base cuts of the upside-down cells, 0.255 um over their emitter pads.
+# From QF to QD it widens upwards to 1.40 um, enough for the whole 1.2 mA of QD's emitter, since
+# the collectors of QF, QST and QL2 draw on it besides RREF.
 # Lane P runs 0.70 um under their collector bars, inside the bare side of each ring.
 set lane_b [expr {$flipped_y - $weft::npn_base_y - 0.10}]
 set lane_b_width 0.62
+set lane_b_wide 1.40
 set lane_p [expr {$flipped_y - 2.45}]
 set lane_p_width 0.50
 
 # Channel tracks under the row, on a 0.70 um pitch
-# C1 comes first, then C2 left of Q2 and D right of it, then O1 along the top of MC, then T.
+# C1 comes first, then C2 left of Q2 and D right of it, then O1 over MV, then T.
 set track 0.40
 set track_c1 [expr {$ring_bottom - 0.52}]
 set track_c2 [expr {$track_c1 - 0.70}]
@@ -47,21 +51,31 @@ set track_d $track_c2
 set track_o1 [expr {$track_c2 - 0.70}]
 set track_t [expr {$track_o1 - 0.70}]
 
+# Return the height of an rppd that sits as low as its heads allow beside the VEE rail
+proc bottom_line {sized} {
+    return [expr {$template::rail_width / 2.0 + 0.22 + [dict get $sized w] / 2.0 - 0.02}]
+}
+
 # Bottom rows
-# RL2 sits as low as its heads allow beside the VEE rail, RL1 one EXTBlock space above it and the
-# RC line one more space above RL1. The tails keep their drain Metal2 0.29 um over the VBN rail.
-# RREF, R1 and RX keep 0.30 um of pSD space to the gates of MM and MT below them.
-set rl2_y [expr {$template::rail_width / 2.0 + 0.22 + [dict get $load w] / 2.0 - 0.02}]
-set rl1_y [expr {$rl2_y + [dict get $load w] + 0.40 + 0.31}]
+# RF, RB and RV sit on the bottom line, RL1 one EXTBlock space above the line of RF, the widest
+# of them, and the RC line one more space above RL1. The tails keep their drain Metal2 0.29 um
+# over the VBN rail. RREF, R1 and RX keep 0.30 um of pSD space to the gates of MM and MT below them.
+# MV stands 0.20 um higher than the tails, so its gate poly keeps 0.33 um from the SalBlock of RF.
+set rf_y [bottom_line $follower]
+set rb_y [bottom_line $bleed]
+set rv_y [bottom_line $isolation]
+set rl1_y [expr {$rf_y + ([dict get $follower w] + [dict get $load w]) / 2.0 + 0.40 + 0.31}]
 set rc_y [expr {$rl1_y + ([dict get $load w] + [dict get $collector w]) / 2.0 + 0.40 + 0.31}]
 set tail_bottom [expr {$template::vbn_centre + $template::vbn_width / 2.0 + 0.22}]
 set mm_finger [expr {[dict get $master w] / [dict get $master ng]}]
 set ref_y [expr {$tail_bottom + $mm_finger + 0.37 + 0.30 + [dict get $ref w] / 2.0 + 0.18 + 0.10}]
-set mc_top [expr {$track_o1 - $track / 2.0 - 0.05}]
+set mv_bottom [expr {$tail_bottom + 0.20}]
 
 # Wire widths
 # RREF carries 0.7 mA from QD and the master 1 mA into its drains, at 1 mA per um of Metal2 or Metal3.
+# The follower's emitter current of up to 0.33 mA runs on 0.50 um of Metal3.
 set wide 1.00
+set follower_wire 0.50
 set narrow 0.30
 
 # Kit cell terminals, relative to the emitter of an upright cell
@@ -151,26 +165,39 @@ foreach name {QDUM1 QDUM2} {
 
 # Run the VCC collectors straight up into the rail
 # QD, QS1 and QS2 are diodes: a side strap joins the base bar to the collector bar.
-foreach name {QD QS1 QS2 QF QST} {
+foreach name {QD QS1 QS2} {
     set side [expr {$placed($name) eq "upright_mirrored" ? -1 : 1}]
     set collector_bar [row_terminal $name collector]
     weft::vwire m1 $x($name) [expr {$collector_bar - 0.12}] [expr {$vcc_bottom + 0.10}] \
         [expr {2 * [lindex $weft::npn_collector 2]}]
-    if {$name in {QD QS1 QS2}} {
-        set base_bar [row_terminal $name base]
-        weft::hwire m1 $x($name) [expr {$x($name) + $side * $base_reach}] $base_bar 0.24
-        weft::hwire m1 $x($name) [expr {$x($name) + $side * $base_reach}] $collector_bar 0.24
-        weft::vwire m1 [expr {$x($name) + $side * $side_via}] [expr {$base_bar - 0.12}] [expr {$collector_bar + 0.12}] $narrow
-    }
+    set base_bar [row_terminal $name base]
+    weft::hwire m1 $x($name) [expr {$x($name) + $side * $base_reach}] $base_bar 0.24
+    weft::hwire m1 $x($name) [expr {$x($name) + $side * $base_reach}] $collector_bar 0.24
+    weft::vwire m1 [expr {$x($name) + $side * $side_via}] [expr {$base_bar - 0.12}] [expr {$collector_bar + 0.12}] $narrow
 }
 
-# Join the bases on lane B and bring QD's emitter up onto it
+# Join the bases on lane B and bring QD's emitter up onto it across the whole pad
+set collector_half [lindex $weft::npn_collector 2]
 weft::hwire m2 [expr {$x(QX) - 0.30}] [expr {$x(QD) + 0.40}] [expr {$lane_b + $lane_b_width / 2.0}] $lane_b_width
+weft::rect m2 [expr {$x(QF) - $collector_half}] $lane_b [expr {$x(QD) + $collector_half}] [expr {$lane_b + $lane_b_wide}]
 foreach name [concat QX $core_q1 Q2] {
     weft::centred via1 $x($name) [row_terminal $name base] $weft::via_cut $weft::via_cut
 }
-weft::vwire m2 $x(QD) [row_terminal QD pad_high] $lane_b 0.80
+weft::vwire m2 $x(QD) [row_terminal QD pad_high] $lane_b [expr {[lindex $pad 2] - [lindex $pad 0]}]
 weft::net_label B metal2 [expr {$x(QDUM1) - 0.50}] $lane_b [expr {$x(QDUM1) + 0.50}] [expr {$lane_b + $lane_b_width}]
+
+# Raise the collectors of QF and QST onto the wide part of lane B, twelve cuts each
+set b_join_y [expr {$lane_b + $lane_b_wide / 2.0}]
+foreach name {QF QST} {
+    weft::vwire m1 $x($name) [expr {[row_terminal $name collector] - 0.12}] [expr {$lane_b + $lane_b_wide}] \
+        [expr {2 * $collector_half}]
+    weft::stack $x($name) $b_join_y {m1 m2} 4 3
+}
+
+# Raise QL2's collector onto lane B with three cuts
+weft::vwire m1 $x(QL2) [expr {[row_terminal QL2 collector] - 0.12}] [expr {$lane_b + $lane_b_width / 2.0 + 0.20}] \
+    [expr {2 * $collector_half}]
+weft::stack $x(QL2) [expr {$lane_b + $lane_b_width / 2.0}] {m1 m2} 3 1
 
 # Join the Q1 emitters on lane P, which runs on past QDUM2
 set lane_p_y [expr {$lane_p + $lane_p_width / 2.0}]
@@ -196,14 +223,11 @@ weft::stack $d_drop $d_top {m2 m3} 1 2
 weft::vwire m3 $d_drop $track_d [expr {$d_top + 0.30}] $narrow
 weft::stack $d_drop $track_d {m2 m3}
 
-# Place the loop loads, RL1 over RL2, their O heads under QL1 and QL2
+# Place the loop load with its O1 head under QL1
 set o1_drop [expr {$x(QL1) - 0.20}]
-set o2_drop [expr {$x(QL2) + 0.20}]
 set load_reach [expr {[weft::rppd_half $load] + $weft::rppd_contact}]
 set rl1_x [expr {$o1_drop + $load_reach}]
-set rl2_x [expr {$o2_drop + $load_reach}]
 weft::rppd RL1 $rl1_x $rl1_y $load 90
-weft::rppd RL2 $rl2_x $rl2_y $load 90
 
 # Place RC1 and RC2 in one line, mirrored about the centre of QS1 and QS2
 set qs_centre [expr {($x(QS1) + $x(QS2)) / 2.0}]
@@ -213,11 +237,11 @@ set rc2_x [expr {$qs_centre + 0.155 + $rc_reach}]
 weft::rppd RC1 $rc1_x $rc_y $collector 90
 weft::rppd RC2 $rc2_x $rc_y $collector 90
 
-# Place MC under the core, 0.65 um past RC2, gate contacts down and strips up into the O1 track
-set mc_finger [expr {[dict get $cap w] / [dict get $cap ng]}]
-set mc_x [expr {$rc2_x + $rc_reach + 0.65 + [weft::nmos_half $cap]}]
-set mc [weft::nmos MC $mc_x [expr {$mc_top - $mc_finger / 2.0 - 0.095}] $cap bottom]
-lassign [weft::join_gates $mc] mc_gate_left mc_gate_bottom mc_gate_right mc_gate_top
+# Place MV under the core, 0.65 um past RC2, gate contacts down over the VBN rail
+set mv_finger [expr {[dict get $cap w] / [dict get $cap ng]}]
+set mv_x [expr {$rc2_x + $rc_reach + 0.65 + [weft::nmos_half $cap]}]
+set mv [weft::nmos MV $mv_x [expr {$mv_bottom + $mv_finger / 2.0 - 0.095}] $cap bottom]
+lassign [weft::join_gates $mv] mv_gate_left mv_gate_bottom mv_gate_right mv_gate_top
 
 # Place MT at the left edge, sources on the even strips
 set mt_finger [expr {[dict get $loop_tail w] / [dict get $loop_tail ng]}]
@@ -242,15 +266,36 @@ set r1_x [expr {$ref_x - $ref_reach - 0.36 - $delta_reach}]
 weft::rppd RREF $ref_x $ref_y $ref 90
 weft::rppd R1 $r1_x $ref_y $delta 90
 
-# Place RF on the bottom line left of MM, its VEE head towards MM
+# Place RF on the bottom line left of MM, its F head towards MM under QF's emitter
 set follower_reach [expr {[weft::rppd_half $follower] + $weft::rppd_head + $weft::rppd_enclosure}]
 set rf_x [expr {$mm_x - [weft::nmos_half $master] - 1.63 - $follower_reach}]
-weft::rppd RF $rf_x $rl2_y $follower 90
+weft::rppd RF $rf_x $rf_y $follower 90
+
+# Place RV and then RB to its left on the bottom line, their F heads facing each other
+# RV's VBN head keeps its Metal1 0.36 um from the VEE head of RF.
+set isolation_reach [expr {[weft::rppd_half $isolation] + $weft::rppd_head + $weft::rppd_enclosure}]
+set bleed_reach [expr {[weft::rppd_half $bleed] + $weft::rppd_head + $weft::rppd_enclosure}]
+set rv_x [expr {$rf_x - $follower_reach - 0.60 - $isolation_reach}]
+set rb_x [expr {$rv_x - $isolation_reach - 0.45 - $bleed_reach}]
+weft::rppd RV $rv_x $rv_y $isolation 90
+weft::rppd RB $rb_x $rb_y $bleed 90
+set rv_vbn [lindex [weft::rppd_heads $isolation $rv_x] 1]
 
 # Check the gaps that move with the resistor lengths
-keep_apart "RL1 and MC" [expr {$rl1_x + [weft::rppd_half $load] + $weft::rppd_head + $weft::rppd_enclosure}] \
-    [expr {$mc_x - [weft::nmos_half $cap]}] 0.60
-keep_apart "MC and R1" [expr {$mc_x + [weft::nmos_half $cap]}] [expr {$r1_x - $delta_reach}] 0.60
+keep_apart "RL1 and MV" [expr {$rl1_x + [weft::rppd_half $load] + $weft::rppd_head + $weft::rppd_enclosure}] \
+    [expr {$mv_x - [weft::nmos_half $cap]}] 0.60
+keep_apart "MV and R1" [expr {$mv_x + [weft::nmos_half $cap]}] [expr {$r1_x - $delta_reach}] 0.60
+keep_apart "the gate contacts of MV and the SalBlock of RF" \
+    [expr {$rf_y + [dict get $follower w] / 2.0 + $weft::rppd_salblock}] [expr {$mv_bottom - 0.37}] 0.20
+keep_apart "the drain Metal2 of MV and the O1 track" \
+    [expr {[dict get $mv metal_top]}] [expr {$track_o1 - $track / 2.0}] 0.21
+keep_apart "the left end of the MV gate bar and RV's VBN head" $mv_gate_left $rv_vbn 0.41
+keep_apart "RV's VBN head and the right end of the MV gate bar" [expr {$rv_vbn + 0.23}] $mv_gate_right 0.00
+keep_apart "RB and RL1" [expr {$rb_y + [dict get $bleed w] / 2.0 + $weft::rppd_salblock}] \
+    [expr {$rl1_y - [dict get $load w] / 2.0 - $weft::rppd_salblock}] 0.31
+keep_apart "the O1 drop of RB and the VCC drop of RL1" \
+    [expr {$rb_x - [weft::rppd_half $bleed] - $weft::rppd_contact + $narrow / 2.0}] \
+    [expr {$rl1_x + $load_reach - 0.30}] 0.24
 keep_apart "RX and RC1" [expr {$rx_x + $rx_reach + $weft::rppd_head + $weft::rppd_enclosure - $weft::rppd_contact}] \
     [expr {$rc1_x - $rc_reach}] 0.31
 keep_apart "the B head of RREF and the VEE strap" [expr {$ref_x + $ref_reach - $weft::rppd_head - $weft::rppd_enclosure + $weft::rppd_contact + 0.55}] \
@@ -266,16 +311,33 @@ weft::hwire m2 [expr {$x(QX) - 0.30}] [expr {$x(QF) - $side_via + 0.20}] $track_
 weft::net_label C1 metal2 [expr {$x(Q1_1) + 1.0}] [expr {$track_c1 - 0.2}] [expr {$x(Q1_1) + 2.0}] [expr {$track_c1 + 0.2}]
 weft::net_label C2 metal2 [expr {$x(Q1_4) + 1.0}] [expr {$track_c2 - 0.2}] [expr {$x(Q1_4) + 2.0}] [expr {$track_c2 + 0.2}]
 weft::net_label D metal2 [expr {$x(Q1_5) + 1.0}] [expr {$track_d - 0.2}] [expr {$x(Q1_5) + 2.0}] [expr {$track_d + 0.2}]
-weft::net_label O1 metal2 [expr {$mc_x - 0.5}] [expr {$track_o1 - 0.2}] [expr {$mc_x + 0.5}] [expr {$track_o1 + 0.2}]
+weft::net_label O1 metal2 [expr {$mv_x - 0.5}] [expr {$track_o1 - 0.2}] [expr {$mv_x + 0.5}] [expr {$track_o1 + 0.2}]
 
-# Join the MC strips on the O1 track
-foreach strip [dict get $mc drains] {
-    weft::vwire m2 $strip [dict get $mc metal_top] $track_o1 [dict get $mc metal]
+# Join the MV strips on a Metal1 bar along their tops and tie it to the ring columns at both ends
+# The columns reach VEE through the ring ties and the end straps, and MV draws no current.
+set mv_strips [dict get $mv strips]
+set mv_top [dict get $mv metal_top]
+weft::rect m1 [expr {[lindex $mv_strips 0] - [dict get $mv metal] / 2.0}] [expr {$mv_top - 0.20}] \
+    [expr {[lindex $mv_strips end] + [dict get $mv metal] / 2.0}] [expr {$mv_top + 0.20}]
+set mv_columns {}
+foreach {name placement} $row {
+    set column [expr {$x($name) + $column_offset}]
+    if {$column > [lindex $mv_strips 0] && $column < [lindex $mv_strips end]} {
+        lappend mv_columns $column
+    }
 }
-foreach strip [dict get $mc sources] {
-    weft::vwire m1 $strip [dict get $mc metal_top] [expr {$track_o1 + 0.15}] [dict get $mc metal]
-    weft::centred via1 $strip $track_o1 $weft::via_cut $weft::via_cut
+foreach column [list [lindex $mv_columns 0] [lindex $mv_columns end]] {
+    weft::vwire m1 $column [expr {$mv_top - 0.20}] [expr {$ring_bottom + 0.30}] $tie_metal
 }
+
+# Drop the MV gate bar onto the VBN rail through a Metal1 plate, out to RV's VBN head
+# Centre the via row on the 5 nm grid, because Magic drops a cut whose square snaps one step narrow.
+weft::rect m1 $mv_gate_left [expr {$template::vbn_centre - 0.24}] [expr {$rv_vbn + 0.23}] $mv_gate_top
+set plate_centre [template::snap [expr {($mv_gate_left + $rv_vbn) / 2.0}]]
+set plate_reach [expr {$plate_centre - $mv_gate_left - 0.10}]
+set plate_vias [weft::via1_row [expr {$plate_centre - $plate_reach}] [expr {$plate_centre + $plate_reach}] \
+    $template::vbn_centre]
+weft::say "MV gate plate on VBN with $plate_vias vias"
 
 # Run the end columns of the row down to the VEE strips of MT and MM
 # Beside MM the strap runs 0.12 um outside the column to clear the last gate contact.
@@ -343,54 +405,70 @@ weft::stack $qst_emitter $upright_y {m2 m3} 1 2
 weft::vwire m3 $qst_emitter $template::vbn_centre $upright_y $narrow
 weft::stack $qst_emitter $template::vbn_centre {m2 m3}
 
-# Tie QF's base to the O1 track and its emitter to VBN with two cuts a layer
+# Tie QF's base to the O1 track and bring its emitter down to the F head of RF
+# Two cuts a layer and 0.50 um of Metal3 carry the follower's current.
 set qf_base [expr {$x(QF) - $side_via}]
 weft::hwire m1 [expr {$x(QF) - $base_reach}] $x(QF) [row_terminal QF base] 0.24
 weft::stack $qf_base [row_terminal QF base] {m1 m2 m3}
 weft::vwire m3 $qf_base $track_o1 [row_terminal QF base] $narrow
 weft::stack $qf_base $track_o1 {m2 m3}
 set qf_emitter [expr {$x(QF) + 0.50}]
+set rf_f [head $follower $rf_x $rf_y 1 0.55]
+set rf_stack [expr {$rf_f + 0.155}]
 weft::stack $qf_emitter $upright_y {m2 m3} 1 2
-weft::vwire m3 $qf_emitter $template::vbn_centre $upright_y 0.50
-weft::stack $qf_emitter $template::vbn_centre {m2 m3} 2 1
+weft::vwire m3 $qf_emitter [expr {$rf_y - $follower_wire / 2.0}] $upright_y $follower_wire
+weft::hwire m3 $qf_emitter $rf_stack $rf_y $follower_wire
+weft::stack $rf_stack $rf_y {m1 m2 m3} 2 1
 
-# Tie RF between VBN and the VEE rail, 0.8 um of Metal1 and two cuts for its 0.33 mA
-set rf_p [head $follower $rf_x $rl2_y -1 0.55]
-set rf_m [head $follower $rf_x $rl2_y 1 0.55]
-weft::rect m1 [expr {$rf_p - 0.55}] $rl2_y [expr {$rf_p + 0.25}] [expr {$template::vbn_centre + 0.24}]
-weft::centred via1 [expr {$rf_p - 0.35}] $template::vbn_centre $weft::via_cut $weft::via_cut
-weft::centred via1 [expr {$rf_p + 0.06}] $template::vbn_centre $weft::via_cut $weft::via_cut
-weft::rect m1 [expr {$rf_m - 0.25}] [expr {$template::rail_width / 2.0 - 0.10}] [expr {$rf_m + 0.55}] $rl2_y
+# Run the VEE head of RF down into the rail on 0.8 um of Metal1
+set rf_vee [head $follower $rf_x $rf_y -1 0.55]
+weft::rect m1 [expr {$rf_vee - 0.55}] [expr {$template::rail_width / 2.0 - 0.10}] [expr {$rf_vee + 0.25}] $rf_y
 
-# Bring VCC down to the far heads of RL1 and RL2 and to the MC gates
+# Join the F heads of RB and RV and run F along the bottom line to QF's emitter drop
+# RB's 0.06 mA and RV's bias current take 0.30 um of Metal3 and two cuts.
+lassign [weft::rppd_heads $bleed $rb_x] rb_o1 rb_f
+set rv_f [lindex [weft::rppd_heads $isolation $rv_x] 0]
+head $bleed $rb_x $rb_y -1
+head $bleed $rb_x $rb_y 1
+head $isolation $rv_x $rv_y -1
+head $isolation $rv_x $rv_y 1
+set f_join [expr {($rb_f + $rv_f) / 2.0}]
+weft::rect m1 [expr {$rb_f - $weft::rppd_contact + 0.03}] [expr {$rb_y - ([dict get $bleed w] - 0.04) / 2.0}] \
+    [expr {$rv_f + $weft::rppd_contact - 0.03}] [expr {$rv_y + ([dict get $isolation w] - 0.04) / 2.0}]
+weft::stack $f_join $rb_y {m1 m2 m3} 2 1
+weft::hwire m3 $f_join $qf_emitter $rb_y $narrow
+weft::net_label F metal3 [expr {$f_join + 1.0}] [expr {$rb_y - 0.15}] [expr {$f_join + 2.0}] [expr {$rb_y + 0.15}]
+
+# Raise RV's VBN head into the MV gate plate
+weft::vwire m1 $rv_vbn $rv_y [expr {$template::vbn_centre + 0.24}] [expr {[dict get $isolation w] - 0.04}]
+
+# Bring RB's O1 head up to the O1 track on Metal3
+weft::stack $rb_o1 $rb_y {m1 m2 m3}
+weft::vwire m3 $rb_o1 $rb_y $track_o1 $narrow
+weft::stack $rb_o1 $track_o1 {m2 m3}
+
+# Bring VCC straight down to the far head of RL1
 set rl1_vcc [head $load $rl1_x $rl1_y 1]
-set rl2_vcc [head $load $rl2_x $rl2_y 1]
-set vcc_x [expr {($rl1_vcc + $rl2_vcc) / 2.0}]
 weft::stack $rl1_vcc $rl1_y {m1 m2 m3}
-weft::stack $rl2_vcc $rl2_y {m1 m2 m3}
-weft::stack $vcc_x [expr {($mc_gate_bottom + $mc_gate_top) / 2.0}] {m1 m2 m3}
-weft::hwire m3 $rl1_vcc $vcc_x $rl1_y $track
-weft::hwire m3 $vcc_x $rl2_vcc $rl2_y $track
-weft::vwire m3 $vcc_x [expr {$rl2_y - 0.20}] [expr {$vcc_bottom + 0.20}] 0.60
+weft::vwire m3 $rl1_vcc [expr {$rl1_y - 0.20}] [expr {$vcc_bottom + 0.20}] 0.60
 
-# Tie QL1 and QL2 alike
-# Each collector drops on Metal3 to the O head of its load, each base rises on Metal3 from its C track.
-foreach {name drop load_x load_y side track_y} [list \
-        QL1 $o1_drop $rl1_x $rl1_y -1 $track_c1 QL2 $o2_drop $rl2_x $rl2_y 1 $track_c2] {
-    set collector_bar [row_terminal $name collector]
+# Tie QL1's collector to the O1 head of RL1 on Metal3
+set collector_bar [row_terminal QL1 collector]
+bar_stack $o1_drop $collector_bar
+head $load $rl1_x $rl1_y -1
+weft::stack $o1_drop $rl1_y {m1 m2 m3}
+weft::vwire m3 $o1_drop $rl1_y $collector_bar $narrow
+weft::stack $o1_drop $track_o1 {m2 m3}
+
+# Raise the bases of QL1 and QL2 on Metal3 from their C tracks
+foreach {name side track_y} [list QL1 -1 $track_c1 QL2 1 $track_c2] {
     set base_bar [row_terminal $name base]
     set base_via [expr {$x($name) + $side * $side_via}]
-    bar_stack $drop $collector_bar
-    head $load $load_x $load_y -1
-    weft::stack $drop $load_y {m1 m2 m3}
-    weft::vwire m3 $drop $load_y $collector_bar $narrow
     weft::hwire m1 $x($name) [expr {$x($name) + $side * $base_reach}] $base_bar 0.24
     weft::stack $base_via $base_bar {m1 m2 m3}
     weft::stack $base_via $track_y {m2 m3}
     weft::vwire m3 $base_via $track_y $base_bar $narrow
 }
-weft::stack $o1_drop $track_o1 {m2 m3}
-weft::net_label O2 metal3 [expr {$o2_drop - 0.15}] [expr {$rl1_y + 1.0}] [expr {$o2_drop + 0.15}] [expr {$rl1_y + 2.0}]
 
 # Take T from the QL emitters over to the MT drain
 set t_drop [expr {($x(QL1) + $x(QL2)) / 2.0}]

@@ -34,7 +34,7 @@ library (weft_cml_ss) {
   }
   cell (cml_bias) {
     area : 2113.7760 ;
-    cell_leakage_power : 3396.0 ;
+    cell_leakage_power : 3359.1 ;
     pg_pin (VCC) {
       voltage_name : VCC ;
       pg_type : primary_power ;
@@ -51,14 +51,14 @@ library (weft_cml_ss) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 1851.8 ;
+    cell_leakage_power : 1833.1 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 1851.6 ;
+      value : 1832.8 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
-      value : 1852.1 ;
+      value : 1833.4 ;
     }
     pg_pin (VCC) {
       voltage_name : VCC ;
@@ -70,35 +70,35 @@ library (weft_cml_ss) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008835 ;
+      capacitance : 0.00882 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000667") ;
+          values ("-0.000685") ;
         }
         fall_power (scalar) {
-          values ("-0.000355") ;
+          values ("-0.000448") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.008835 ;
+      capacitance : 0.00882 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000667") ;
+          values ("-0.000685") ;
         }
         fall_power (scalar) {
-          values ("-0.000355") ;
+          values ("-0.000448") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.182479 ;
+      capacitance : 0.182188 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004326, 0.008089, 0.011795, 0.015594", \
-            "0.004602, 0.008297, 0.012052, 0.015782", \
-            "0.004817, 0.008596, 0.012268, 0.016034", \
-            "0.005328, 0.009639, 0.013512, 0.017218" ) ;
+            "0.004331, 0.008126, 0.01186, 0.01569", \
+            "0.004602, 0.008323, 0.012112, 0.01587", \
+            "0.004814, 0.008617, 0.012319, 0.016117", \
+            "0.005332, 0.009664, 0.013559, 0.01729" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005027, 0.008149, 0.01132, 0.01518", \
-            "0.005409, 0.008894, 0.01207, 0.01531", \
-            "0.005658, 0.009413, 0.01277, 0.01601", \
-            "0.006084, 0.010548, 0.01444, 0.01805" ) ;
+            "0.005056, 0.008198, 0.01141, 0.0153", \
+            "0.005446, 0.008952, 0.01215, 0.01542", \
+            "0.005699, 0.009476, 0.01285, 0.01611", \
+            "0.006128, 0.010612, 0.01451, 0.01814" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.01009, 0.015562, 0.02274, 0.030349", \
-            "0.011839, 0.016818, 0.023481, 0.030804", \
-            "0.013498, 0.018307, 0.024458, 0.031462", \
-            "0.020727, 0.024582, 0.029744, 0.035668" ) ;
+            "0.010151, 0.015671, 0.022912, 0.030582", \
+            "0.011915, 0.016928, 0.02365, 0.031035", \
+            "0.01358, 0.018417, 0.024624, 0.03169", \
+            "0.020819, 0.024702, 0.029914, 0.035886" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005615, 0.011811, 0.01968, 0.02768", \
-            "0.00748, 0.0119, 0.01932, 0.02703", \
-            "0.009301, 0.013276, 0.0194, 0.02679", \
-            "0.016589, 0.019985, 0.02426, 0.02898" ) ;
+            "0.005626, 0.011901, 0.01978, 0.0278", \
+            "0.007489, 0.011968, 0.01939, 0.0271", \
+            "0.009303, 0.013301, 0.01945, 0.02681", \
+            "0.016531, 0.019938, 0.02421, 0.02892" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004326, 0.008089, 0.011795, 0.015594", \
-            "0.004602, 0.008297, 0.012052, 0.015782", \
-            "0.004817, 0.008596, 0.012268, 0.016034", \
-            "0.005328, 0.009639, 0.013512, 0.017218" ) ;
+            "0.004331, 0.008126, 0.01186, 0.01569", \
+            "0.004602, 0.008323, 0.012112, 0.01587", \
+            "0.004814, 0.008617, 0.012319, 0.016117", \
+            "0.005332, 0.009664, 0.013559, 0.01729" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005027, 0.008149, 0.01132, 0.01518", \
-            "0.005409, 0.008894, 0.01207, 0.01531", \
-            "0.005658, 0.009413, 0.01277, 0.01601", \
-            "0.006084, 0.010548, 0.01444, 0.01805" ) ;
+            "0.005056, 0.008198, 0.01141, 0.0153", \
+            "0.005446, 0.008952, 0.01215, 0.01542", \
+            "0.005699, 0.009476, 0.01285, 0.01611", \
+            "0.006128, 0.010612, 0.01451, 0.01814" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.01009, 0.015562, 0.02274, 0.030349", \
-            "0.011839, 0.016818, 0.023481, 0.030804", \
-            "0.013498, 0.018307, 0.024458, 0.031462", \
-            "0.020727, 0.024582, 0.029744, 0.035668" ) ;
+            "0.010151, 0.015671, 0.022912, 0.030582", \
+            "0.011915, 0.016928, 0.02365, 0.031035", \
+            "0.01358, 0.018417, 0.024624, 0.03169", \
+            "0.020819, 0.024702, 0.029914, 0.035886" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005615, 0.011811, 0.01968, 0.02768", \
-            "0.00748, 0.0119, 0.01932, 0.02703", \
-            "0.009301, 0.013276, 0.0194, 0.02679", \
-            "0.016589, 0.019985, 0.02426, 0.02898" ) ;
+            "0.005626, 0.011901, 0.01978, 0.0278", \
+            "0.007489, 0.011968, 0.01939, 0.0271", \
+            "0.009303, 0.013301, 0.01945, 0.02681", \
+            "0.016531, 0.019938, 0.02421, 0.02892" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004112, 0.007888, 0.01161, 0.01541", \
-            "0.004287, 0.007991, 0.01176, 0.01551", \
-            "0.004401, 0.008188, 0.01187, 0.01565", \
-            "0.004504, 0.008824, 0.01271, 0.01642" ) ;
+            "0.004119, 0.007928, 0.01168, 0.01551", \
+            "0.004289, 0.008021, 0.01182, 0.0156", \
+            "0.004402, 0.008214, 0.01192, 0.01574", \
+            "0.004514, 0.008855, 0.01276, 0.0165" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005228, 0.008348, 0.011591, 0.015483", \
-            "0.005715, 0.0092, 0.012371, 0.015673", \
-            "0.006066, 0.009822, 0.013174, 0.016403", \
-            "0.0069, 0.01136, 0.015244, 0.018853" ) ;
+            "0.005256, 0.008393, 0.011678, 0.015599", \
+            "0.005749, 0.009256, 0.012446, 0.015783", \
+            "0.006104, 0.009881, 0.013252, 0.016497", \
+            "0.006935, 0.011415, 0.015312, 0.018934" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010101, 0.015557, 0.02273, 0.03034", \
-            "0.011798, 0.016822, 0.02347, 0.03079", \
-            "0.013457, 0.018317, 0.02445, 0.03145", \
-            "0.020697, 0.024531, 0.0297, 0.03567" ) ;
+            "0.010161, 0.015665, 0.0229, 0.03057", \
+            "0.011874, 0.016929, 0.02364, 0.03102", \
+            "0.013536, 0.018426, 0.02461, 0.03167", \
+            "0.020787, 0.02465, 0.02987, 0.03588" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.0056, 0.012012, 0.01993, 0.027962", \
-            "0.00747, 0.012039, 0.019539, 0.027287", \
-            "0.009292, 0.013237, 0.019594, 0.027022", \
-            "0.016573, 0.019965, 0.024235, 0.028973" ) ;
+            "0.00561, 0.012102, 0.020035, 0.028085", \
+            "0.007478, 0.012108, 0.019615, 0.027357", \
+            "0.009292, 0.013259, 0.019644, 0.02705", \
+            "0.01651, 0.019916, 0.02418, 0.028898" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004112, 0.007888, 0.01161, 0.01541", \
-            "0.004287, 0.007991, 0.01176, 0.01551", \
-            "0.004401, 0.008188, 0.01187, 0.01565", \
-            "0.004504, 0.008824, 0.01271, 0.01642" ) ;
+            "0.004119, 0.007928, 0.01168, 0.01551", \
+            "0.004289, 0.008021, 0.01182, 0.0156", \
+            "0.004402, 0.008214, 0.01192, 0.01574", \
+            "0.004514, 0.008855, 0.01276, 0.0165" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005228, 0.008348, 0.011591, 0.015483", \
-            "0.005715, 0.0092, 0.012371, 0.015673", \
-            "0.006066, 0.009822, 0.013174, 0.016403", \
-            "0.0069, 0.01136, 0.015244, 0.018853" ) ;
+            "0.005256, 0.008393, 0.011678, 0.015599", \
+            "0.005749, 0.009256, 0.012446, 0.015783", \
+            "0.006104, 0.009881, 0.013252, 0.016497", \
+            "0.006935, 0.011415, 0.015312, 0.018934" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010101, 0.015557, 0.02273, 0.03034", \
-            "0.011798, 0.016822, 0.02347, 0.03079", \
-            "0.013457, 0.018317, 0.02445, 0.03145", \
-            "0.020697, 0.024531, 0.0297, 0.03567" ) ;
+            "0.010161, 0.015665, 0.0229, 0.03057", \
+            "0.011874, 0.016929, 0.02364, 0.03102", \
+            "0.013536, 0.018426, 0.02461, 0.03167", \
+            "0.020787, 0.02465, 0.02987, 0.03588" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.0056, 0.012012, 0.01993, 0.027962", \
-            "0.00747, 0.012039, 0.019539, 0.027287", \
-            "0.009292, 0.013237, 0.019594, 0.027022", \
-            "0.016573, 0.019965, 0.024235, 0.028973" ) ;
+            "0.00561, 0.012102, 0.020035, 0.028085", \
+            "0.007478, 0.012108, 0.019615, 0.027357", \
+            "0.009292, 0.013259, 0.019644, 0.02705", \
+            "0.01651, 0.019916, 0.02418, 0.028898" ) ;
         }
       }
     }

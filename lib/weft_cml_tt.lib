@@ -34,7 +34,7 @@ library (weft_cml_tt) {
   }
   cell (cml_bias) {
     area : 2113.7760 ;
-    cell_leakage_power : 3794.7 ;
+    cell_leakage_power : 3767.0 ;
     pg_pin (VCC) {
       voltage_name : VCC ;
       pg_type : primary_power ;
@@ -51,14 +51,14 @@ library (weft_cml_tt) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 2147.1 ;
+    cell_leakage_power : 2132.3 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 2146.7 ;
+      value : 2131.9 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
-      value : 2147.5 ;
+      value : 2132.7 ;
     }
     pg_pin (VCC) {
       voltage_name : VCC ;
@@ -70,35 +70,35 @@ library (weft_cml_tt) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.007701 ;
+      capacitance : 0.007698 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000727") ;
+          values ("-0.000787") ;
         }
         fall_power (scalar) {
-          values ("-0.00029") ;
+          values ("-0.000423") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.007701 ;
+      capacitance : 0.007698 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000727") ;
+          values ("-0.000787") ;
         }
         fall_power (scalar) {
-          values ("-0.00029") ;
+          values ("-0.000423") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.190522 ;
+      capacitance : 0.190545 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003503, 0.005095, 0.006774, 0.010205, 0.013645", \
-            "0.003808, 0.005401, 0.007002, 0.010355, 0.013809", \
-            "0.004044, 0.005704, 0.007309, 0.010564, 0.013955", \
-            "0.004639, 0.00661, 0.008418, 0.011796, 0.015065" ) ;
+            "0.003507, 0.005112, 0.006806, 0.010262, 0.013731", \
+            "0.003809, 0.005413, 0.007026, 0.010407, 0.013887", \
+            "0.004044, 0.005713, 0.007329, 0.010609, 0.014028", \
+            "0.004654, 0.006634, 0.00845, 0.011847, 0.015137" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004086, 0.005573, 0.00699, 0.00979, 0.01324", \
-            "0.004395, 0.006038, 0.007573, 0.01054, 0.01342", \
-            "0.004589, 0.006351, 0.007972, 0.01107, 0.01408", \
-            "0.004872, 0.006954, 0.008851, 0.01232, 0.01559" ) ;
+            "0.004111, 0.005609, 0.007037, 0.00986, 0.01334", \
+            "0.004426, 0.00608, 0.007625, 0.01061, 0.01351", \
+            "0.004623, 0.006395, 0.008025, 0.01114, 0.01417", \
+            "0.004901, 0.006992, 0.008896, 0.01238, 0.01566" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00901, 0.011041, 0.013875, 0.02043, 0.027382", \
-            "0.009964, 0.01227, 0.014851, 0.020979, 0.027696", \
-            "0.011097, 0.013255, 0.015953, 0.021711, 0.028169", \
-            "0.016529, 0.018297, 0.02039, 0.025421, 0.031247" ) ;
+            "0.009074, 0.011112, 0.013971, 0.020581, 0.027586", \
+            "0.010038, 0.012354, 0.014948, 0.021129, 0.027901", \
+            "0.011174, 0.013341, 0.01606, 0.021859, 0.028372", \
+            "0.016592, 0.018377, 0.020491, 0.025569, 0.031441" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004864, 0.006775, 0.01017, 0.01731, 0.02457", \
-            "0.00634, 0.008257, 0.010323, 0.01687, 0.02389", \
-            "0.007765, 0.009619, 0.011699, 0.01685, 0.02354", \
-            "0.013493, 0.015011, 0.016833, 0.02105, 0.02567" ) ;
+            "0.004882, 0.006818, 0.010254, 0.01739, 0.02467", \
+            "0.006356, 0.00829, 0.010369, 0.01693, 0.02392", \
+            "0.007774, 0.009641, 0.011728, 0.01688, 0.02356", \
+            "0.013448, 0.014972, 0.016793, 0.021, 0.0256" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003503, 0.005095, 0.006774, 0.010205, 0.013645", \
-            "0.003808, 0.005401, 0.007002, 0.010355, 0.013809", \
-            "0.004044, 0.005704, 0.007309, 0.010564, 0.013955", \
-            "0.004639, 0.00661, 0.008418, 0.011796, 0.015065" ) ;
+            "0.003507, 0.005112, 0.006806, 0.010262, 0.013731", \
+            "0.003809, 0.005413, 0.007026, 0.010407, 0.013887", \
+            "0.004044, 0.005713, 0.007329, 0.010609, 0.014028", \
+            "0.004654, 0.006634, 0.00845, 0.011847, 0.015137" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004086, 0.005573, 0.00699, 0.00979, 0.01324", \
-            "0.004395, 0.006038, 0.007573, 0.01054, 0.01342", \
-            "0.004589, 0.006351, 0.007972, 0.01107, 0.01408", \
-            "0.004872, 0.006954, 0.008851, 0.01232, 0.01559" ) ;
+            "0.004111, 0.005609, 0.007037, 0.00986, 0.01334", \
+            "0.004426, 0.00608, 0.007625, 0.01061, 0.01351", \
+            "0.004623, 0.006395, 0.008025, 0.01114, 0.01417", \
+            "0.004901, 0.006992, 0.008896, 0.01238, 0.01566" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00901, 0.011041, 0.013875, 0.02043, 0.027382", \
-            "0.009964, 0.01227, 0.014851, 0.020979, 0.027696", \
-            "0.011097, 0.013255, 0.015953, 0.021711, 0.028169", \
-            "0.016529, 0.018297, 0.02039, 0.025421, 0.031247" ) ;
+            "0.009074, 0.011112, 0.013971, 0.020581, 0.027586", \
+            "0.010038, 0.012354, 0.014948, 0.021129, 0.027901", \
+            "0.011174, 0.013341, 0.01606, 0.021859, 0.028372", \
+            "0.016592, 0.018377, 0.020491, 0.025569, 0.031441" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004864, 0.006775, 0.01017, 0.01731, 0.02457", \
-            "0.00634, 0.008257, 0.010323, 0.01687, 0.02389", \
-            "0.007765, 0.009619, 0.011699, 0.01685, 0.02354", \
-            "0.013493, 0.015011, 0.016833, 0.02105, 0.02567" ) ;
+            "0.004882, 0.006818, 0.010254, 0.01739, 0.02467", \
+            "0.006356, 0.00829, 0.010369, 0.01693, 0.02392", \
+            "0.007774, 0.009641, 0.011728, 0.01688, 0.02356", \
+            "0.013448, 0.014972, 0.016793, 0.021, 0.0256" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003246, 0.004845, 0.006534, 0.00999, 0.01343", \
-            "0.003425, 0.005024, 0.006631, 0.01, 0.01348", \
-            "0.003536, 0.005201, 0.006811, 0.01008, 0.01348", \
-            "0.00363, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
+            "0.003252, 0.004864, 0.006567, 0.01005, 0.01352", \
+            "0.003429, 0.005038, 0.006658, 0.01005, 0.01356", \
+            "0.003539, 0.005213, 0.006834, 0.01013, 0.01356", \
+            "0.003652, 0.005634, 0.007454, 0.01086, 0.01416" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004338, 0.005828, 0.007244, 0.010091, 0.013592", \
-            "0.004775, 0.00642, 0.007955, 0.010916, 0.013816", \
-            "0.005094, 0.006858, 0.008479, 0.011569, 0.014576", \
-            "0.005874, 0.007955, 0.00985, 0.013319, 0.016581" ) ;
+            "0.004362, 0.005863, 0.007289, 0.010165, 0.013692", \
+            "0.004803, 0.006459, 0.008004, 0.010984, 0.013904", \
+            "0.005124, 0.006898, 0.008529, 0.011636, 0.014658", \
+            "0.005894, 0.007984, 0.009886, 0.013365, 0.016637" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.008952, 0.011041, 0.013869, 0.02042, 0.02737", \
-            "0.00991, 0.012233, 0.014855, 0.02097, 0.02769", \
-            "0.011051, 0.013208, 0.015917, 0.0217, 0.02816", \
-            "0.016508, 0.018258, 0.020339, 0.02536, 0.03121" ) ;
+            "0.009015, 0.011111, 0.013965, 0.02057, 0.02758", \
+            "0.009978, 0.012315, 0.01495, 0.02112, 0.02789", \
+            "0.011126, 0.013291, 0.016024, 0.02185, 0.02836", \
+            "0.016572, 0.018337, 0.020439, 0.02552, 0.03142" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004862, 0.006833, 0.010387, 0.017585, 0.024884", \
-            "0.006342, 0.008253, 0.010374, 0.01711, 0.02417", \
-            "0.007768, 0.009617, 0.01169, 0.017044, 0.023809", \
-            "0.013489, 0.015011, 0.016832, 0.021041, 0.025654" ) ;
+            "0.004879, 0.006881, 0.010466, 0.017662, 0.024966", \
+            "0.006357, 0.008284, 0.010425, 0.017163, 0.024202", \
+            "0.007775, 0.009638, 0.011717, 0.017074, 0.023803", \
+            "0.013439, 0.014965, 0.016786, 0.020982, 0.025572" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003246, 0.004845, 0.006534, 0.00999, 0.01343", \
-            "0.003425, 0.005024, 0.006631, 0.01, 0.01348", \
-            "0.003536, 0.005201, 0.006811, 0.01008, 0.01348", \
-            "0.00363, 0.005605, 0.007417, 0.01081, 0.01409" ) ;
+            "0.003252, 0.004864, 0.006567, 0.01005, 0.01352", \
+            "0.003429, 0.005038, 0.006658, 0.01005, 0.01356", \
+            "0.003539, 0.005213, 0.006834, 0.01013, 0.01356", \
+            "0.003652, 0.005634, 0.007454, 0.01086, 0.01416" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004338, 0.005828, 0.007244, 0.010091, 0.013592", \
-            "0.004775, 0.00642, 0.007955, 0.010916, 0.013816", \
-            "0.005094, 0.006858, 0.008479, 0.011569, 0.014576", \
-            "0.005874, 0.007955, 0.00985, 0.013319, 0.016581" ) ;
+            "0.004362, 0.005863, 0.007289, 0.010165, 0.013692", \
+            "0.004803, 0.006459, 0.008004, 0.010984, 0.013904", \
+            "0.005124, 0.006898, 0.008529, 0.011636, 0.014658", \
+            "0.005894, 0.007984, 0.009886, 0.013365, 0.016637" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.008952, 0.011041, 0.013869, 0.02042, 0.02737", \
-            "0.00991, 0.012233, 0.014855, 0.02097, 0.02769", \
-            "0.011051, 0.013208, 0.015917, 0.0217, 0.02816", \
-            "0.016508, 0.018258, 0.020339, 0.02536, 0.03121" ) ;
+            "0.009015, 0.011111, 0.013965, 0.02057, 0.02758", \
+            "0.009978, 0.012315, 0.01495, 0.02112, 0.02789", \
+            "0.011126, 0.013291, 0.016024, 0.02185, 0.02836", \
+            "0.016572, 0.018337, 0.020439, 0.02552, 0.03142" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004862, 0.006833, 0.010387, 0.017585, 0.024884", \
-            "0.006342, 0.008253, 0.010374, 0.01711, 0.02417", \
-            "0.007768, 0.009617, 0.01169, 0.017044, 0.023809", \
-            "0.013489, 0.015011, 0.016832, 0.021041, 0.025654" ) ;
+            "0.004879, 0.006881, 0.010466, 0.017662, 0.024966", \
+            "0.006357, 0.008284, 0.010425, 0.017163, 0.024202", \
+            "0.007775, 0.009638, 0.011717, 0.017074, 0.023803", \
+            "0.013439, 0.014965, 0.016786, 0.020982, 0.025572" ) ;
         }
       }
     }

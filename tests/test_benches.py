@@ -41,10 +41,10 @@ def node(probe, ports, nets):
 def vectors(deck, ports, nets):
     found = {}
     for name, expression in re.findall(r"^let\s+((?:vce|vgs|vds|vgd)_\w+)\s*=\s*(.+)$", deck, re.M):
-        terms = re.fullmatch(r"v\(([\w.]+)\)(?:\s*-\s*v\(([\w.]+)\))?", expression.strip())
-        if terms is None:
+        terms = re.fullmatch(r"(?:v\(([\w.]+)\)|0)(?:\s*-\s*v\(([\w.]+)\))?", expression.strip())
+        if terms is None or terms.group(1) is terms.group(2) is None:
             raise ValueError(f"unparsed vector {name} = {expression}")
-        plus = node(terms.group(1), ports, nets)
+        plus = node(terms.group(1), ports, nets) if terms.group(1) else "VEE"
         minus = node(terms.group(2), ports, nets) if terms.group(2) else "VEE"
         found[name] = (plus, minus)
     return found
@@ -87,6 +87,11 @@ def test_swapped_terminals_are_refused():
     assert not (same_net(found["vce_q1"][0], plus) and same_net(found["vce_q1"][1], minus))
 
 
-def test_unparsed_vector_fails():
+@pytest.mark.parametrize("expression", ["abs(v(y_n))", "0", "v(y_n) + v(y)"])
+def test_unparsed_vector_fails(expression):
     with pytest.raises(ValueError):
-        vectors("let vce_q1 = abs(v(y_n))\n", ["Y_N"], ["Y_N"])
+        vectors(f"let vce_q1 = {expression}\n", ["Y_N"], ["Y_N"])
+
+
+def test_vector_from_ground_reads_vee_first():
+    assert vectors("let vds_m1 = 0 - v(xdut.d)\n", ["Y_N"], ["Y_N"]) == {"vds_m1": ("VEE", "D")}

@@ -14,7 +14,8 @@ from test_netlist import netlist, parse
 
 SCRIPT = ROOT / "benches" / "cml_bias.tcl"
 STOP = 3e-6
-TAILS = 16
+TAILS = 32
+RAMPS = ["ramp_1us", "ramp_100ns"]
 
 
 def bench(*arguments, environment=None):
@@ -128,12 +129,12 @@ def test_runs_with_other_tails_fail(tmp_path):
 
 
 def loop_file(path, points, gate=1.0):
-    """Write a loop file from (hz, loop gain) points, with v(VBN) = -T v(gate)."""
+    """Write a loop file from (hz, loop gain) points, with v(return) = -T v(inject)."""
     rows = []
     for hz, gain in points:
-        vbn = -gain * gate
-        rows.append([hz, vbn.real, vbn.imag, complex(gate).real, complex(gate).imag])
-    lines = [" frequency vbn_re vbn_im gate_re gate_im"]
+        back = -gain * gate
+        rows.append([hz, back.real, back.imag, complex(gate).real, complex(gate).imag])
+    lines = [" frequency return_re return_im inject_re inject_im"]
     lines += [" " + " ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -219,14 +220,14 @@ GOOD_ROWS = " 1e3 -10 0 1 0\n 1e6 -2 0 1 0\n 2e6 -0.5 0 1 0\n"
 @pytest.mark.parametrize(
     "text",
     [
-        " frequency vbn_re vbn_im gate_re gate_im\n" + GOOD_ROWS + " 3e6 nan 0 1 0\n",
-        " frequency vbn_re vbn_im gate_re gate_im\n" + GOOD_ROWS + " 3e6 -0.4 0\n",
-        " time vbn_re vbn_im gate_re gate_im\n" + GOOD_ROWS,
-        " frequency vbn_re vbn_im gate_re\n 1e3 -10 0 1\n 1e6 -2 0 1\n 2e6 -0.5 0 1\n",
-        " frequency vbn_re vbn_im gate_re gate_im\n 1e3 -10 0 1 0\n",
+        " frequency return_re return_im inject_re inject_im\n" + GOOD_ROWS + " 3e6 nan 0 1 0\n",
+        " frequency return_re return_im inject_re inject_im\n" + GOOD_ROWS + " 3e6 -0.4 0\n",
+        " time return_re return_im inject_re inject_im\n" + GOOD_ROWS,
+        " frequency return_re return_im inject_re\n 1e3 -10 0 1\n 1e6 -2 0 1\n 2e6 -0.5 0 1\n",
+        " frequency return_re return_im inject_re inject_im\n 1e3 -10 0 1 0\n",
         GOOD_ROWS,
     ],
-    ids=["nan", "short_row", "time_scale", "no_gate_im", "one_point", "no_header"],
+    ids=["nan", "short_row", "time_scale", "no_inject_im", "one_point", "no_header"],
 )
 def test_garbled_loop_file_fails(text, tmp_path):
     path = tmp_path / "loop.dat"
@@ -310,38 +311,132 @@ def test_garbled_operating_point_fails(log, tmp_path):
     assert reference(tmp_path, 27, log=log).returncode != 0
 
 
+# supply step
+
+STEP_AT = 3e-6
+STEP_END = 3.4e-6
+
+
+def step_file(path, rows, tails=2):
+    """Write a step file from (time, [tail currents in mA], swing in mV) rows."""
+    names = [f"tail{i + 1}" for i in range(tails)] + ["swing"]
+    path.write_text(table(names, [[time, *[ma * 1e-3 for ma in currents], mv * 1e-3] for time, currents, mv in rows]))
+    return path
+
+
+def steady(currents=(1.0, 1.0), mv=300.0):
+    return [(0.0, list(currents), mv), (2.9e-6, list(currents), mv), (STEP_AT, list(currents), mv)]
+
+
+def step(path):
+    return bench("step", "-at", STEP_AT, "-end", STEP_END, path)
+
+
+def swings(result):
+    assert result.returncode == 0, result.stderr
+    return [float(value) for value in re.findall(r"^step_swing_mv = (\S+)$", result.stdout, re.M)]
+
+
+def test_step_against_hand_calculation(tmp_path):
+    # 0.9 mA before the step, 0.9432 mA at its peak: (0.9432 / 0.9 - 1) * 100 = 4.8 %
+    rows = steady((0.9, 1.0), 287.1) + [(3.1e-6, [0.9432, 1.01], 281.4), (STEP_END, [0.9, 1.0], 292.6)]
+    result = step(step_file(tmp_path / "step.dat", rows))
+    assert figures(result)["step_tail_pct"] == pytest.approx(4.8, abs=1e-3)
+    assert swings(result) == [pytest.approx(281.4), pytest.approx(292.6)]
+
+
+@pytest.mark.parametrize("low, high, inside", [(249.99, 300.0, False), (250.01, 300.0, True), (300.0, 400.01, False), (300.0, 399.99, True)])
+def test_step_swing_just_either_side_of_its_bounds(low, high, inside, tmp_path):
+    rows = steady() + [(3.05e-6, [1.0, 1.0], low), (3.25e-6, [1.0, 1.0], high), (STEP_END, [1.0, 1.0], 300.0)]
+    least, greatest = swings(step(step_file(tmp_path / "step.dat", rows)))
+    assert least == pytest.approx(min(low, 300.0)) and greatest == pytest.approx(max(high, 300.0))
+    assert (250 <= least and greatest <= 400) is inside
+
+
+@pytest.mark.parametrize("first, second", [((1.06, 1.0), (1.0, 0.92)), ((1.0, 0.92), (1.06, 1.0))])
+def test_tail_excursions_up_and_down_in_either_order(first, second, tmp_path):
+    rows = steady() + [(3.05e-6, list(first), 300.0), (3.25e-6, list(second), 300.0), (STEP_END, [1.0, 1.0], 300.0)]
+    assert figures(step(step_file(tmp_path / "step.dat", rows)))["step_tail_pct"] == pytest.approx(8.0)
+
+
+def test_swing_before_the_step_is_not_judged(tmp_path):
+    rows = [(0.0, [1.0, 1.0], 100.0), (STEP_AT, [1.0, 1.0], 300.0), (3.1e-6, [1.0, 1.0], 290.0), (STEP_END, [1.0, 1.0], 310.0)]
+    assert swings(step(step_file(tmp_path / "step.dat", rows))) == [pytest.approx(290.0), pytest.approx(310.0)]
+
+
+def test_truncated_step_file_fails(tmp_path):
+    rows = steady() + [(3.1e-6, [1.0, 1.0], 300.0), (3.3e-6, [1.0, 1.0], 300.0)]
+    assert step(step_file(tmp_path / "step.dat", rows)).returncode != 0
+
+
+def test_step_file_without_a_point_before_the_step_fails(tmp_path):
+    rows = [(3.1e-6, [1.0, 1.0], 300.0), (STEP_END, [1.0, 1.0], 300.0)]
+    assert step(step_file(tmp_path / "step.dat", rows)).returncode != 0
+
+
+def test_step_file_without_swing_or_tails_fails(tmp_path):
+    no_swing = tmp_path / "no_swing.dat"
+    no_swing.write_text(table(["tail1"], [[0.0, 1e-3], [STEP_AT, 1e-3], [STEP_END, 1e-3]]))
+    no_tails = tmp_path / "no_tails.dat"
+    no_tails.write_text(table(["swing"], [[0.0, 0.3], [STEP_AT, 0.3], [STEP_END, 0.3]]))
+    assert step(no_swing).returncode != 0
+    assert step(no_tails).returncode != 0
+    assert step(tmp_path / "absent.dat").returncode != 0
+
+
+def test_garbled_step_file_fails(tmp_path):
+    path = step_file(tmp_path / "step.dat", steady() + [(STEP_END, [1.0, 1.0], 300.0)])
+    path.write_text(path.read_text().replace("3.0000000e-01", "nan", 1))
+    assert "nan" in path.read_text()
+    assert step(path).returncode != 0
+
+
 # device stress
 
-STRESS = ["vgs_mm", "vds_mm", "vgd_mm", "vgs_mt", "vds_mt", "vgd_mt", "vgs_mc", "vgd_mc"]
+STRESS = ["vce_ql1", "vce_qf", "vgs_mm", "vds_mm", "vgd_mm", "vgs_mv"]
 
 
-def stress_file(path, peak, where=0):
+def stress_file(path, peaks):
+    """Write a stress file at 0.3 V throughout, but for the given {vector: peak} in the middle row."""
     quiet = [0.3] * len(STRESS)
-    loud = list(quiet)
-    loud[where] = peak
+    loud = [peaks.get(name, 0.3) for name in STRESS]
     path.write_text(table(STRESS, [[0.0, *quiet], [1e-9, *loud], [2e-9, *quiet]]))
     return path
 
 
+def stress(*paths):
+    return bench("stress", *paths)
+
+
 @pytest.mark.parametrize("slow, fast", [(1.2, 1.45), (1.45, 1.2)])
 def test_largest_stress_of_both_runs_in_either_order(slow, fast, tmp_path):
-    result = bench("mos", stress_file(tmp_path / "slow.dat", slow, 0), stress_file(tmp_path / "fast.dat", fast, 6))
-    assert figures(result)["mos_max_v"] == pytest.approx(1.45)
-    assert result.stdout.count("mos_max_v") == 1
+    result = stress(
+        stress_file(tmp_path / "slow.dat", {"vce_ql1": slow, "vds_mm": fast}),
+        stress_file(tmp_path / "fast.dat", {"vce_qf": fast, "vgs_mv": slow}),
+    )
+    values = figures(result)
+    assert values["vce_max_v"] == pytest.approx(1.45) and values["mos_max_v"] == pytest.approx(max(slow, fast))
+    assert result.stdout.count("vce_max_v") == 1 and result.stdout.count("mos_max_v") == 1
+    assert f"largest vce: {'vce_qf in fast' if fast > slow else 'vce_ql1 in slow'}" in result.stdout
 
 
-@pytest.mark.parametrize("peak, above", [(1.65001, True), (1.64999, False)])
-def test_stress_just_either_side_of_its_limit(peak, above, tmp_path):
-    value = figures(bench("mos", stress_file(tmp_path / "a.dat", 1.0), stress_file(tmp_path / "b.dat", peak, 7)))["mos_max_v"]
-    assert (value > 1.65) is above
+@pytest.mark.parametrize("name, peak, limit", [("vce_qf", 1.60001, 1.6), ("vce_qf", 1.59999, 1.6), ("vgd_mm", 1.65001, 1.65), ("vgd_mm", 1.64999, 1.65)])
+def test_stress_just_either_side_of_its_limit(name, peak, limit, tmp_path):
+    values = figures(stress(stress_file(tmp_path / "a.dat", {}), stress_file(tmp_path / "b.dat", {name: peak})))
+    value = values["vce_max_v" if name.startswith("vce") else "mos_max_v"]
+    assert value == pytest.approx(peak, abs=1e-5)
+    assert (value > limit) is (peak > limit)
 
 
 def test_garbled_or_missing_stress_file_fails(tmp_path):
-    garbled = stress_file(tmp_path / "garbled.dat", 1.0)
+    garbled = stress_file(tmp_path / "garbled.dat", {})
     garbled.write_text(garbled.read_text() + " 3e-9 0.3 0.3\n")
-    assert bench("mos", stress_file(tmp_path / "good.dat", 1.0), garbled).returncode != 0
-    assert bench("mos", stress_file(tmp_path / "good.dat", 1.0), tmp_path / "absent.dat").returncode != 0
-    assert bench("mos").returncode != 0
+    no_vce = tmp_path / "no_vce.dat"
+    no_vce.write_text(table(["vgs_mm"], [[0.0, 0.3], [1e-9, 0.4]]))
+    assert stress(stress_file(tmp_path / "good.dat", {}), garbled).returncode != 0
+    assert stress(stress_file(tmp_path / "good.dat", {}), tmp_path / "absent.dat").returncode != 0
+    assert stress(no_vce).returncode != 0
+    assert stress().returncode != 0
 
 
 # loop opening of the netlist
@@ -352,7 +447,10 @@ XQ2 C2 B D VEE npn13G2 Nx=1
 XRREF B D VEE rppd w=2u l=8.69u m=1 b=0
 XMM D VBN VEE VEE sg13_lv_nmos w=19.2u l=1u ng=8 m=1
 XMT T VBN VEE VEE sg13_lv_nmos w=3.84u l=1u ng=2 m=1
-XMC O1 VCC O1 VEE sg13_lv_nmos w=40u l=6u ng=8 m=1
+XQF B O1 F VEE npn13G2 Nx=1
+XRB O1 F VEE rppd w=0.5u l=35.17u m=1 b=0
+XQST B D VBN VEE npn13G2 Nx=1
+XMV VEE VBN VEE VEE sg13_lv_nmos w=40u l=6u ng=8 m=1
 .ends
 """
 
@@ -363,9 +461,9 @@ X0 vee vbn d vee sg13_lv_nmos ad=0.456p pd=2.78u
 X1 D__2 VBN VEE VEE sg13_lv_nmos w=2.4u l=1u
 X2 VEE VBN D VEE sg13_lv_nmos w=2.4u l=1u
 X3 T VBN VEE VEE sg13_lv_nmos w=1.92u l=1u
-X4 VEE VBN T VEE sg13_lv_nmos w=1.92u l=1u
-X5 O1 VCC O1 VEE sg13_lv_nmos w=5u l=6u
-X6 VCC D VBN VEE npn13G2 Nx=1
+X4 VEE VBN VEE VEE sg13_lv_nmos w=5u l=6u
+XQF b o1 f VEE npn13g2 nx=1
+X6 b D VBN VEE npn13G2 Nx=1
 .ends cml_bias
 """
 
@@ -378,41 +476,45 @@ def opened(tmp_path, text):
     return result, {line.split()[0]: line.split() for line in lines if line.strip()}
 
 
-def test_schematic_master_is_opened(tmp_path):
+def test_schematic_is_opened_at_the_follower_base(tmp_path):
     result, lines = opened(tmp_path, SCHEMATIC)
     assert result.returncode == 0
-    assert lines[".subckt"] == [".subckt", "cml_bias_open", "VBN", "VCC", "VEE", "MASTER_GATE", "MASTER_SOURCE"]
-    assert lines["XMM"][1:5] == ["D", "MASTER_GATE", "MASTER_SOURCE", "VEE"]
+    assert lines[".subckt"] == [".subckt", "cml_bias_open", "VBN", "VCC", "VEE", "MASTER_SOURCE", "FOLLOWER_BASE", "O1"]
+    assert lines["XQF"][1:5] == ["B", "FOLLOWER_BASE", "F", "VEE"]
+    assert lines["XMM"][1:5] == ["D", "VBN", "MASTER_SOURCE", "VEE"]
     assert lines["XMT"][1:5] == ["T", "VBN", "VEE", "VEE"]
-    assert lines["XMC"][1:5] == ["O1", "VCC", "O1", "VEE"]
+    assert lines["XRB"][1:3] == ["O1", "F"]
+    assert lines["XQST"][1:4] == ["B", "D", "VBN"]
     assert lines[".ends"] == [".ends", "cml_bias_open"]
 
 
-def test_every_extracted_master_finger_is_opened(tmp_path):
+def test_every_extracted_master_finger_is_probed(tmp_path):
     result, lines = opened(tmp_path, EXTRACTED)
     assert result.returncode == 0
-    assert lines["X0"][1:5] == ["MASTER_SOURCE", "MASTER_GATE", "d", "vee"]
+    assert lines[".subckt"][-3:] == ["MASTER_SOURCE", "FOLLOWER_BASE", "o1"]
+    assert lines["X0"][1:5] == ["MASTER_SOURCE", "vbn", "d", "vee"]
     assert "as=0.456p" in lines["X0"]
-    assert lines["X1"][1:5] == ["D__2", "MASTER_GATE", "MASTER_SOURCE", "VEE"]
-    assert lines["X2"][1:5] == ["MASTER_SOURCE", "MASTER_GATE", "D", "VEE"]
+    assert lines["X1"][1:5] == ["D__2", "VBN", "MASTER_SOURCE", "VEE"]
+    assert lines["X2"][1:5] == ["MASTER_SOURCE", "VBN", "D", "VEE"]
     assert lines["X3"][1:5] == ["T", "VBN", "VEE", "VEE"]
-    assert lines["X4"][1:5] == ["VEE", "VBN", "T", "VEE"]
-    assert lines["X5"][1:5] == ["O1", "VCC", "O1", "VEE"]
-    assert lines["X6"][1:4] == ["VCC", "D", "VBN"]
+    assert lines["X4"][1:5] == ["VEE", "VBN", "VEE", "VEE"]
+    assert lines["XQF"][1:4] == ["b", "FOLLOWER_BASE", "f"]
+    assert lines["X6"][1:4] == ["b", "D", "VBN"]
     assert result.stdout.rstrip().endswith(": X0 X1 X2")
 
 
 @pytest.mark.parametrize(
     "text",
     [
+        SCHEMATIC.replace("XQF B O1 F VEE", "XQF B O1 VBN VEE"),
+        SCHEMATIC.replace("XQST B D VBN VEE", "XQST B O1 F VEE"),
         SCHEMATIC.replace("XMM D VBN VEE VEE", "XMM D2 VBN VEE VEE"),
-        SCHEMATIC.replace("XMM D VBN VEE VEE", "XMM D VCC VEE VEE"),
         SCHEMATIC.replace("XMM D VBN VEE VEE", "XMM D VBN T VEE"),
         SCHEMATIC.replace(".subckt cml_bias ", ".subckt cml_buf "),
         SCHEMATIC.replace(".ends\n", ""),
-        SCHEMATIC.replace("XMT T VBN", "XMT MASTER_GATE VBN"),
+        SCHEMATIC.replace("XMT T VBN", "XMT FOLLOWER_BASE VBN"),
     ],
-    ids=["no_master", "gate_off_vbn", "source_off_vee", "no_cell", "no_ends", "node_taken"],
+    ids=["no_follower", "two_followers", "no_master", "source_off_vee", "no_cell", "no_ends", "node_taken"],
 )
 def test_netlist_that_cannot_be_opened_fails(text, tmp_path):
     result, _ = opened(tmp_path, text)
@@ -422,7 +524,7 @@ def test_netlist_that_cannot_be_opened_fails(text, tmp_path):
 # decks written against the schematic
 
 
-def write_decks(folder, text):
+def write_decks(folder, text, vdd=2.5):
     targets = ["build/size/cml_bias.tcl", "build/size/cml_buf.tcl"]
     print(f"making {' '.join(targets)}")
     subprocess.run(["make", "--no-print-directory", *targets], cwd=ROOT, env=kit_environment(), check=True, timeout=300)
@@ -434,52 +536,117 @@ def write_decks(folder, text):
         "SIGNOFF_HEADER": str(folder / "header.spice"),
         "SIGNOFF_NETLIST": str(cells),
         "SIGNOFF_CORNER": "tt",
-        "SIGNOFF_VDD": "2.5",
+        "SIGNOFF_VDD": str(vdd),
         "SIGNOFF_TEMP": "27",
     }
     return bench("decks", environment=environment)
 
 
+def both_cells():
+    return netlist("cml_bias") + netlist("cml_buf")
+
+
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
     folder = tmp_path_factory.mktemp("decks")
-    result = write_decks(folder, netlist("cml_bias"))
+    result = write_decks(folder, both_cells())
     assert result.returncode == 0, result.stderr
     return folder
 
 
 def test_decks_follow_the_port_order_of_the_netlist(tmp_path):
-    text = netlist("cml_bias").replace(".subckt cml_bias VBN VCC VEE", ".subckt cml_bias VEE VBN VCC")
+    text = both_cells().replace(".subckt cml_bias VBN VCC VEE", ".subckt cml_bias VEE VBN VCC")
     assert write_decks(tmp_path, text).returncode == 0
     assert re.search(r"^xdut 0 VBN VCC cml_bias$", (tmp_path / "ramp_1us.sp").read_text(), re.M)
-    assert re.search(r"^xdut 0 VBN VCC MASTER_GATE MASTER_SOURCE cml_bias_open$", (tmp_path / "loop.sp").read_text(), re.M)
+    assert re.search(r"^xdut 0 VBN VCC MASTER_SOURCE FOLLOWER_BASE LOOP_RETURN cml_bias_open$", (tmp_path / "loop.sp").read_text(), re.M)
+    assert re.search(r"^xbuf A A_N Y Y_N VBN VCC 0 cml_buf$", (tmp_path / "step.sp").read_text(), re.M)
 
 
-def test_cell_with_other_ports_fails(tmp_path):
-    text = netlist("cml_bias").replace(".subckt cml_bias VBN VCC VEE", ".subckt cml_bias VBN VCC VSS")
-    assert write_decks(tmp_path, text).returncode != 0
+@pytest.mark.parametrize(
+    "old, new",
+    [(".subckt cml_bias VBN VCC VEE", ".subckt cml_bias VBN VCC VSS"), (".subckt cml_buf ", ".subckt cml_other ")],
+    ids=["other_ports", "no_cml_buf"],
+)
+def test_netlist_without_the_cells_it_needs_fails(old, new, tmp_path):
+    assert write_decks(tmp_path, both_cells().replace(old, new)).returncode != 0
 
 
-@pytest.mark.parametrize("run", ["ramp_1us", "ramp_1ns"])
-def test_stress_vectors_read_every_terminal_of_the_schematic(run, decks):
-    deck = (decks / f"{run}.sp").read_text()
-    ports, devices = parse(netlist("cml_bias"))
-    devices = [device for device in devices if device[1] == "sg13_lv_nmos"]
-    found = vectors(deck, ports, instance_nets(deck, "cml_bias"))
-    written = re.search(rf"^wrdata\s+{run}_stress\.dat\s+(.+)$", deck, re.M).group(1).split()
+def uncovered(deck, text, cell="cml_bias"):
+    """Return the terminal pairs of the cell's npn13G2 and sg13_lv_nmos that the deck writes no vector for."""
+    ports, devices = parse(text)
+    devices = [device for device in devices if device[1] in ("npn13G2", "sg13_lv_nmos")]
+    found = vectors(deck, ports, instance_nets(deck, cell))
+    written = set()
+    for line in re.findall(r"^wrdata\s+\S+_stress\.dat\s+(.+)$", deck, re.M):
+        written.update(line.split())
+    missing = []
     for name, (plus, minus) in expected(devices).items():
-        if plus == minus:
+        if same_net(plus, minus):
             continue
-        print(f"{run}: {name} should read {plus} - {minus}, deck reads {found.get(name)}")
-        assert name in found and name in written
-        assert same_net(found[name][0], plus) and same_net(found[name][1], minus)
+        reads = found.get(name)
+        if name not in written or reads is None or not (same_net(reads[0], plus) and same_net(reads[1], minus)):
+            missing.append(f"{name} ({plus} - {minus})")
+    return missing
 
 
-def test_load_is_the_stated_fan_out_of_unit_tails(decks):
+@pytest.mark.parametrize("run", RAMPS + ["step"])
+def test_stress_vectors_cover_every_device_of_the_netlist(run, decks):
+    deck = (decks / f"{run}.sp").read_text()
+    missing = uncovered(deck, netlist("cml_bias"))
+    count = len(re.findall(r"^let (?:vce|vgs|vds|vgd)_\w+ =", deck, re.M))
+    print(f"{run}: {count} stress vectors, uncovered: {missing}")
+    assert missing == []
+
+
+def test_netlist_with_one_device_more_is_not_covered(decks):
     deck = (decks / "ramp_1us.sp").read_text()
+    text = netlist("cml_bias").replace(".ends", "XQNEW VCC O1 F VEE npn13G2 Nx=1\n.ends")
+    assert uncovered(deck, text) == ["vce_qnew (VCC - F)"]
+
+
+def break_point(deck, opened_text):
+    """Return the device and pin where the loop deck injects, or raise if it breaks anywhere but the follower's base."""
+    inject = re.search(r"^Cinject INJECT (\S+) ", deck, re.M).group(1)
+    joined = re.search(rf"^Lbreak (\S+) {inject} ", deck, re.M).group(1)
+    instance = re.search(r"^xdut (.+) cml_bias_open$", deck, re.M).group(1).split()
+    block = re.search(r"^\.subckt cml_bias_open .*?^\.ends cml_bias_open$", opened_text, re.M | re.S).group(0)
+    ports, devices = parse(block.replace(".ends cml_bias_open", ".ends"))
+    inside = ports[instance.index(inject)]
+    returned = ports[instance.index(joined)]
+    touching = [(name, model, words) for name, model, words in devices if inside in words[1:5]]
+    if len(touching) != 1:
+        raise ValueError(f"{inside} reaches {len(touching)} devices")
+    name, model, words = touching[0]
+    pins = dict(zip(["C", "B", "E", "S"], words[1:5]))
+    if model != "npn13G2" or pins["B"] != inside or pins["E"] != "F" or returned != "O1":
+        raise ValueError(f"the loop breaks at {name} {model} {words[1:5]}, returned from {returned}")
+    return name, "B"
+
+
+def test_loop_deck_breaks_at_the_follower_base(decks):
+    deck = (decks / "loop.sp").read_text()
+    opened_text = (decks / "cml_bias_open.spice").read_text()
+    assert break_point(deck, opened_text) == ("XQF", "B")
+    assert re.search(r"^let return_re = real\(v\(loop_return\)\)$", deck, re.M)
+    assert re.search(r"^let inject_re = real\(v\(follower_base\)\)$", deck, re.M)
+
+
+def test_loop_deck_that_breaks_at_the_master_gate_is_refused(decks):
+    deck = (decks / "loop.sp").read_text()
+    opened_text = (decks / "cml_bias_open.spice").read_text()
+    elsewhere = re.sub(r"^(XQF \S+) FOLLOWER_BASE ", r"\1 O1 ", opened_text, flags=re.M)
+    elsewhere = re.sub(r"^(XMM \S+) VBN ", r"\1 FOLLOWER_BASE ", elsewhere, flags=re.M)
+    assert elsewhere.count("FOLLOWER_BASE") == 2
+    with pytest.raises(ValueError):
+        break_point(deck, elsewhere)
+
+
+@pytest.mark.parametrize("run", RAMPS + ["step", "loop"])
+def test_load_is_the_stated_fan_out_of_unit_tails(run, decks):
+    deck = (decks / f"{run}.sp").read_text()
     tails = re.findall(r"^XMTAIL\d+ DRAIN(\d+) VBN 0 0 sg13_lv_nmos w=(\S+) l=(\S+) ng=(\d+)", deck, re.M)
     master = next(words for name, model, words in parse(netlist("cml_bias"))[1] if name == "XMM")
-    print(f"{len(tails)} unit tails, master {' '.join(master[6:9])}")
+    print(f"{run}: {len(tails)} unit tails, master {' '.join(master[6:9])}")
     assert len(tails) == TAILS
     for _, w, l, ng in tails:
         assert float(w.rstrip("u")) == float(master[6].split("=")[1].rstrip("u"))
@@ -488,6 +655,24 @@ def test_load_is_the_stated_fan_out_of_unit_tails(decks):
     assert len(re.findall(r"^XQLOWER\d+ E(\d+) E\1 REPLICA\1 0 npn13G2", deck, re.M)) == TAILS // 2
     assert len(re.findall(r"^XRDROP\d+ E(\d+) REPLICA\1 0 rppd", deck, re.M)) == TAILS // 2
     assert len(re.findall(r"^Vtail(\d+) REPLICA\1 DRAIN\1 0$", deck, re.M)) == TAILS
+
+
+@pytest.mark.parametrize("vdd, moved", [(2.375, "{vdd*1.05}"), (2.625, "{vdd*0.95}")])
+def test_step_goes_toward_the_middle_of_the_range_and_back(vdd, moved, tmp_path):
+    assert write_decks(tmp_path, both_cells(), vdd=vdd).returncode == 0
+    deck = (tmp_path / "step.sp").read_text()
+    points = re.search(r"^Vcc VCC 0 PWL\((.+)\)$", deck, re.M).group(1).split()
+    print(f"VCC at {vdd} V: {' '.join(points)}")
+    times = [float(time) for time in points[0::2]]
+    assert times == pytest.approx([0, 1e-6, 3e-6, 3.0001e-6, 3.2e-6, 3.2001e-6], rel=1e-9)
+    assert points[1::2] == ["0", "{vdd}", "{vdd}", moved, moved, "{vdd}"]
+
+
+@pytest.mark.parametrize("run, rise", [("ramp_1us", 1e-6), ("ramp_100ns", 1e-7)])
+def test_ramps_rise_from_0_v(run, rise, decks):
+    deck = (decks / f"{run}.sp").read_text()
+    value = re.search(r"^Vcc VCC 0 PWL\(0 0 (\S+) \{vdd\}\)$", deck, re.M).group(1)
+    assert float(value) == pytest.approx(rise)
 
 
 def test_bench_outside_signoff_fails(tmp_path):

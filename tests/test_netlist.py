@@ -9,7 +9,7 @@ from conftest import ROOT, kit_environment
 
 EXPECTED = {
     "cml_buf": {"npn13G2": 2, "rppd": 3, "sg13_lv_nmos": 1},
-    "cml_bias": {"npn13G2": 19, "rppd": 8, "sg13_lv_nmos": 3},
+    "cml_bias": {"npn13G2": 19, "rppd": 9, "sg13_lv_nmos": 3},
 }
 PORTS = {
     "cml_buf": ["A", "A_N", "Y", "Y_N", "VBN", "VCC", "VEE"],

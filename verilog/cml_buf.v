@@ -8,9 +8,9 @@ module cml_buf (A, A_N, Y, Y_N, VBN, VCC, VEE);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (7.309, 7.972);
-    (A_N => Y) = (7.309, 7.972);
-    (A => Y_N) = (6.811, 8.479);
-    (A_N => Y_N) = (6.811, 8.479);
+    (A => Y) = (7.329, 8.025);
+    (A_N => Y) = (7.329, 8.025);
+    (A => Y_N) = (6.834, 8.529);
+    (A_N => Y_N) = (6.834, 8.529);
   endspecify
 endmodule

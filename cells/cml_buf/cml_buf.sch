@@ -22,13 +22,13 @@ C {lab_pin.sym} 220 -30 0 0 {name=l12 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 180 0 0 0 {name=l13 sig_type=std_logic lab=A_N}
 C {lab_pin.sym} 220 30 0 0 {name=l14 sig_type=std_logic lab=E}
 C {lab_pin.sym} 220 0 0 0 {name=l15 sig_type=std_logic lab=VEE}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RL1 model=rppd spiceprefix=X b=0 m=1 w=2u l=2.4u body=VEE}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RL1 model=rppd spiceprefix=X b=0 m=1 w=2u l=2.42u body=VEE}
 C {lab_pin.sym} 400 -30 0 0 {name=l16 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 400 30 0 0 {name=l17 sig_type=std_logic lab=Y_N}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL2 model=rppd spiceprefix=X b=0 m=1 w=2u l=2.4u body=VEE}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RL2 model=rppd spiceprefix=X b=0 m=1 w=2u l=2.42u body=VEE}
 C {lab_pin.sym} 600 -30 0 0 {name=l18 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 600 30 0 0 {name=l19 sig_type=std_logic lab=Y}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD model=rppd spiceprefix=X b=0 m=1 w=2u l=6.79u body=VEE}
+C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD model=rppd spiceprefix=X b=0 m=1 w=2u l=6.84u body=VEE}
 C {lab_pin.sym} 800 -30 0 0 {name=l20 sig_type=std_logic lab=E}
 C {lab_pin.sym} 800 30 0 0 {name=l21 sig_type=std_logic lab=T}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MT model=sg13_lv_nmos spiceprefix=X m=1 w=16.32u l=1u ng=8}
