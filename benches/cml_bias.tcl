@@ -791,6 +791,10 @@ proc write_decks {} {
     set nets [port_nets cml_bias $ports]
     set buffer [port_nets cml_buf [lindex [cell_devices $text cml_buf] 0]]
     set stress [stress_vectors $devices $ports $nets]
+    foreach device $devices {
+        lassign $device name model terminals
+        puts "stress of $name: $model [join $terminals { }]"
+    }
     set open [file join $folder cml_bias_open.spice]
     open_part $::env(SIGNOFF_NETLIST) $open
 

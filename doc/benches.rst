@@ -6,28 +6,33 @@ The benches are ngspice benches under benches/, one for each cell, which signoff
 Stimulus
 --------
 
-The cml_buf deck runs one transient of 9 ns, with a 1 ps time step on the ``tran`` line, from the operating point at the corner's VCC, because the bandgap reference needs about 20 ns to settle after a fast power-up (Bias reference, Results). The power-up runs in a second deck, benches/cml_buf_powerup.sp, which benches/powerup.tcl runs after the first: the same cell under test, with its own cml_bias and the load of the delay row, on a supply that ramps from 0 V to the corner's VCC in 2 ns, for 30 ns with a 1 ps step. The script takes the models, temperature and parameters from the header of signoff's run deck, so both decks run at the same point, and it fails on any ngspice error. Each input leg is set as an offset below VCC, so that in the power-up deck it follows the supply through power-up as the output of an L1 driver does.
+The cml_buf deck runs one transient of 9 ns, with a 1 ps time step on the ``tran`` line, from the operating point at the corner's VCC, because the bandgap reference needs about 20 ns to settle after a fast power-up (Bias reference, Results). The power-up runs in a second deck, benches/cml_buf_powerup.sp, which benches/powerup.tcl runs after the first: the same cell under test, with its own cml_bias and the load of the delay row, on a supply that ramps from 0 V to the corner's VCC in 100 ns, the fastest ramp that the datasheet allows, for 130 ns with time steps of at most 5 ps. The script takes the models, temperature and parameters from the header of signoff's run deck, so both decks run at the same point, and it fails on any ngspice error. Each input leg is set as an offset below VCC, so that in the power-up deck it follows the supply through power-up as the output of an L1 driver does.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time
+   * - Time in the first deck
+     - Time in the power-up deck
      - VCC in the power-up deck
      - A
      - A_N
-   * - 0 to 2 ns
+   * - 0 to 3 ns
+     - 0 to 100 ns
      - ramp from 0 V to the corner's VCC
      - VCC
      - VCC
-   * - 2 ns to 3 ns
+   * -
+     - 100 ns to 101 ns
      - held
      - VCC
      - VCC
    * - 3 ns to 5 ns
+     - 101 ns to 103 ns
      - held
      - VCC - 0.15 V (idle)
      - VCC - 0.15 V (idle)
    * - 5 ns to 9 ns
+     - 103 ns to 107 ns
      - held
      - VCC, then VCC - 0.3 V, toggled every 1 ns
      - the complement of A
@@ -71,7 +76,7 @@ Loads
      - the same as above
    * - cml_bias
      - one cml_bias
-     - 16 unit tails on VBN (sg13_lv_nmos of the master's geometry), 8 below a two-level replica and 8 below a single-level replica
+     - 32 unit tails on VBN (sg13_lv_nmos of the master's geometry), 16 below a two-level replica and 16 below a single-level replica, and in the step deck one cml_buf with 20 fF on each leg
 
 Measurements
 ------------
@@ -115,7 +120,7 @@ The script fails on a missing file, a header that is not ``time`` and vector nam
 cml_bias bench
 --------------
 
-benches/cml_bias.tcl runs once for each corner and point of the sweep. signoff gives it the extracted netlist, and it writes three decks.
+benches/cml_bias.tcl runs once for each corner and point of the sweep. signoff gives it the extracted netlists of cml_bias and cml_buf, and it writes four decks.
 
 .. list-table::
    :header-rows: 1
@@ -123,19 +128,24 @@ benches/cml_bias.tcl runs once for each corner and point of the sweep. signoff g
    * - Deck
      - Stimulus
      - Figures
-   * - ramp_1us, ramp_1ns
-     - VCC from 0 V to the corner's VCC in 1 µs or in 1 ns, then held for 2 µs
-     - ``tail_error_pct``, the largest magnitude of I / 1.0 mA - 1 over the 32 tails of both runs at their last time point; ``tail_ma``, the mean tail current, and ``supply_ma``, the cell's own VCC current, both at the end of the 1 µs run; ``mos_max_v`` over both runs, ramps included, from benches/stress.tcl
+   * - ramp_1us, ramp_100ns
+     - VCC from 0 V to the corner's VCC in 1 µs or in 100 ns, then held to 3 µs or 2.1 µs
+     - ``tail_error_pct``, the largest magnitude of I / 1.0 mA - 1 over the 32 tails of both runs at their last time point; ``tail_ma``, the mean tail current, and ``supply_ma``, the cell's own VCC current, both at the end of the 1 µs run
+   * - step
+     - VCC from 0 V in 1 µs, then at 3 µs a step of 5 % of VCC toward 2.5 V in 100 ps, held for 200 ns and stepped back in 100 ps; a cml_buf with A high at L1 on the same VBN; results kept from 2.9 µs to 3.4 µs
+     - ``step_tail_pct``, the largest change of any tail from its value at the last time point before the step; ``step_swing_mv``, the least and the greatest v(Y) - v(Y_N) of the cml_buf after it, both printed under one name
    * - loop
-     - the master's fingers opened at their gates, which a 1 GH inductor joins to VBN for DC and a 1 F capacitor feeds from an AC source, ``ac dec 20 1k 100G``
-     - ``phase_margin_deg``, 180° plus the phase of -v(VBN) / v(gate) at the least favourable unity-gain crossing; ``master_ma``, ``ref_ohm`` (R_ref as drawn, from the device table at the run's corner and temperature), ``vref_v`` (their product) and ``vbe_v`` (v(B) - v(D)) from the operating point
+     - QF's base moved onto its own node, which a 1 GH inductor joins to O1 for DC and a 1 F capacitor feeds from an AC source, ``ac dec 20 1k 100G``; the master's sources on a 0 V source
+     - ``phase_margin_deg``, 180° plus the phase of -v(O1) / v(QF base) at the least favourable unity-gain crossing; ``master_ma``, ``ref_ohm`` (R_ref as drawn, from the device table at the run's corner and temperature), ``vref_v`` (their product) and ``vbe_v`` (v(B) - v(D)) from the operating point
 
-A two-level replica is two diode-connected npn13G2 from a supply of their own, so that the tail's drain sits at VCC - 2 VBE at its own current. A single-level replica is one diode and an rppd of cml_buf's drop resistor. The script opens the netlist at every sg13_lv_nmos whose gate is on VBN and whose drain or source is on D, which are the master's fingers and nothing else, and fails if it finds none. A run that stops short or leaves no vector file counts as a tail error of 100 %, so a core that does not start fails the row. A loop with no unity-gain crossing, a gain below 0 dB at 1 kHz or a feedback of the wrong sense fails the bench. The ramp decks use Gear integration with reltol = 1e-4, because at the default setting ngspice stopped on a time step too small in the self-heating npn13G2 diodes on VCC. tests/test_bias_bench.py holds each figure's limits, worst cases in both orders, garbled and missing inputs, and a two-pole loop whose phase margin is worked out by hand in the test.
+All three transient decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of cml_bias that the script reads from the netlist, and ``vce_max_v`` and ``mos_max_v`` are the largest over the three runs, from benches/stress.tcl. A terminal pair on one net reads zero and gets no vector. The run log names the device and the run of each largest figure, and lists the nets of every device, because the extraction numbers the sg13_lv_nmos fingers.
+
+A two-level replica is two diode-connected npn13G2 from a supply of their own, so that the tail's drain sits at VCC - 2 VBE at its own current. A single-level replica is one diode and an rppd of cml_buf's drop resistor. The replicas' supply follows VCC in every deck. The script finds QF as the one npn13G2 with its base on O1 and its emitter on F, and the master's fingers as the sg13_lv_nmos with the gate on VBN and D on the drain or source, and fails if it finds no master finger or other than one follower. A run that stops short or leaves no vector file counts as a tail error of 100 %, so a core that does not start fails the row. A loop with no unity-gain crossing, a gain below 0 dB at 1 kHz or a feedback of the wrong sense fails the bench, and so does a step run that stops short or has no time point before the step. The step deck starts from a ramp, so that no operating point is solved at full VCC. The transient decks use Gear integration with reltol = 1e-4, because at the default setting ngspice stopped on a time step too small in the self-heating npn13G2 diodes on VCC. tests/test_bias_bench.py holds each figure's limits, worst cases in both orders, garbled and missing inputs, a two-pole loop whose phase margin is worked out by hand in the test, the coverage of the stress vectors and the point at which the loop is broken.
 
 Results
 -------
 
-The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23 (extracted netlists), and from ``signoff sim signoff/weft_cml.toml cml_buf --schematic`` on the same clone. The schematic figures of cml_bias come from ``signoff sim --schematic`` of its bench on the working tree of commit f538574, whose cml_bias is the same. cml_buf is the gate that the delay model sized at 0.869 mA, on the bandgap reference.
+The figures below come from the whole signoff run of ``.ci/run`` on a fresh clone of commit bc87f98 on 2026-12-23 (extracted netlists), and from ``signoff sim signoff/weft_cml.toml cml_buf --schematic`` and ``signoff sim signoff/weft_cml.toml cml_bias --schematic`` on the same clone. cml_buf is the gate that the delay model sized at 0.863 mA on the bandgap reference of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -144,69 +154,79 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - Limit
      - Schematic, worst
      - Layout, worst
-     - Where
+     - Where (layout)
    * - cml_buf_vce
      - at most 1.6 V
-     - 1.067 V
-     - 1.066 V
+     - 1.045 V
+     - 1.044 V
      - ss, 2.625 V, -40 °C, the off transistor of the pair at a switching edge in the power-up deck
    * - cml_buf_mos
      - at most 1.65 V
-     - 1.448 V
-     - 1.413 V
-     - tt, 2.625 V, 125 °C, VGS of the tail as VBN overshoots at the end of the 2 ns VCC ramp
+     - 1.274 V
+     - 1.285 V
+     - ss, 2.625 V, 125 °C, in the power-up deck
+   * - cml_bias_vce
+     - at most 1.6 V
+     - 1.482 V
+     - 1.483 V
+     - ss, 2.375 V, -40 °C, QL1 while VCC passes about 2 V in the 1 µs ramp
    * - cml_bias_mos
      - at most 1.65 V
-     - 1.408 V
-     - 1.374 V
-     - tt, 2.625 V, 125 °C, during the 1 ns VCC ramp
+     - 1.393 V
+     - 1.397 V
+     - ss, 2.625 V, 125 °C, the drain of an MT finger in the 100 ns ramp
    * - cml_bias_tail
      - at most 15 %
-     - 10.73 %
-     - 10.73 %
+     - 11.75 %
+     - 11.75 %
      - ss, 2.375 V, -40 °C
    * - cml_bias_loop
      - at least 45°
-     - 59.9°
-     - 55.1°
-     - ss, 2.375 V, -40 °C
+     - 78.0°
+     - 78.2°
+     - ss, 2.625 V, -40 °C
+   * - cml_bias_step_swing
+     - 250 mV to 400 mV
+     - 279.6 mV to 312.5 mV
+     - 275.5 mV to 316.9 mV
+     - ss, 2.375 V, -40 °C (least), tt, 2.625 V, 125 °C (greatest)
    * - cml_buf_swing
      - 250 mV to 400 mV
-     - 293.2 mV
-     - 293.2 mV
+     - 292.7 mV
+     - 292.8 mV
      - ss (2.375 V, 125 °C)
    * - cml_buf_swing_extremes
      - 250 mV to 400 mV
-     - 287.6 mV to 305.0 mV
-     - 287.6 mV to 305.0 mV
+     - 286.6 mV to 306.9 mV
+     - 286.6 mV to 307.0 mV
      - ss, 2.375 V, -40 °C (least), tt, 2.625 V, 125 °C (greatest)
    * - cml_buf_delay
      - at most 15 ps
-     - 13.28 ps
-     - 14.42 ps
+     - 13.37 ps
+     - 14.52 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_skew
      - at most 2 ps
      - 0.92 ps
-     - 0.41 ps
+     - 0.38 ps
      - tt (2.5 V, 27 °C)
    * - cml_buf_rf_mismatch
      - at most 2 ps
-     - 0.031 ps
-     - 0.043 ps
+     - 0.033 ps
+     - 0.044 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_supply_sensitivity
      - at most 1 ps
-     - 0.076 ps
-     - 0.069 ps
+     - 0.088 ps
+     - 0.079 ps
      - ss (2.375 V, 125 °C)
    * - cml_buf_bias_sensitivity
      - at most 2 ps
      - 0.14 ps
-     - 0.20 ps
+     - 0.21 ps
      - ss (2.375 V, 125 °C)
 
-In the measured deck, which starts from the operating point, the largest NMOS voltage is 1.05 V (tt, 2.625 V, 125 °C). The power-up deck puts the tail's VGS at 1.41 V there, because VBN follows the loop's output up with VCC before the loop pulls it back (Bias reference, Results).
+In the measured deck, which starts from the operating point, the largest NMOS voltage of cml_buf is 1.05 V (tt, 2.625 V, 125 °C). The power-up deck now ramps VCC in 100 ns in place of 2 ns, and its largest NMOS voltage fell from 1.413 V (CI run of commit 1d0d2dc) to 1.285 V. The Bias reference note gives the cml_bias figures at every point, the supply step and the ramps that were tried.
 
 On the layout, at every point of the sweep (the delay is printed at every point, and its row judges tt and ss). The cml_buf stress figures are the larger of the two decks.
 
@@ -218,77 +238,86 @@ On the layout, at every point of the sweep (the delay is printed at every point,
      - Temperature
      - cml_buf VCE
      - cml_buf NMOS
+     - cml_bias VCE
      - cml_bias NMOS
      - cml_buf swing
      - cml_buf delay
    * - tt
      - 2.375 V
      - -40 °C
-     - 1.050 V
-     - 1.031 V
-     - 1.023 V
-     - 289.2 mV
-     - 10.87 ps
+     - 1.036 V
+     - 1.095 V
+     - 1.476 V
+     - 1.208 V
+     - 288.6 mV
+     - 10.94 ps
    * - tt
      - 2.625 V
      - -40 °C
-     - 1.058 V
-     - 1.234 V
-     - 1.199 V
-     - 294.6 mV
-     - 10.83 ps
-   * - tt
-     - 2.375 V
-     - 125 °C
-     - 0.895 V
-     - 1.229 V
-     - 1.192 V
-     - 295.2 mV
-     - 12.45 ps
-   * - tt
-     - 2.625 V
-     - 125 °C
-     - 0.900 V
-     - 1.413 V
-     - 1.374 V
-     - 305.0 mV
-     - 12.36 ps
-   * - ss
-     - 2.375 V
-     - -40 °C
-     - 1.050 V
-     - 0.991 V
+     - 1.037 V
      - 1.128 V
-     - 287.6 mV
-     - 12.57 ps
+     - 1.476 V
+     - 1.253 V
+     - 295.2 mV
+     - 10.90 ps
+   * - tt
+     - 2.375 V
+     - 125 °C
+     - 0.887 V
+     - 1.181 V
+     - 1.296 V
+     - 1.231 V
+     - 295.2 mV
+     - 12.54 ps
+   * - tt
+     - 2.625 V
+     - 125 °C
+     - 0.889 V
+     - 1.220 V
+     - 1.295 V
+     - 1.363 V
+     - 306.9 mV
+     - 12.44 ps
+   * - ss
+     - 2.375 V
+     - -40 °C
+     - 1.043 V
+     - 1.160 V
+     - 1.483 V
+     - 1.260 V
+     - 286.6 mV
+     - 12.66 ps
    * - ss
      - 2.625 V
      - -40 °C
-     - 1.066 V
-     - 1.191 V
-     - 1.157 V
-     - 292.9 mV
-     - 12.52 ps
+     - 1.044 V
+     - 1.194 V
+     - 1.483 V
+     - 1.313 V
+     - 293.3 mV
+     - 12.61 ps
    * - ss
      - 2.375 V
      - 125 °C
-     - 0.903 V
-     - 1.193 V
-     - 1.154 V
-     - 293.2 mV
-     - 14.42 ps
+     - 0.896 V
+     - 1.246 V
+     - 1.307 V
+     - 1.221 V
+     - 292.8 mV
+     - 14.52 ps
    * - ss
      - 2.625 V
      - 125 °C
-     - 0.910 V
-     - 1.378 V
-     - 1.332 V
-     - 302.9 mV
-     - 14.32 ps
+     - 0.898 V
+     - 1.285 V
+     - 1.306 V
+     - 1.397 V
+     - 304.6 mV
+     - 14.40 ps
 
-At tt and 27 °C the layout gives a swing of 295.5 mV, a delay of 11.40 ps, a skew of 0.41 ps, a mismatch of 0.032 ps and sensitivities of 0.028 ps to VCC and 0.146 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (0.43 ps to 1.54 ps over the sweep) is several times that of the layout. The cause was not looked into. The swing now stays within 287.6 mV to 305.0 mV over the whole sweep, where the resistor reference gave 255.2 mV to 327.9 mV (CI run of commit 5bfb34e), because it is V_REF times a resistor ratio. The skew at tt on the layout rose from 0.13 ps to 0.41 ps, within its 2 ps. The cause was not looked into either.
+At tt and 27 °C the layout gives a swing of 295.8 mV, a delay of 11.48 ps, a skew of 0.38 ps, a mismatch of 0.035 ps and sensitivities of 0.031 ps to VCC and 0.147 ps to VBN. On the schematic the rising leg crosses its midpoint about 1 ps after the falling one on both edges, so its skew (0.42 ps to 1.55 ps over the sweep) is several times that of the layout. The cause was not looked into. The swing stays within 286.6 mV to 307.0 mV over the whole sweep, where the resistor reference gave 255.2 mV to 327.9 mV (CI run of commit 5bfb34e), because it is V_REF times a resistor ratio. The delay at ss is 14.52 ps, 0.48 ps inside its row, against 14.42 ps in the CI run of commit 1d0d2dc. The tail of the resized cml_buf is 0.7 % lower, because the device table's unit tail now comes from the redrawn cml_bias.
 
 Fault
 -----
 
-tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.869 V (tt, 2.625 V, 125 °C), with 8 of its 16 values above 1.65 V. The faults check builds the patched copy with ``make cell-views && make cells``.
+tests/faults/cml_buf_drop_short.patch wires the pair's emitters straight to the tail drain, in the generator's topology and in the layout script, so RD no longer drops any voltage. On the clone named above, signoff's faults check built the patched copy, and cml_buf_mos failed it at 1.873 V (tt, 2.625 V, 125 °C), with 8 of its 16 values above 1.65 V. The faults check builds the patched copy with ``make cell-views && make cells``.

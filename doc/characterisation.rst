@@ -37,7 +37,7 @@ A CML gate draws its tail current at all times, so its supply current hardly cha
 cml_buf
 -------
 
-The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23, at both corners, for cml_buf as sized at 0.869 mA (0.797 mA at ss) on the bandgap reference, with its output legs crossing on Metal3 and its tail's drain two VBE under VCC. Both corners added a point at 15 ps and at 35 fF, and tt one at 12.5 fF as well, so the tables are 4 slews by 5 loads at tt and 4 by 4 at ss. Each table point is one transient from the state with A low, with a rising and then a falling edge, because a fresh operating point with A high failed to converge at ss on one layout.
+The figures come from ``make char`` in ``.ci/run`` on a fresh clone of commit 1d0d2dc on 2026-12-23, at both corners, for cml_buf as sized at 0.869 mA (0.797 mA at ss) on the bandgap reference, with its output legs crossing on Metal3 and its tail's drain two VBE under VCC. The committed Liberty and Verilog views are those of commit bc87f98, characterised by ``make views`` for cml_buf at 0.863 mA (0.789 mA at ss) on the redrawn cml_bias. Their tables were not compared with the figures below. Both corners added a point at 15 ps and at 35 fF, and tt one at 12.5 fF as well, so the tables are 4 slews by 5 loads at tt and 4 by 4 at ss. Each table point is one transient from the state with A low, with a rising and then a falling edge, because a fresh operating point with A high failed to converge at ss on one layout.
 
 .. list-table::
    :header-rows: 1

@@ -182,3 +182,43 @@ This review routed the first cells and read their views. Figures in the failing 
      - medium
      - The Liberty keeps 50 % delay and 20 % and 80 % slew thresholds, which signoff reads on each pin's levels; every signal pin has levels; the tables are at least 3 by 3.
      - signoff's arcs check, whose delay and slew items of cml_buf pass at tt and ss in the CI run of commit 5bfb34e, and tests/test_liberty.py, which refuses an index of two points. The second point of each table is compared by signoff at any sharp bend only; no bench of the project's own compares one yet.
+
+Review of the second landing and of the changed plan
+----------------------------------------------------
+
+These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. Only the cases that bear on cml_bias are in this table so far. The cases R7 to R16, R19 and R23 to R25 stand in the plan and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 28 33
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R17
+     - A 125 mV VCC step in 100 ps moved the mean tail by up to 34 % for 6 ns to 8 ns, and a cml_buf on that VBN fell to 209.0 mV of swing for 2.10 ns, because the compensation device MC tied the loop's output to VCC.
+     - medium
+     - MC is gone. VBN sits behind the isolating resistor RV and carries the gate capacitor MV to VEE, which set the loop's dominant pole, and no capacitor joins O1 or VBN to VCC.
+     - The project's row cml_bias_step_swing: a 5 % step in 100 ps toward the middle of the supply range and back, with 32 unit tails and a cml_buf on VBN, gave a swing of 275.5 mV to 316.9 mV and tail excursions of 3.6 % to 5.0 % over the sweep, in the CI run of commit bc87f98 (Bias reference, Supply step). tests/test_bias_bench.py holds the step part.
+   * - R18
+     - The AC run broke the loop at the master's gates, which left the loop through the loop pair's tail closed, and read 5° to 11° high.
+     - medium
+     - The loop is broken at QF's base, where every loop passes, with the stated fan-out of 32 unit tails on VBN.
+     - The cml_bias_loop row, at least 78.2° over the sweep in the CI run of commit bc87f98, where the master's gates read 94.5° on the same layout with 16 tails. tests/test_bias_bench.py checks that the loop deck injects at the base of the npn13G2 whose emitter is on F, returned from O1, and refuses a copy opened at the master's gate.
+   * - R20
+     - A 100 ps VCC ramp from 0 V put 1.913 V across a cml_buf tail, and no document stated the fastest ramp.
+     - high
+     - The README and the Bias reference note state 100 ns as the fastest ramp from 0 V, and the power-up decks of cml_bias and cml_buf run at it. With VBN held against VEE, faster ramps come nearer the limit (1.614 V in cml_buf at 10 ns on the schematic).
+     - The cml_buf_mos and cml_bias_mos rows, at most 1.285 V and 1.397 V over the sweep at 100 ns, and cml_bias_vce, in the CI run of commit bc87f98.
+   * - R21
+     - QF and QST had their collectors on VCC and their emitters on VBN, so their VCE was VCC - VBN, up to 1.87 V, and the bench wrote no VCE of cml_bias.
+     - high
+     - The collectors of QF, QST and QL2 sit on the base line B. RB keeps O1 about 0.3 V below VCC while the loop drives it high during power-up, because QL1 reached 1.72 V there in prototype runs without it.
+     - The cml_bias_vce row, at most 1.483 V over the sweep, both ramps and the step, in the CI run of commit bc87f98, with QL1 the worst device at every point.
+   * - R22
+     - A capacitor from O1 to VEE would put O1, 1.65 V to 1.80 V and up to VCC at power-up, across one gate oxide, and the bench computed its stress vectors from typed node names.
+     - high
+     - No capacitor sits at O1. MV has its gate on VBN and every other terminal on VEE. The bench writes the terminal voltages of every npn13G2 and sg13_lv_nmos that it reads from the netlist.
+     - tests/test_bias_bench.py checks that the stress vectors of every transient deck cover every terminal pair of the committed cml_bias netlist, and reports a netlist with one device more as not covered. The cml_bias_mos row, at most 1.397 V, in the CI run of commit bc87f98.

@@ -6,61 +6,73 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The times below were measured on fresh clones on 2026-12-22 and 2026-12-23, on a machine with 8 cores, with CI=true and an empty HOME. The whole ``.ci/run`` of commit 1d0d2dc took 16 min 30 s and ended in SIGNOFF OPEN, against 4 min 52 s for commit 5bfb34e before the bandgap reference. On the clone of commit 5bfb34e, ``make block``, ``make char`` (after ``rm -rf build/char``) and ``make rails links`` were then timed on their own. The other steps were timed in turn after ``rm -rf build`` on the clone of commit d488cff, whose whole ``.ci/run`` took 7 min 11 s. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The whole ``.ci/run`` of commit bc87f98 was timed on fresh clones on 2026-12-23, with CI=true and an empty HOME, on a machine with 8 cores, once on all of them and once pinned to two with ``taskset -c 0,1 bash .ci/run``. Both ended in SIGNOFF OPEN with 315 tests passed. The earlier steps were timed on their own on older clones, as the table names, on 8 cores. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
      - Budget
-     - Measured
+     - 8 cores
+     - 2 cores
      - Parallel
    * - Install packages (pytest)
      - 2 min
-     - 1.2 s
+     - 1.2 s (0a56d30)
+     - not timed on its own
      - no
    * - Device table, tt and ss (``make device``)
      - 2 min
-     - 5.2 s
+     - 5.2 s (d488cff)
+     - not timed on its own
      - by corner
    * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf (``make cells``)
      - 3 min
-     - 0.8 s
+     - 0.8 s (d488cff)
+     - not timed on its own
      - by cell
    * - ``signoff extract`` of every cell (``make extract``)
      - 1 min
-     - 1.1 s
+     - 1.1 s (d488cff)
+     - not timed on its own
      - by cell
    * - Follower fit and pick check
      - 6 min
      - not built yet
+     - not built yet
      - by layout
    * - Characterisation at tt and ss (``make char``), Liberty and Verilog
      - 10 min
-     - 67 s
+     - 67 s (5bfb34e)
+     - not timed on its own
      - by cell and corner
    * - Layout QA
      - 1 min
      - not built yet
+     - not built yet
      - by cell
    * - Block place, route and GDS (``make block``), rail and link checks (``make rails links``)
      - 5 min
-     - 4.3 s and 0.3 s
+     - 4.3 s and 0.3 s (5bfb34e)
+     - not timed on its own
      - no
    * - pytest
      - 2 min
-     - 1 min 58 s (1d0d2dc)
+     - 93 s (bc87f98)
+     - 94 s (bc87f98)
      - by test file
    * - ``signoff run``, whole
      - 24 min
-     - not timed on its own for 1d0d2dc; 4 min 45 s (d488cff)
+     - not timed on its own
+     - not timed on its own
      - signoff's own
    * - Total
      - 60 min
-     - 16 min 30 s (1d0d2dc)
+     - 11 min 7 s (bc87f98)
+     - 26 min 7 s (bc87f98)
      -
 
-In the whole signoff run of ``.ci/run`` on the clone of commit 1d0d2dc, the spec check took 446 s, logic 242 s and arcs 177 s, side by side, the faults check 268 s, and routed 41 s (on the clone of commit 5bfb34e, 133 s, 85 s, 60 s, 71 s and 5 s). The spec and faults checks grew most, because each run of the cml_buf bench now solves its operating point at full VCC with three bandgap references in it, and then runs the power-up deck as well, about 3 minutes a run at 125 °C. On the clone of commit d488cff, spec took 190 s, logic 154 s and arcs 120 s. signoff runs each of the two benches 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The cml_buf bench holds five delay chains and a replica besides its cell under test, and it runs all of them at every point, although only the corner runs judge the timing rows. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. ``make device`` took 4.4 s to 6.4 s on the clone of commit 34d4111.
+In the whole signoff run of commit bc87f98 the spec check took 281 s on 8 cores and 828 s on 2, the faults check 162 s and 511 s, logic 152 s and 445 s, arcs 136 s and 192 s, and routed 7 s and 82 s. On 8 cores spec, logic and arcs run side by side. The spec check runs the cml_bias bench at the eight points of the sweep, each with four decks and 32 unit tails, about 20 s a point on one core, and the cml_buf bench, whose runs solve their operating point at full VCC with three bandgap references and then the power-up deck, about 3 minutes a run at 125 °C. signoff runs the cml_buf bench 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. On 2 cores the run takes 2.3 times as long as on 8, within the 60 minutes, and well past the 20 minutes that the plan asks of today's cells. The benches were not made cheaper here.
 
 Rebuilt views
 -------------

@@ -105,6 +105,8 @@ The model's estimate beside the delay of the extracted layout, from the cml_buf 
 
 The estimate at ss is made of 11.92 ps for R_L into 45.4 fF, 0.82 ps for the base term and 1.06 ps of transit time. The two edges of the extracted layout differ by 0.03 ps at tt and 0.04 ps at ss, and the extracted delay meets its 15 ps at ss with 0.58 ps to spare.
 
+The redrawn cml_bias of commit bc87f98 changed the device table's unit tail, which the table measures on the committed cml_bias, so the same grid point (0.85 mA) now gives 0.863 mA at tt and 0.789 mA at ss, R_L of 347.7 Ω (rppd 2.00 µm by 2.42 µm) and a drop resistor of 919.2 Ω (2.00 µm by 6.84 µm, V_drop 0.793 V). The estimate is 11.45 ps at tt and 13.89 ps at ss. The extracted layout gave 11.48 ps and 14.52 ps in the CI run of that commit, so the estimate reads 0.2 % and 4.3 % fast, and the delay meets its 15 ps at ss with 0.48 ps to spare.
+
 With the bandgap reference the rows that follow the tail current moved, on the layout in the same run (in the CI run of commit 5bfb34e, with the resistor reference, in parentheses):
 
 .. list-table::

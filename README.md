@@ -8,7 +8,7 @@ A Tcl generator sizes each cell, writes its xschem schematic, and draws its layo
 
 | Cell | Function | Status |
 |---|---|---|
-| cml_bias | VBN for every tail in the row, from a bandgap reference whose regulation loop sets the master's current to V_REF / R_ref | drawn and clean in DRC, abutment and LVS, with LEF, Liberty and Verilog views; holds 16 unit tails within its tail-current, loop and NMOS voltage rows, started from VCC ramps of 1 µs and 1 ns |
+| cml_bias | VBN for every tail in the row, from a bandgap reference whose regulation loop sets the master's current to V_REF / R_ref | drawn and clean in DRC, abutment and LVS, with LEF, Liberty and Verilog views; holds 32 unit tails within its tail-current, loop, VCE and NMOS voltage rows, started from VCC ramps of 1 µs and 100 ns, and keeps a cml_buf on its VBN within its swing bounds through a 5 % VCC step in 100 ps |
 | cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | sized by the delay model for two cml_buf and 20 fF on each leg; drawn and clean in DRC, abutment and LVS; characterised at tt and ss after extraction, with LEF, Liberty and Verilog views; within its voltage limits, swing bounds and 15 ps delay |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
@@ -33,6 +33,10 @@ The supply is VCC = 2.5 V (2.375 V to 2.625 V) over VEE = 0 V, which is the subs
 | Y, Y_N | output | output pair, L1 |
 | VBN | input (output of cml_bias) | gate voltage of every tail NMOS in the row |
 | VCC, VEE | supply | 2.5 V and 0 V rails |
+
+## Power-up
+
+VCC must take at least 100 ns to rise from 0 V to its final value. VBN is held against VEE so that it stays still through supply noise, so it also comes up behind a faster ramp, and until it does the tails carry no current and their drains float up toward VCC. At 100 ns every npn13G2 stays within 1.6 V of VCE and every sg13_lv_nmos within 1.65 V. The Bias reference note gives the figures.
 
 ## Template
 
@@ -96,7 +100,7 @@ The Liberty views describe every pin of a pair as its own pin. Delays run from t
 
 ## Benches
 
-The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from an idle input to switching at L1 at the corner's VCC, and a second deck, which benches/powerup.tcl runs after it, takes the same cell through a VCC ramp from 0 V. It prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. benches/cml_bias.tcl writes and runs the decks of cml_bias: the start-up from VCC ramps of 1 µs and 1 ns with 16 unit tails on VBN, whose currents give the tail error, and an AC run with the loop broken at the master's gate, which gives the phase margin. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
+The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from an idle input to switching at L1 at the corner's VCC, and a second deck, which benches/powerup.tcl runs after it, takes the same cell through a VCC ramp from 0 V. It prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. The power-up deck ramps VCC in 100 ns, the fastest ramp allowed. benches/cml_bias.tcl writes and runs the decks of cml_bias with 32 unit tails on VBN: the start-up from VCC ramps of 1 µs and 100 ns, whose tail currents give the tail error, a 5 % VCC step in 100 ps with a cml_buf on the same VBN, which gives the swing through the step, and an AC run with the loop broken at the follower's base, which gives the phase margin. Every transient deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos that it reads from the netlist. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
 
     signoff sim signoff/weft_cml.toml cml_buf
     signoff sim signoff/weft_cml.toml cml_buf --schematic
