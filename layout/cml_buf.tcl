@@ -25,6 +25,7 @@ if {[dict get $weft::size nx] != 1} {
 # hangs 4.22 um below the body so the rppd poly keeps 0.9 um from TRANS.
 # RD stands right of Q2 with its pSD 0.25 um inside the edge, which leaves its EXTBlock 0.38 um from the ring's pSD.
 # Its body starts 3.95 um up, clear of the bias rail's Metal2.
+# The tail sits low enough to leave room for its Metal1 drain bar under the rings' ties.
 set centre [expr {$weft::width / 2.0}]
 set q1x [expr {$centre - [weft::npn_pitch] / 2.0}]
 set q2x [expr {$centre + [weft::npn_pitch] / 2.0}]
@@ -33,9 +34,16 @@ set qy [expr {$rly - [weft::rppd_half $load] - 4.22}]
 set rdx [expr {$weft::width - 1.60}]
 set rdy [expr {3.95 + [weft::rppd_half $drop]}]
 set mtx [expr {0.30 + [weft::nmos_half $tail]}]
-set mty 5.36
-set jog_y [expr {$qy - 3.97}]
-set bus_y 3.85
+set mty 4.62
+
+# Pin tracks
+set input_track [expr {int(floor($q1x / $template::pitch))}]
+set a_n_x [expr {($sites - $input_track) * $template::pitch}]
+set pin_half [expr {$template::pin_width / 2.0}]
+
+# Metal1 and Metal2 spaces beside wide wires
+set m1_space 0.25
+set m2_space 0.24
 
 # Draw rails
 weft::rails
@@ -70,26 +78,59 @@ foreach x [list $q1x $q2x] {
     weft::vwire m1 $x $collector_bottom $collector_top $collector_width
 }
 
-# Keep the emitter jog clear of the tail's drain strips
-if {$jog_y - $wire / 2.0 - [dict get $mt metal_top] < 0.21} {
-    weft::fail "the emitter jog at $jog_y um comes within 0.21 um of the tail's Metal2"
+# Join the emitters and run the bar on to RD's E head
+# The bar takes the full height of the kit's emitter Metal2, so it crosses both pin columns as one
+# rectangle, and RD's E head lies inside it.
+lassign $weft::npn_emitter_m2 emitter_left emitter_bottom emitter_right emitter_top
+set bar_low [expr {$qy + $emitter_bottom}]
+set bar_high [expr {$qy + $emitter_top}]
+if {$bar_high - $bar_low < $wire || $e_head - $weft::rppd_inner < $bar_low
+        || $e_head + $weft::rppd_via_reach > $bar_high} {
+    weft::fail "RD's E head at $e_head um does not sit inside the emitter bar"
 }
-
-# Join the emitters and take the node from the centre line over to RD
-# The jog runs under the A_N pin and clear of the tail's drain strips.
-weft::hwire m2 $q1x $q2x $qy $wire
-weft::vwire m2 $centre [expr {$jog_y - $wire / 2.0}] $qy $wire
-weft::hwire m2 [expr {$centre - $wire / 2.0}] [expr {$rdx + $wire / 2.0}] $jog_y $wire
-weft::vwire m2 $rdx [expr {$jog_y - $wire / 2.0}] [expr {$e_head + $weft::rppd_via_reach}] $wire
-
-# Take the tail drains over to RD
-weft::hwire m2 [expr {[lindex $drains 0] - $metal / 2.0}] [expr {$rdx + $head_across}] $bus_y $wire
+weft::rect m2 [expr {$q1x + $emitter_left}] $bar_low [expr {$rdx + $head_across}] $bar_high
 
 # Join the tail gates and strap them down to VBN
 set strap_x [expr {[lindex $sources end] + $metal / 2.0 + 0.24 + 0.15}]
 lassign [weft::join_gates $mt [expr {$strap_x + 0.15}]] gate_left gate_bottom gate_right gate_top
 weft::vwire m1 $strap_x [expr {$template::vbn_centre - 0.24}] $gate_top 0.30
 weft::centred via1 $strap_x $template::vbn_centre $weft::via_cut $weft::via_cut
+
+# Place the drain bar between the gate join and the rings' ties
+# No Metal2 may cross a pin column below the input pins, so the drains cross both columns on Metal1,
+# 2.0 um wide for 1 mA, and the bar stops short of the Q2 ring's tie to VEE.
+set drain_bar 2.0
+set ring_bottom [expr {[dict get $tie1 bottom] - [dict get $tie1 metal] / 2.0}]
+set drain_top [expr {$ring_bottom - $m1_space}]
+set drain_bottom [expr {$drain_top - $drain_bar}]
+set drain_left [expr {[lindex $drains 0] - $metal / 2.0}]
+set drain_right [expr {[dict get $tie2 right] - [dict get $tie2 metal] / 2.0 - $m1_space}]
+if {$drain_bottom - $gate_top < $m1_space - 1e-6} {
+    weft::fail [format "the drain bar comes within %.3f um of the gate join" [expr {$drain_bottom - $gate_top}]]
+}
+weft::rect m1 $drain_left $drain_bottom $drain_right $drain_top
+
+# Carry each drain strip's Metal2 over the gate join and down onto the bar
+set drain_vias 0
+foreach x $drains {
+    weft::vwire m2 $x [dict get $mt metal_top] $drain_top $metal
+    incr drain_vias [weft::via1_column $x [expr {$drain_bottom + 0.05}] [expr {$drain_top - 0.05}]]
+}
+
+# Rise from the bar right of A_N's column and run down to RD's T head on Metal2
+set down_left [expr {$a_n_x + $pin_half + $m2_space}]
+set down_x [expr {$down_left + $wire / 2.0}]
+if {$down_left + $wire > $drain_right - 0.05} {
+    weft::fail "the drain bar ends at $drain_right um, short of the Metal2 down to RD"
+}
+set rise [weft::stack $down_x [expr {($drain_bottom + $drain_top) / 2.0}] {m1 m2} 3 4]
+set run_bottom [expr {$t_head - $weft::rppd_via_reach}]
+if {$run_bottom - ($template::vbn_centre + $template::vbn_width / 2.0) < $m2_space - 1e-6} {
+    weft::fail "the drain run at $run_bottom um comes too close to the VBN rail"
+}
+weft::vwire m2 $down_x $run_bottom $drain_top $wire
+weft::rect m2 $down_left $run_bottom [expr {$rdx + $head_across}] [expr {$run_bottom + $wire}]
+weft::say "tail drains join on Metal1 through $drain_vias vias and rise through $rise vias right of A_N"
 
 # Run the tail sources down into VEE
 weft::strips_to_vee $mt
@@ -102,7 +143,6 @@ set ring_y [dict get $tie2 bottom]
 set base_y [expr {$qy + $weft::npn_base_y}]
 set pin_low [expr {$ring_y - 0.07}]
 set pin_high [expr {$base_y + $weft::via_cut / 2.0 + 0.045}]
-set input_track [expr {int(floor($q1x / $template::pitch))}]
 foreach {net track} [list A $input_track A_N [expr {$sites - $input_track}]] {
     set x [weft::signal_pin $net $track $pin_low $pin_high]
     weft::centred via1 $x $base_y $weft::via_cut $weft::via_cut
@@ -110,28 +150,29 @@ foreach {net track} [list A $input_track A_N [expr {$sites - $input_track}]] {
 
 # Draw the output pins on the input pins' tracks, Y on the left
 # The output pair then has the input pair's spacing, so a link between two cells of one orientation
-# is two equal routes. Q2's collector is Y, so each leg crosses the cell on Metal3 to the pin on the
-# other side. Both legs rise from their collector through Via1 and Via2, 0.50 um in from the
-# transistor's centre to clear the pin above it, and drop to their pin through Via2, over the same
-# Metal3 length, at two heights.
+# is two equal routes.
 set out_high [expr {$collector_top - 0.04}]
 set y_x [weft::signal_pin Y $input_track $collector_bottom $out_high]
 set y_n_x [weft::signal_pin Y_N [expr {$sites - $input_track}] $collector_bottom $out_high]
-set cross_width 0.30
-set leg_y [expr {$collector_bottom + 1.00}]
+
+# Run each collector across to its pin on Metal2
+# Q2's collector is Y, so the legs cross. Each leg leaves its collector wire through one Via1,
+# 0.50 um in from the transistor's centre to clear the other pin, and ends at the near edge of its
+# own pin, so no part of a leg lies over a pin column. The legs overlap in x and run 1.00 um apart.
+# They run high on the collector wires and at the narrowest Metal2, which holds each output's
+# wiring near the 2.5 fF that the sizing allows for it.
+set leg_width 0.20
+set leg_y [expr {$collector_bottom + 1.50}]
 set leg_y_n [expr {$leg_y + 1.00}]
 set tap 0.50
-foreach {from to y} [list [expr {$q2x - $tap}] $y_x $leg_y [expr {$q1x + $tap}] $y_n_x $leg_y_n] {
-    weft::centred m2 $from $y $weft::stack_pad $weft::stack_pad
+set reach [expr {$weft::via_cut / 2.0 + 0.10}]
+foreach {from to y} [list [expr {$q2x - $tap}] [expr {$y_x + $pin_half}] $leg_y \
+        [expr {$q1x + $tap}] [expr {$y_n_x - $pin_half}] $leg_y_n] {
     weft::centred via1 $from $y $weft::via_cut $weft::via_cut
-    weft::centred via2 $from $y $weft::via_cut $weft::via_cut
-    weft::centred m3 $from $y $weft::stack_pad $weft::stack_pad
-    weft::hwire m3 $from $to $y $cross_width
-    weft::centred m3 $to $y $weft::stack_pad $weft::stack_pad
-    weft::centred via2 $to $y $weft::via_cut $weft::via_cut
-    weft::centred m2 $to $y $weft::stack_pad $weft::stack_pad
+    set far [expr {$from > $to ? $from + $reach : $from - $reach}]
+    weft::hwire m2 [expr {min($to, $far)}] [expr {max($to, $far)}] $y $leg_width
 }
-weft::say [format "output legs cross on Metal3, %.2f um each" [expr {abs($q2x - $tap - $y_x)}]]
+weft::say [format "output legs cross on Metal2, %.2f um each" [expr {abs($q2x - $tap + $reach - $y_x - $pin_half)}]]
 
 # Write the views, with no gate area claimed for the npn13G2 bases
 weft::finish {A A_N}

@@ -8,6 +8,7 @@ namespace eval weft {
     variable npn_ring_width 0.50
     variable npn_base_y     -1.14
     variable npn_collector  {-0.925 1.01 0.925 1.25}
+    variable npn_emitter_m2 {-0.925 -0.785 0.925 0.77}
 
     # rppd as Magic's generator draws it with bar 0 and guard 0
     variable rppd_head      0.43
