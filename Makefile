@@ -4,7 +4,13 @@ export PDK := ihp-sg13g2
 export WEFT_ROOT := $(CURDIR)
 MAKEFLAGS += --jobs=$(shell nproc)
 
+# cells with devices, which are sized, extracted and characterised
 CELLS := cml_bias cml_buf
+
+# fill cells, which carry the rails alone
+FILL_CELLS := cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8
+
+ALL_CELLS := $(CELLS) $(FILL_CELLS)
 SITE := weft_cml
 BUILD := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -12,21 +18,24 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 GENERATOR := gen/weft.tcl gen/template.tcl gen/device.tcl gen/sizing.tcl gen/schematic.tcl
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
+# the size file of a cell, of which a fill cell has none
+size_file = $(if $(filter $(1),$(FILL_CELLS)),,$(BUILD)/size/$(1).tcl)
+
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device block rails links $(CELLS)
+.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device block rails links $(ALL_CELLS)
 
 all: cells lib verilog block
 
-cells: $(CELLS) site
+cells: $(ALL_CELLS) site
 
-$(CELLS): %: $(BUILD)/netlist/%.spice $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/sch/%.sch
+$(ALL_CELLS): %: $(BUILD)/netlist/%.spice $(BUILD)/gds/%.gds $(BUILD)/lef/%.lef $(BUILD)/sch/%.sch
 
 size: $(CELLS:%=$(BUILD)/size/%.tcl)
-schematic: $(CELLS:%=$(BUILD)/sch/%.sch)
-netlist: $(CELLS:%=$(BUILD)/netlist/%.spice)
-layout: $(CELLS:%=$(BUILD)/gds/%.gds)
-lef: $(CELLS:%=$(BUILD)/lef/%.lef) site
+schematic: $(ALL_CELLS:%=$(BUILD)/sch/%.sch)
+netlist: $(ALL_CELLS:%=$(BUILD)/netlist/%.spice)
+layout: $(ALL_CELLS:%=$(BUILD)/gds/%.gds)
+lef: $(ALL_CELLS:%=$(BUILD)/lef/%.lef) site
 site: $(BUILD)/lef/$(SITE)_site.lef
 
 # sizes, from the device table
@@ -34,7 +43,7 @@ $(BUILD)/size/%.tcl: $(GENERATOR) gen/cells/%.tcl $(BUILD)/device/table.tcl
 	tclsh gen/weft.tcl size $*
 
 # schematic and symbol
-$(BUILD)/sch/%.sch $(BUILD)/sch/%.sym &: $(BUILD)/size/%.tcl $(GENERATOR) gen/cells/%.tcl
+$(BUILD)/sch/%.sch $(BUILD)/sch/%.sym &: $$(call size_file,$$*) $(GENERATOR) gen/cells/%.tcl
 	tclsh gen/weft.tcl schematic $*
 
 # site LEF
@@ -50,7 +59,7 @@ $(BUILD)/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	test -s $@ && grep -q '^\.subckt $* ' $@
 
 # layout, GDS and LEF
-$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB) $(BUILD)/size/%.tcl gen/template.tcl
+$(BUILD)/gds/%.gds $(BUILD)/lef/%.lef &: layout/%.tcl $(LAYOUT_LIB) $$(call size_file,$$*) gen/cells/%.tcl gen/template.tcl
 	rm -rf $(BUILD)/run/magic_$* && mkdir -p $(BUILD)/run/magic_$* $(BUILD)/gds $(BUILD)/lef
 	cd $(BUILD)/run/magic_$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(WEFT_ROOT)/layout/$*.tcl < /dev/null > magic.log 2>&1
 	test -s $(BUILD)/gds/$*.gds && test -s $(BUILD)/lef/$*.lef
@@ -74,22 +83,23 @@ $(BUILD)/char/%.tcl: char/char.tcl $(BUILD)/extracted/$$(notdir $$*).spice $(BUI
 	tclsh char/char.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) > /dev/null
 
 # Liberty of both corners, and Verilog models with delays from the tt Liberty
+# Fill cells enter the Liberty from their LEF views alone, with no characterisation.
 LIBS := $(CORNERS:%=$(BUILD)/lib/weft_cml_%.lib)
-VERILOG := $(CELLS:%=$(BUILD)/verilog/%.v)
+VERILOG := $(ALL_CELLS:%=$(BUILD)/verilog/%.v)
 
 lib: $(LIBS)
 verilog: $(VERILOG)
 
-$(LIBS) &: gen/liberty.tcl $(CHAR) $(CELLS:%=$(BUILD)/lef/%.lef)
-	tclsh gen/liberty.tcl $(CELLS)
+$(LIBS) &: gen/liberty.tcl $(CHAR) $(ALL_CELLS:%=$(BUILD)/lef/%.lef) $(ALL_CELLS:%=gen/cells/%.tcl)
+	tclsh gen/liberty.tcl $(ALL_CELLS)
 
-$(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(CELLS:%=gen/cells/%.tcl)
-	tclsh gen/verilog.tcl $(CELLS)
+$(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(ALL_CELLS:%=gen/cells/%.tcl)
+	tclsh gen/verilog.tcl $(ALL_CELLS)
 
 # copy the built views over the committed ones
 # The schematics go first, because extraction and characterisation check the layout against them.
 cell-views: cells
-	for cell in $(CELLS); do \
+	for cell in $(ALL_CELLS); do \
 	    mkdir -p cells/$$cell && cp $(BUILD)/sch/$$cell.sch $(BUILD)/sch/$$cell.sym cells/$$cell/ ; \
 	    cp $(BUILD)/lef/$$cell.lef lef/ ; \
 	done
@@ -120,10 +130,11 @@ $(BUILD)/device/table.tcl: char/device.tcl $(BUILD)/device/tt.tcl $(BUILD)/devic
 	tclsh char/device.tcl table
 
 # chain block, placed and routed by OpenROAD, then written to GDS by Magic with the cells as drawn
+# block/pnr.tcl reads every cell LEF under build/lef, so the fill cells' LEF views come first.
 block: $(BUILD)/block/chain.gds
 
 $(BUILD)/block/chain.odb $(BUILD)/block/chain.def &: block/pnr.tcl block/chain.v lef/$(SITE)_site.lef \
-        $(CELLS:%=$(BUILD)/lef/%.lef)
+        $(ALL_CELLS:%=$(BUILD)/lef/%.lef)
 	rm -rf $(BUILD)/run/block/pnr && mkdir -p $(BUILD)/run/block/pnr $(BUILD)/block
 	cd $(BUILD)/run/block/pnr && openroad -exit $(WEFT_ROOT)/block/pnr.tcl > pnr.log 2>&1
 	test -s $(BUILD)/block/chain.odb && test -s $(BUILD)/block/chain.def

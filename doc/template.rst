@@ -221,3 +221,43 @@ cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table giv
 The cml_bias rows are the widths and cut counts that layout/cml_bias.tcl draws, against the currents of the schematic at tt.
 
 Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair and its emitter jog sit 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.869 mA in cml_buf since commit f538574, within the same limits. From that commit RD is 6.79 µm long for its drop of 0.793 V and grows upwards from the same lower end, and cml_buf passes drc, abutment and lvs in the CI run of commit 1d0d2dc.
+
+Fill cells
+----------
+
+The fill cells cml_fill_1, cml_fill_2, cml_fill_4 and cml_fill_8 close the gaps that a placer leaves in a row. Each carries what weft::rails draws in every cell and nothing more: the VCC and VEE rails on Metal1 and Metal3, the ptap1 strip under VEE and the VBN rail on Metal2, all from one side edge to the other. A row therefore keeps its rails, its substrate strip and its bias rail continuous through any gap that the fill cells close. The cells hold no devices, so the generator neither sizes nor characterises them, and each schematic holds only the ports VBN, VCC and VEE.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Sites
+     - Width
+     - Via stacks in each rail
+     - ptap1 contacts
+   * - cml_fill_1
+     - 1
+     - 0.48 µm
+     - none
+     - 1
+   * - cml_fill_2
+     - 2
+     - 0.96 µm
+     - none
+     - 1
+   * - cml_fill_4
+     - 4
+     - 1.92 µm
+     - 1
+     - 4
+   * - cml_fill_8
+     - 8
+     - 3.84 µm
+     - 3
+     - 10
+
+The Via1 and Via2 stacks keep their margin of 0.72 µm from the side edges, so the cells of one and two sites have none. Their Metal1 and Metal3 rails join through the stacks of the cells beside them. The ptap1 contacts keep 0.30 µm from the side edges wherever the width allows it. cml_fill_1 has room for one contact only, which sits at its centre, 0.16 µm from each edge, so two abutting cml_fill_1 leave 0.32 µm between their contacts, against the 0.18 µm of Cnt.b.
+
+The LEF views declare CLASS CORE SPACER and SYMMETRY X. In both Liberty corners each fill cell has its area from the LEF view, dont_use, no leakage, and VBN as an input whose capacitance is that of its rail, 0.0935 fF per µm of width as Magic extracts it. The Verilog model of each has the three ports and no behaviour.
+
+signoff's drc check lays each fill cell between two cml_buf, and its abutment check lays every fill cell beside every other cell in every flip. With the fill cells in the library, the abutment array grows from 10 side-by-side junctions in 5 rows to 78 in 9 rows, and the check takes 14 s to 15 s on three cores instead of 11 s to 12 s.

@@ -1,10 +1,16 @@
 #!/usr/bin/env tclsh
 # Liberty writer
 
+set gen_dir [file dirname [file normalize [info script]]]
+
 namespace eval liberty {
     variable corners {tt ss}
     variable build build
     variable library weft_cml
+
+    # VBN rail to VEE per um of row, as Magic extracts it from the fill cells
+    # A lone cell adds 0.033 fF of fringe at the rail's ends, which abutment removes.
+    variable vbn_ff_per_um 0.0935
 }
 
 # Stop with a message and a non-zero exit
@@ -109,8 +115,19 @@ proc liberty::check_gate {path data} {
     }
 }
 
-# Return a cell's area from its LEF view
-proc liberty::area {cell} {
+# Return whether a cell is a fill cell, from its topology
+proc liberty::is_fill {cell} {
+    global gen_dir
+    set path [file join $gen_dir cells $cell.tcl]
+    if {![file readable $path]} {
+        error "unknown cell '$cell'"
+    }
+    uplevel #0 [list source $path]
+    return [expr {[info exists ::cells::${cell}::kind] && [set ::cells::${cell}::kind] eq "fill"}]
+}
+
+# Return a cell's width and height from its LEF view
+proc liberty::size {cell} {
     variable build
     set path [file join $build lef $cell.lef]
     if {![file readable $path]} {
@@ -122,7 +139,13 @@ proc liberty::area {cell} {
     if {![regexp {SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
         error "$path has no SIZE"
     }
-    return [format %.4f [expr {[number $width "width in $path"] * [number $height "height in $path"]}]]
+    return [list [number $width "width in $path"] [number $height "height in $path"]]
+}
+
+# Return a cell's area from its LEF view
+proc liberty::area {cell} {
+    lassign [size $cell] width height
+    return [format %.4f [expr {$width * $height}]]
 }
 
 # Return values in ns or pF, as a quoted Liberty list
@@ -221,6 +244,20 @@ proc liberty::bias {data area} {
     return [list $text {} 0 0]
 }
 
+# Return the Liberty group of a fill cell, which no placer may use in place of logic
+proc liberty::fill {cell} {
+    variable vbn_ff_per_um
+    set width [lindex [size $cell] 0]
+    set text "  cell ($cell) {\n    area : [area $cell] ;\n"
+    append text "    dont_use : true ;\n    is_filler_cell : true ;\n    cell_leakage_power : 0 ;\n"
+    append text "    pg_pin (VCC) {\n      voltage_name : VCC ;\n      pg_type : primary_power ;\n    }\n"
+    append text "    pg_pin (VEE) {\n      voltage_name : VEE ;\n      pg_type : primary_ground ;\n    }\n"
+    append text "    pin (VBN) {\n      direction : input ;\n"
+    append text [format "      capacitance : %.6g ;\n" [expr {$width * $vbn_ff_per_um * 1e-3}]]
+    append text "      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n    }\n  }\n"
+    return $text
+}
+
 # Return the whole library of one corner
 proc liberty::library {corner cells} {
     variable library
@@ -228,6 +265,10 @@ proc liberty::library {corner cells} {
     set templates {}
     set conditions {}
     foreach cell $cells {
+        if {[is_fill $cell]} {
+            append groups [fill $cell]
+            continue
+        }
         set data [read_char $corner $cell]
         set here [list [dict get $data vdd] [dict get $data temp]]
         if {$conditions ne {} && $here ne $conditions} {
@@ -239,6 +280,9 @@ proc liberty::library {corner cells} {
         if {$template ne {}} {
             dict set templates $template [list $rows $columns]
         }
+    }
+    if {$conditions eq {}} {
+        error "no characterised cell gives the conditions of corner $corner"
     }
     lassign $conditions vdd temp
     set text "/* Written by gen/liberty.tcl from build/char/$corner */\n"

@@ -11,7 +11,7 @@ foreach path [lsort [glob -directory [file join $gen_dir cells] *.tcl]] {
 }
 
 namespace eval weft {
-    variable cells {cml_bias cml_buf}
+    variable cells {cml_bias cml_buf cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8}
     variable build build
     variable table build/device/table.tcl
 }
@@ -28,6 +28,11 @@ proc weft::check_cell {cell} {
     if {$cell ni $cells} {
         fail "unknown cell '$cell' (known: [join $cells {, }])"
     }
+}
+
+# Return whether a cell is a fill cell, which has no devices and so no sizes
+proc weft::is_fill {cell} {
+    return [expr {[info exists cells::${cell}::kind] && [set cells::${cell}::kind] eq "fill"}]
 }
 
 # Refuse a kit other than IHP SG13G2, or one that is not installed
@@ -77,6 +82,9 @@ proc weft::target {cell options} {
 # Size a cell from the device table and write build/size/CELL.tcl
 proc weft::size {cell {options {}}} {
     variable table
+    if {[is_fill $cell]} {
+        fail "$cell is a fill cell and has nothing to size"
+    }
     device::load $table
     set size [sizing::$cell [target $cell $options]]
     set text "# Written by gen/weft.tcl size $cell\nset size \[dict create \\\n"
@@ -103,7 +111,10 @@ proc weft::read_size {cell} {
 # Write a cell's schematic and symbol under build/sch
 proc weft::schematic {cell} {
     variable build
-    set size [read_size $cell]
+    set size {}
+    if {![is_fill $cell]} {
+        set size [read_size $cell]
+    }
     set ports [set cells::${cell}::ports]
     set devices [cells::${cell}::devices $size]
     set sch [schematic::sch $cell $ports $devices]

@@ -279,4 +279,84 @@ library (weft_cml_ss) {
       }
     }
   }
+  cell (cml_fill_1) {
+    area : 9.0720 ;
+    dont_use : true ;
+    is_filler_cell : true ;
+    cell_leakage_power : 0 ;
+    pg_pin (VCC) {
+      voltage_name : VCC ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE ;
+      pg_type : primary_ground ;
+    }
+    pin (VBN) {
+      direction : input ;
+      capacitance : 4.488e-05 ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+  }
+  cell (cml_fill_2) {
+    area : 18.1440 ;
+    dont_use : true ;
+    is_filler_cell : true ;
+    cell_leakage_power : 0 ;
+    pg_pin (VCC) {
+      voltage_name : VCC ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE ;
+      pg_type : primary_ground ;
+    }
+    pin (VBN) {
+      direction : input ;
+      capacitance : 8.976e-05 ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+  }
+  cell (cml_fill_4) {
+    area : 36.2880 ;
+    dont_use : true ;
+    is_filler_cell : true ;
+    cell_leakage_power : 0 ;
+    pg_pin (VCC) {
+      voltage_name : VCC ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE ;
+      pg_type : primary_ground ;
+    }
+    pin (VBN) {
+      direction : input ;
+      capacitance : 0.00017952 ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+  }
+  cell (cml_fill_8) {
+    area : 72.5760 ;
+    dont_use : true ;
+    is_filler_cell : true ;
+    cell_leakage_power : 0 ;
+    pg_pin (VCC) {
+      voltage_name : VCC ;
+      pg_type : primary_power ;
+    }
+    pg_pin (VEE) {
+      voltage_name : VEE ;
+      pg_type : primary_ground ;
+    }
+    pin (VBN) {
+      direction : input ;
+      capacitance : 0.00035904 ;
+      related_power_pin : VCC ;
+      related_ground_pin : VEE ;
+    }
+  }
 }

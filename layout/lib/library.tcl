@@ -1,5 +1,5 @@
 # Magic drawing library
 
-foreach part {setup routes rails devices output} {
+foreach part {setup routes rails devices output fill} {
     source [file join [file dirname [file normalize [info script]]] $part.tcl]
 }

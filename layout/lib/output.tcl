@@ -4,10 +4,11 @@
 proc weft::abstract {} {
     variable width
     variable height
+    variable class
     select top cell
     property FIXED_BBOX "0 0 $width $height"
     property LEFsite $template::site
-    property LEFclass "CORE"
+    property LEFclass $class
     property LEFsymmetry "X"
 }
 

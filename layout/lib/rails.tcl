@@ -57,7 +57,13 @@ proc weft::ptap_strip {} {
     rect psd 0 -$ptap_half $width $ptap_half
 
     # Keep the contacts inside the cell, clear of the side edges and of the mirrored row
-    set count [tie_row $ptap_margin [expr {$width - $ptap_margin}] $ptap_row]
+    # A cell of one site has room for a single contact only, at its centre.
+    set left $ptap_margin
+    set right [expr {$width - $ptap_margin}]
+    if {$right < $left} {
+        set left [set right [expr {$width / 2.0}]]
+    }
+    set count [tie_row $left $right $ptap_row]
     say "ptap1 strip with $count contacts"
 }
 

@@ -7,6 +7,7 @@ namespace eval weft {
     variable width
     variable height
     variable extblock {}
+    variable class CORE
 }
 
 # Find the project root
@@ -72,11 +73,16 @@ proc weft::begin {name width} {
     uplevel #0 [list source [path gen template.tcl]]
     uplevel #0 [list source [path gen cells $name.tcl]]
     ports [set ::cells::${name}::ports]
-    set sized [path build size $name.tcl]
-    if {![file exists $sized]} {
-        fail "no sizes in $sized; run gen/weft.tcl size $name first"
+
+    # Read the sizes, which a fill cell has none of
+    set size {}
+    if {![info exists ::cells::${name}::kind] || [set ::cells::${name}::kind] ne "fill"} {
+        set sized [path build size $name.tcl]
+        if {![file exists $sized]} {
+            fail "no sizes in $sized; run gen/weft.tcl size $name first"
+        }
+        source $sized
     }
-    source $sized
     set height $template::height
     set weft::width [template::snap_width $width]
     if {abs($weft::width - $width) > 1e-6} {

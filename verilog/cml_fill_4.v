@@ -1,0 +1,7 @@
+// Written by gen/verilog.tcl from build/lib/weft_cml_tt.lib
+`timescale 1ps / 1fs
+
+module cml_fill_4 (VBN, VCC, VEE);
+  input VBN;
+  inout VCC, VEE;
+endmodule

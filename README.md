@@ -10,6 +10,7 @@ A Tcl generator sizes each cell, writes its xschem schematic, and draws its layo
 |---|---|---|
 | cml_bias | VBN for every tail in the row, from a bandgap reference whose regulation loop sets the master's current to V_REF / R_ref | drawn and clean in DRC, abutment and LVS, with LEF, Liberty and Verilog views; holds 32 unit tails within its tail-current, loop, VCE and NMOS voltage rows, started from VCC ramps of 1 µs and 100 ns, and keeps a cml_buf on its VBN within its swing bounds through a 5 % VCC step in 100 ps |
 | cml_buf | Y = A, one differential pair with rppd loads and a tail below an rppd drop resistor | sized by the delay model for two cml_buf and 20 fF on each leg; drawn and clean in DRC, abutment and LVS; characterised at tt and ss after extraction, with LEF, Liberty and Verilog views; within its voltage limits, swing bounds and 15 ps delay |
+| cml_fill_1, cml_fill_2, cml_fill_4, cml_fill_8 | fill of 1, 2, 4 and 8 sites that carries the rails, the ptap1 strip and VBN across a gap in a row, with no devices | drawn and clean in DRC, abutment and LVS, with LEF, Liberty (dont_use) and Verilog views; neither sized nor characterised |
 | cml_dlatch | Q follows D while CK is high | planned |
 | cml_div2 | divide by two, outputs I (slave) and Q (master) | planned |
 | cml_and2, cml_xor2, cml_mux2 | two-level gates | planned |
