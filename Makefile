@@ -139,7 +139,7 @@ $(BUILD)/block/chain.odb $(BUILD)/block/chain.def &: block/pnr.tcl block/chain.v
 	cd $(BUILD)/run/block/pnr && openroad -exit $(WEFT_ROOT)/block/pnr.tcl > pnr.log 2>&1
 	test -s $(BUILD)/block/chain.odb && test -s $(BUILD)/block/chain.def
 
-$(BUILD)/block/chain.gds: block/gds.tcl $(BUILD)/block/chain.def $(CELLS:%=$(BUILD)/gds/%.gds)
+$(BUILD)/block/chain.gds: block/gds.tcl $(BUILD)/block/chain.def $(ALL_CELLS:%=$(BUILD)/gds/%.gds)
 	rm -rf $(BUILD)/run/block/gds && mkdir -p $(BUILD)/run/block/gds
 	cd $(BUILD)/run/block/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(WEFT_ROOT)/block/gds.tcl < /dev/null > magic.log 2>&1
 	test -s $@

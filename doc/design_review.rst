@@ -155,7 +155,7 @@ This review routed the first cells and read their views. Figures in the failing 
    * - R1
      - cml_buf put A and Y_N over its left transistor, so a link between two cells of one orientation crossed itself, and the placer could mirror cells about their vertical axis. Routed legs differed by 13 µm and two vias.
      - medium
-     - The true pin of every pair lies left of its complement, at mirrored offsets about the centre line, with the output pair on the input pair's tracks. cml_buf's output legs cross the cell on Metal3, with equal layers and lengths. Every cell declares SYMMETRY X only.
+     - The true pin of every pair lies left of its complement, at mirrored offsets about the centre line, with the output pair on the input pair's tracks. cml_buf's output legs cross the cell with equal layers and lengths, on Metal2 since the redraw of R9. Every cell declares SYMMETRY X only.
      - tests/test_lef.py (pin order of every pair, SYMMETRY X, a LEF with a swapped pair that fails). The link report of the chain block, in the CI run of commit 5bfb34e, found 7 of 13 links within 1.0 µm and the same via count. The other six, the two port links among them, stay pending as plan:check:link_balance (Routed block, Results).
    * - R2
      - The platform track file of the flow scripts puts Metal2 at 0.42 µm, leaving the pins off track and VBN unrouted.

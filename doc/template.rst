@@ -45,7 +45,9 @@ Rails
      - 0.48 µm
      - centred 2.64 µm above the bottom edge, over the full cell width
 
-Each rail runs the full width of the cell, and each is labelled as a pin in the cell and in its LEF. The rails are joined by abutment, and a row has one cml_bias, which drives VBN for the cells that abut it.
+Each rail runs the full width of the cell, from one side edge to the other, and each is labelled as a pin in the cell and in its LEF. tests/test_lef.py holds every cell's VBN pin to a Metal2 shape from x = 0 to the cell's width between 2.40 µm and 2.88 µm, and fails a rail that stops 0.01 µm short of either edge. A VBN rail cut 0.30 µm short passes signoff's lef and abutment checks, and under a VBN stripe a block's LVS as well (design review R8), so this test is the one that holds the rail.
+
+The rails of abutting cells join edge to edge, and the fill cells carry them across any gap in a row. In a block, VBN is a special net like VCC and VEE and is not routed as a signal. The block's power-grid step draws a 0.48 µm Metal2 stripe over each row's VBN rail and a Metal4 stripe that joins the rows, with Via2 and Via3 between them. A detailed router cannot complete VBN as a signal between abutting cells. It takes two pins that touch as joined, but its closing check joins a pin only to wires and vias that land in it, and it stops with DRT-0206 (design review R7). One cml_bias drives the VBN grid of a block.
 
 Rail current
 ~~~~~~~~~~~~
@@ -57,7 +59,17 @@ Signal pins
 
 Signal pins are vertical Metal2 strips, 0.24 µm wide, centred on multiples of 0.48 µm from the left edge and never on an edge. They lie in the pin band, from 3.09 µm (above the bias rail) up to 17.64 µm, which is 0.21 µm below the lowest Metal2 of the VCC via stacks (the 0.40 µm pads from 17.85 µm to 18.25 µm). The band first ended at 17.70 µm, 0.15 µm below those pads, which leaves a router no room for the Metal2 space at the end of a pin.
 
-The true pin of every pair lies left of its complement (A left of A_N, Y left of Y_N), and the two pins lie at mirrored offsets about the cell's centre line and have the same length. A link between two cells of the same orientation is then two parallel routes of nearly equal length. The output pair of a cell has the spacing of its input pair, on the same tracks, so that the two routes of a link between cells of one orientation have the same length. A first drawing put Y and Y_N 2.88 µm apart against 6.72 µm for A and A_N, and the link report of the routed block then found every link's legs 3.84 µm apart. In cml_buf the collector of the right-hand transistor is Y, so the output legs cross the cell: each leg rises from its collector wire through Via1 and Via2, 0.50 µm in from its transistor's centre, runs 5.76 µm on Metal3, 0.30 µm wide, and drops through Via2 onto its pin, Y at 6.24 µm and Y_N at 12.96 µm, one leg 1.00 µm above the other. Both legs have the same layers and the same lengths.
+The true pin of every pair lies left of its complement (A left of A_N, Y left of Y_N), and the two pins lie at mirrored offsets about the cell's centre line and have the same length. A link between two cells of the same orientation is then two parallel routes of nearly equal length. The output pair of a cell has the spacing of its input pair, on the same tracks, so that the two routes of a link between cells of one orientation have the same length. A first drawing put Y and Y_N 2.88 µm apart against 6.72 µm for A and A_N, and the link report of the routed block then found every link's legs 3.84 µm apart. In cml_buf the collector of the right-hand transistor is Y, so the output legs cross the cell. Each leg is a Metal2 wire, 0.20 µm wide and 5.84 µm long, from one Via1 on its collector's Metal1 bar, 0.50 µm in from its transistor's centre, to the near edge of its own pin: Y at 6.24 µm is reached at 14.00 µm and Y_N at 12.96 µm at 15.00 µm. The two legs are mirror images, and each touches only its own pin, so no Metal3 lies in the pin band. The crossing was first drawn on Metal3 at two heights over the pins, which broke the pin-access rule below.
+
+Pin access
+~~~~~~~~~~
+
+The two pins of a pair must offer a router the same access, or the two legs of a link take different routes. A pin column is the x-range of a pin's Metal2 strip over the height of the pin band. Two rules hold for every pair:
+
+* An input pin's column is free of Metal2 and Metal3 from the pin down to the lower edge of the pin band, and an output pin's column from the pin up to its upper edge. Links leave by these sides.
+* Any Metal2 or Metal3 shape that crosses one column of a pair crosses the other column over the same heights. The pin itself and the Metal2 of its own wiring that touches it are not counted.
+
+tests/test_lef.py reads both rules off each cell's LEF, where the rest of each net's wiring is an obstruction. In the drawing of commit c48d445, cml_buf broke both. Its 1.40 µm Metal2 tail drain bus crossed both input columns below the pins, the emitter node's Metal2 jog crossed only A_N's column, and the Metal3 output crossings lay over Y's column at 13.50 µm and over Y_N's at 14.50 µm. In a routed chain block the two legs of a link left their pins in opposite directions and differed by 1.3 µm to 1.9 µm (design review R9).
 
 Every cell declares SYMMETRY X only in its LEF, so a placer never mirrors a cell about its vertical axis and crosses a link. The site declares SYMMETRY X as well.
 
@@ -136,6 +148,8 @@ Current paths
 
 cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table gives the narrowest drawn width, or the cut count, of each path that carries it, read with KLayout from build/gds/CELL.gds of the same commit, against the limits above. The npn13G2 ring tie, the VBN strap, the gate bars and the pin vias carry no DC current and are left out, and so does the wiring inside the kit's npn13G2 cell.
 
+The cml_buf rows of the emitter bar, the drain bar, its vias and the drain run give what layout/cml_buf.tcl draws since cml_buf was redrawn for pin access. They are taken from the script and its layout log, not read off the GDS.
+
 .. list-table::
    :header-rows: 1
 
@@ -152,7 +166,25 @@ cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table giv
      - 1.0 mA
      - 1.2 mA
    * - cml_buf
-     - emitter bar and its route to RD, tail drain bus to RD
+     - emitter bar from Q1 to RD's E head
+     - Metal2
+     - 1.555 µm
+     - 1.0 mA
+     - 1.55 mA
+   * - cml_buf
+     - tail drain bar across both input columns
+     - Metal1
+     - 2.00 µm
+     - 1.0 mA
+     - 1.0 mA
+   * - cml_buf
+     - each drain strip onto the drain bar, and the bar up to Metal2
+     - Via1
+     - 5 a strip, 12 at the rise
+     - 0.05 mA a cut at a strip, 0.08 mA at the rise
+     - 0.2 mA
+   * - cml_buf
+     - drain run from the rise to RD's T head
      - Metal2
      - 1.40 µm
      - 1.0 mA
@@ -220,7 +252,7 @@ cml_buf carries its tail current and cml_bias its master's 1.0 mA. The table giv
 
 The cml_bias rows are the widths and cut counts that layout/cml_bias.tcl draws, against the currents of the schematic at tt.
 
-Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair and its emitter jog sit 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.869 mA in cml_buf since commit f538574, within the same limits. From that commit RD is 6.79 µm long for its drop of 0.793 V and grows upwards from the same lower end, and cml_buf passes drc, abutment and lvs in the CI run of commit 1d0d2dc.
+Since commit 34d4111 the generator sizes cml_buf from its delay model, at a tail current of 0.816 mA at tt. Its width and pin tracks are unchanged. Magic's layout log of a build of that commit reports 6 contacts in each head of RL1, RL2 and RD (0.136 mA a contact) and a tail of eight 1.92 µm fingers with four drain strips (0.20 mA a strip). The load body keeps its upper end and reaches 0.13 µm further down, the pair sits 0.13 µm lower beneath it, and RD grows 0.28 µm upwards from a fixed lower end. The paths above carry at most 0.869 mA in cml_buf since commit f538574, within the same limits. From that commit RD is 6.79 µm long for its drop of 0.793 V and grows upwards from the same lower end, and cml_buf passes drc, abutment and lvs in the CI run of commit 1d0d2dc.
 
 Fill cells
 ----------

@@ -31,7 +31,7 @@ namespace eval template {
     # tallest tail finger between the bias rail and the pair
     variable tail_finger_max 2.5
 
-    # output wiring of one leg (collector bar, Metal3 crossing, pin and load head), as Magic extracts it from cml_buf
+    # output wiring of one leg (collector bar, Metal2 crossing, pin and load head), as Magic extracts it from cml_buf
     variable output_wire_ff  2.5
 
     # grid of the drawn geometry

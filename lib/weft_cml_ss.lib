@@ -70,35 +70,35 @@ library (weft_cml_ss) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.00882 ;
+      capacitance : 0.008828 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000685") ;
+          values ("-0.000801") ;
         }
         fall_power (scalar) {
-          values ("-0.000448") ;
+          values ("-0.000329") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.00882 ;
+      capacitance : 0.008828 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000685") ;
+          values ("-0.000801") ;
         }
         fall_power (scalar) {
-          values ("-0.000448") ;
+          values ("-0.000329") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.182188 ;
+      capacitance : 0.180654 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004331, 0.008126, 0.01186, 0.01569", \
-            "0.004602, 0.008323, 0.012112, 0.01587", \
-            "0.004814, 0.008617, 0.012319, 0.016117", \
-            "0.005332, 0.009664, 0.013559, 0.01729" ) ;
+            "0.004401, 0.008209, 0.011953, 0.015794", \
+            "0.004642, 0.008383, 0.012185, 0.015952", \
+            "0.004832, 0.008656, 0.012372, 0.016181", \
+            "0.005295, 0.009645, 0.013553, 0.017294" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005056, 0.008198, 0.01141, 0.0153", \
-            "0.005446, 0.008952, 0.01215, 0.01542", \
-            "0.005699, 0.009476, 0.01285, 0.01611", \
-            "0.006128, 0.010612, 0.01451, 0.01814" ) ;
+            "0.005085, 0.00831, 0.01163, 0.01551", \
+            "0.005476, 0.00904, 0.01231, 0.01566", \
+            "0.005731, 0.00955, 0.01298, 0.01629", \
+            "0.006172, 0.010675, 0.0146, 0.01826" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010151, 0.015671, 0.022912, 0.030582", \
-            "0.011915, 0.016928, 0.02365, 0.031035", \
-            "0.01358, 0.018417, 0.024624, 0.03169", \
-            "0.020819, 0.024702, 0.029914, 0.035886" ) ;
+            "0.009799, 0.015566, 0.022879, 0.030575", \
+            "0.011509, 0.016768, 0.023578, 0.031003", \
+            "0.013207, 0.018224, 0.024523, 0.031635", \
+            "0.020623, 0.024526, 0.029771, 0.035779" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005626, 0.011901, 0.01978, 0.0278", \
-            "0.007489, 0.011968, 0.01939, 0.0271", \
-            "0.009303, 0.013301, 0.01945, 0.02681", \
-            "0.016531, 0.019938, 0.02421, 0.02892" ) ;
+            "0.00583, 0.012251, 0.02003, 0.02797", \
+            "0.007674, 0.012403, 0.01972, 0.02734", \
+            "0.009476, 0.013603, 0.01984, 0.0271", \
+            "0.016686, 0.020166, 0.02452, 0.02928" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004331, 0.008126, 0.01186, 0.01569", \
-            "0.004602, 0.008323, 0.012112, 0.01587", \
-            "0.004814, 0.008617, 0.012319, 0.016117", \
-            "0.005332, 0.009664, 0.013559, 0.01729" ) ;
+            "0.004401, 0.008209, 0.011953, 0.015794", \
+            "0.004642, 0.008383, 0.012185, 0.015952", \
+            "0.004832, 0.008656, 0.012372, 0.016181", \
+            "0.005295, 0.009645, 0.013553, 0.017294" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005056, 0.008198, 0.01141, 0.0153", \
-            "0.005446, 0.008952, 0.01215, 0.01542", \
-            "0.005699, 0.009476, 0.01285, 0.01611", \
-            "0.006128, 0.010612, 0.01451, 0.01814" ) ;
+            "0.005085, 0.00831, 0.01163, 0.01551", \
+            "0.005476, 0.00904, 0.01231, 0.01566", \
+            "0.005731, 0.00955, 0.01298, 0.01629", \
+            "0.006172, 0.010675, 0.0146, 0.01826" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010151, 0.015671, 0.022912, 0.030582", \
-            "0.011915, 0.016928, 0.02365, 0.031035", \
-            "0.01358, 0.018417, 0.024624, 0.03169", \
-            "0.020819, 0.024702, 0.029914, 0.035886" ) ;
+            "0.009799, 0.015566, 0.022879, 0.030575", \
+            "0.011509, 0.016768, 0.023578, 0.031003", \
+            "0.013207, 0.018224, 0.024523, 0.031635", \
+            "0.020623, 0.024526, 0.029771, 0.035779" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005626, 0.011901, 0.01978, 0.0278", \
-            "0.007489, 0.011968, 0.01939, 0.0271", \
-            "0.009303, 0.013301, 0.01945, 0.02681", \
-            "0.016531, 0.019938, 0.02421, 0.02892" ) ;
+            "0.00583, 0.012251, 0.02003, 0.02797", \
+            "0.007674, 0.012403, 0.01972, 0.02734", \
+            "0.009476, 0.013603, 0.01984, 0.0271", \
+            "0.016686, 0.020166, 0.02452, 0.02928" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004119, 0.007928, 0.01168, 0.01551", \
-            "0.004289, 0.008021, 0.01182, 0.0156", \
-            "0.004402, 0.008214, 0.01192, 0.01574", \
-            "0.004514, 0.008855, 0.01276, 0.0165" ) ;
+            "0.004224, 0.008047, 0.0118, 0.01565", \
+            "0.004367, 0.008113, 0.01193, 0.01572", \
+            "0.004458, 0.008285, 0.01201, 0.01584", \
+            "0.004521, 0.008873, 0.01279, 0.01654" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005256, 0.008393, 0.011678, 0.015599", \
-            "0.005749, 0.009256, 0.012446, 0.015783", \
-            "0.006104, 0.009881, 0.013252, 0.016497", \
-            "0.006935, 0.011415, 0.015312, 0.018934" ) ;
+            "0.005322, 0.008543, 0.011958, 0.01587", \
+            "0.005818, 0.009385, 0.012647, 0.016082", \
+            "0.006177, 0.009997, 0.013428, 0.016731", \
+            "0.007024, 0.01152, 0.015443, 0.019095" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010161, 0.015665, 0.0229, 0.03057", \
-            "0.011874, 0.016929, 0.02364, 0.03102", \
-            "0.013536, 0.018426, 0.02461, 0.03167", \
-            "0.020787, 0.02465, 0.02987, 0.03588" ) ;
+            "0.009843, 0.015587, 0.02289, 0.03059", \
+            "0.011497, 0.016798, 0.0236, 0.03102", \
+            "0.013179, 0.018264, 0.02455, 0.03165", \
+            "0.020586, 0.024488, 0.02975, 0.03581" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00561, 0.012102, 0.020035, 0.028085", \
-            "0.007478, 0.012108, 0.019615, 0.027357", \
-            "0.009292, 0.013259, 0.019644, 0.02705", \
-            "0.01651, 0.019916, 0.02418, 0.028898" ) ;
+            "0.005848, 0.012537, 0.020372, 0.028355", \
+            "0.007704, 0.012627, 0.020017, 0.027687", \
+            "0.009506, 0.013613, 0.020102, 0.027424", \
+            "0.016701, 0.02019, 0.024536, 0.029355" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_ss) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004119, 0.007928, 0.01168, 0.01551", \
-            "0.004289, 0.008021, 0.01182, 0.0156", \
-            "0.004402, 0.008214, 0.01192, 0.01574", \
-            "0.004514, 0.008855, 0.01276, 0.0165" ) ;
+            "0.004224, 0.008047, 0.0118, 0.01565", \
+            "0.004367, 0.008113, 0.01193, 0.01572", \
+            "0.004458, 0.008285, 0.01201, 0.01584", \
+            "0.004521, 0.008873, 0.01279, 0.01654" ) ;
         }
         cell_fall (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.005256, 0.008393, 0.011678, 0.015599", \
-            "0.005749, 0.009256, 0.012446, 0.015783", \
-            "0.006104, 0.009881, 0.013252, 0.016497", \
-            "0.006935, 0.011415, 0.015312, 0.018934" ) ;
+            "0.005322, 0.008543, 0.011958, 0.01587", \
+            "0.005818, 0.009385, 0.012647, 0.016082", \
+            "0.006177, 0.009997, 0.013428, 0.016731", \
+            "0.007024, 0.01152, 0.015443, 0.019095" ) ;
         }
         rise_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.010161, 0.015665, 0.0229, 0.03057", \
-            "0.011874, 0.016929, 0.02364, 0.03102", \
-            "0.013536, 0.018426, 0.02461, 0.03167", \
-            "0.020787, 0.02465, 0.02987, 0.03588" ) ;
+            "0.009843, 0.015587, 0.02289, 0.03059", \
+            "0.011497, 0.016798, 0.0236, 0.03102", \
+            "0.013179, 0.018264, 0.02455, 0.03165", \
+            "0.020586, 0.024488, 0.02975, 0.03581" ) ;
         }
         fall_transition (delay_4x4) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.00561, 0.012102, 0.020035, 0.028085", \
-            "0.007478, 0.012108, 0.019615, 0.027357", \
-            "0.009292, 0.013259, 0.019644, 0.02705", \
-            "0.01651, 0.019916, 0.02418, 0.028898" ) ;
+            "0.005848, 0.012537, 0.020372, 0.028355", \
+            "0.007704, 0.012627, 0.020017, 0.027687", \
+            "0.009506, 0.013613, 0.020102, 0.027424", \
+            "0.016701, 0.02019, 0.024536, 0.029355" ) ;
         }
       }
     }

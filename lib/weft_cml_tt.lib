@@ -70,35 +70,35 @@ library (weft_cml_tt) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.007698 ;
+      capacitance : 0.007707 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000787") ;
+          values ("-0.000912") ;
         }
         fall_power (scalar) {
-          values ("-0.000423") ;
+          values ("-0.000296") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.007698 ;
+      capacitance : 0.007707 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000787") ;
+          values ("-0.000912") ;
         }
         fall_power (scalar) {
-          values ("-0.000423") ;
+          values ("-0.000296") ;
         }
       }
     }
     pin (VBN) {
       direction : input ;
-      capacitance : 0.190545 ;
+      capacitance : 0.188852 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
     }
@@ -115,37 +115,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003507, 0.005112, 0.006806, 0.010262, 0.013731", \
-            "0.003809, 0.005413, 0.007026, 0.010407, 0.013887", \
-            "0.004044, 0.005713, 0.007329, 0.010609, 0.014028", \
-            "0.004654, 0.006634, 0.00845, 0.011847, 0.015137" ) ;
+            "0.003566, 0.005185, 0.006892, 0.010358, 0.013838", \
+            "0.003835, 0.005455, 0.007082, 0.01048, 0.013969", \
+            "0.004048, 0.005733, 0.00736, 0.010659, 0.014091", \
+            "0.004611, 0.006599, 0.008423, 0.011832, 0.015134" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004111, 0.005609, 0.007037, 0.00986, 0.01334", \
-            "0.004426, 0.00608, 0.007625, 0.01061, 0.01351", \
-            "0.004623, 0.006395, 0.008025, 0.01114, 0.01417", \
-            "0.004901, 0.006992, 0.008896, 0.01238, 0.01566" ) ;
+            "0.004146, 0.005684, 0.007156, 0.01009, 0.01357", \
+            "0.004459, 0.006138, 0.007717, 0.01077, 0.01374", \
+            "0.004657, 0.006447, 0.008102, 0.01127, 0.01435", \
+            "0.004945, 0.007044, 0.008957, 0.01247, 0.01577" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009074, 0.011112, 0.013971, 0.020581, 0.027586", \
-            "0.010038, 0.012354, 0.014948, 0.021129, 0.027901", \
-            "0.011174, 0.013341, 0.01606, 0.021859, 0.028372", \
-            "0.016592, 0.018377, 0.020491, 0.025569, 0.031441" ) ;
+            "0.008629, 0.010905, 0.013866, 0.020551, 0.027583", \
+            "0.009644, 0.012119, 0.014801, 0.021067, 0.027877", \
+            "0.010873, 0.013121, 0.015897, 0.021775, 0.028329", \
+            "0.016495, 0.018271, 0.020385, 0.025477, 0.031365" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004882, 0.006818, 0.010254, 0.01739, 0.02467", \
-            "0.006356, 0.00829, 0.010369, 0.01693, 0.02392", \
-            "0.007774, 0.009641, 0.011728, 0.01688, 0.02356", \
-            "0.013448, 0.014972, 0.016793, 0.021, 0.0256" ) ;
+            "0.005072, 0.007164, 0.010622, 0.01765, 0.02483", \
+            "0.006525, 0.008546, 0.010735, 0.01726, 0.02416", \
+            "0.007927, 0.009871, 0.012022, 0.01729, 0.02385", \
+            "0.013574, 0.015132, 0.016994, 0.02127, 0.02593" ) ;
         }
       }
       timing () {
@@ -156,37 +156,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003507, 0.005112, 0.006806, 0.010262, 0.013731", \
-            "0.003809, 0.005413, 0.007026, 0.010407, 0.013887", \
-            "0.004044, 0.005713, 0.007329, 0.010609, 0.014028", \
-            "0.004654, 0.006634, 0.00845, 0.011847, 0.015137" ) ;
+            "0.003566, 0.005185, 0.006892, 0.010358, 0.013838", \
+            "0.003835, 0.005455, 0.007082, 0.01048, 0.013969", \
+            "0.004048, 0.005733, 0.00736, 0.010659, 0.014091", \
+            "0.004611, 0.006599, 0.008423, 0.011832, 0.015134" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004111, 0.005609, 0.007037, 0.00986, 0.01334", \
-            "0.004426, 0.00608, 0.007625, 0.01061, 0.01351", \
-            "0.004623, 0.006395, 0.008025, 0.01114, 0.01417", \
-            "0.004901, 0.006992, 0.008896, 0.01238, 0.01566" ) ;
+            "0.004146, 0.005684, 0.007156, 0.01009, 0.01357", \
+            "0.004459, 0.006138, 0.007717, 0.01077, 0.01374", \
+            "0.004657, 0.006447, 0.008102, 0.01127, 0.01435", \
+            "0.004945, 0.007044, 0.008957, 0.01247, 0.01577" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009074, 0.011112, 0.013971, 0.020581, 0.027586", \
-            "0.010038, 0.012354, 0.014948, 0.021129, 0.027901", \
-            "0.011174, 0.013341, 0.01606, 0.021859, 0.028372", \
-            "0.016592, 0.018377, 0.020491, 0.025569, 0.031441" ) ;
+            "0.008629, 0.010905, 0.013866, 0.020551, 0.027583", \
+            "0.009644, 0.012119, 0.014801, 0.021067, 0.027877", \
+            "0.010873, 0.013121, 0.015897, 0.021775, 0.028329", \
+            "0.016495, 0.018271, 0.020385, 0.025477, 0.031365" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004882, 0.006818, 0.010254, 0.01739, 0.02467", \
-            "0.006356, 0.00829, 0.010369, 0.01693, 0.02392", \
-            "0.007774, 0.009641, 0.011728, 0.01688, 0.02356", \
-            "0.013448, 0.014972, 0.016793, 0.021, 0.0256" ) ;
+            "0.005072, 0.007164, 0.010622, 0.01765, 0.02483", \
+            "0.006525, 0.008546, 0.010735, 0.01726, 0.02416", \
+            "0.007927, 0.009871, 0.012022, 0.01729, 0.02385", \
+            "0.013574, 0.015132, 0.016994, 0.02127, 0.02593" ) ;
         }
       }
     }
@@ -203,37 +203,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003252, 0.004864, 0.006567, 0.01005, 0.01352", \
-            "0.003429, 0.005038, 0.006658, 0.01005, 0.01356", \
-            "0.003539, 0.005213, 0.006834, 0.01013, 0.01356", \
-            "0.003652, 0.005634, 0.007454, 0.01086, 0.01416" ) ;
+            "0.00334, 0.004966, 0.006683, 0.01017, 0.01365", \
+            "0.003486, 0.005108, 0.006741, 0.01016, 0.01367", \
+            "0.003576, 0.005262, 0.006893, 0.01021, 0.01365", \
+            "0.003647, 0.005633, 0.007459, 0.01088, 0.01419" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004362, 0.005863, 0.007289, 0.010165, 0.013692", \
-            "0.004803, 0.006459, 0.008004, 0.010984, 0.013904", \
-            "0.005124, 0.006898, 0.008529, 0.011636, 0.014658", \
-            "0.005894, 0.007984, 0.009886, 0.013365, 0.016637" ) ;
+            "0.004432, 0.005974, 0.007448, 0.010449, 0.013976", \
+            "0.004872, 0.006555, 0.008136, 0.011187, 0.014193", \
+            "0.005195, 0.006988, 0.008644, 0.011812, 0.014889", \
+            "0.005977, 0.008074, 0.009985, 0.01349, 0.016793" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009015, 0.011111, 0.013965, 0.02057, 0.02758", \
-            "0.009978, 0.012315, 0.01495, 0.02112, 0.02789", \
-            "0.011126, 0.013291, 0.016024, 0.02185, 0.02836", \
-            "0.016572, 0.018337, 0.020439, 0.02552, 0.03142" ) ;
+            "0.008619, 0.010935, 0.013887, 0.02057, 0.02759", \
+            "0.009609, 0.01212, 0.014833, 0.02109, 0.02789", \
+            "0.010837, 0.013098, 0.015898, 0.0218, 0.02835", \
+            "0.016469, 0.018235, 0.020344, 0.02544, 0.03138" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004879, 0.006881, 0.010466, 0.017662, 0.024966", \
-            "0.006357, 0.008284, 0.010425, 0.017163, 0.024202", \
-            "0.007775, 0.009638, 0.011717, 0.017074, 0.023803", \
-            "0.013439, 0.014965, 0.016786, 0.020982, 0.025572" ) ;
+            "0.005112, 0.007341, 0.010908, 0.018, 0.02523", \
+            "0.006568, 0.008588, 0.010901, 0.01757, 0.024526", \
+            "0.00797, 0.009915, 0.01206, 0.017544, 0.024176", \
+            "0.013599, 0.015167, 0.017034, 0.02131, 0.025952" ) ;
         }
       }
       timing () {
@@ -244,37 +244,37 @@ library (weft_cml_tt) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.003252, 0.004864, 0.006567, 0.01005, 0.01352", \
-            "0.003429, 0.005038, 0.006658, 0.01005, 0.01356", \
-            "0.003539, 0.005213, 0.006834, 0.01013, 0.01356", \
-            "0.003652, 0.005634, 0.007454, 0.01086, 0.01416" ) ;
+            "0.00334, 0.004966, 0.006683, 0.01017, 0.01365", \
+            "0.003486, 0.005108, 0.006741, 0.01016, 0.01367", \
+            "0.003576, 0.005262, 0.006893, 0.01021, 0.01365", \
+            "0.003647, 0.005633, 0.007459, 0.01088, 0.01419" ) ;
         }
         cell_fall (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004362, 0.005863, 0.007289, 0.010165, 0.013692", \
-            "0.004803, 0.006459, 0.008004, 0.010984, 0.013904", \
-            "0.005124, 0.006898, 0.008529, 0.011636, 0.014658", \
-            "0.005894, 0.007984, 0.009886, 0.013365, 0.016637" ) ;
+            "0.004432, 0.005974, 0.007448, 0.010449, 0.013976", \
+            "0.004872, 0.006555, 0.008136, 0.011187, 0.014193", \
+            "0.005195, 0.006988, 0.008644, 0.011812, 0.014889", \
+            "0.005977, 0.008074, 0.009985, 0.01349, 0.016793" ) ;
         }
         rise_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.009015, 0.011111, 0.013965, 0.02057, 0.02758", \
-            "0.009978, 0.012315, 0.01495, 0.02112, 0.02789", \
-            "0.011126, 0.013291, 0.016024, 0.02185, 0.02836", \
-            "0.016572, 0.018337, 0.020439, 0.02552, 0.03142" ) ;
+            "0.008619, 0.010935, 0.013887, 0.02057, 0.02759", \
+            "0.009609, 0.01212, 0.014833, 0.02109, 0.02789", \
+            "0.010837, 0.013098, 0.015898, 0.0218, 0.02835", \
+            "0.016469, 0.018235, 0.020344, 0.02544, 0.03138" ) ;
         }
         fall_transition (delay_4x5) {
           index_1 ("0.01, 0.015, 0.02, 0.04") ;
           index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
           values ( \
-            "0.004879, 0.006881, 0.010466, 0.017662, 0.024966", \
-            "0.006357, 0.008284, 0.010425, 0.017163, 0.024202", \
-            "0.007775, 0.009638, 0.011717, 0.017074, 0.023803", \
-            "0.013439, 0.014965, 0.016786, 0.020982, 0.025572" ) ;
+            "0.005112, 0.007341, 0.010908, 0.018, 0.02523", \
+            "0.006568, 0.008588, 0.010901, 0.01757, 0.024526", \
+            "0.00797, 0.009915, 0.01206, 0.017544, 0.024176", \
+            "0.013599, 0.015167, 0.017034, 0.02131, 0.025952" ) ;
         }
       }
     }

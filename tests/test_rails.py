@@ -107,6 +107,21 @@ def test_one_segment_matches_a_hand_calculation(tmp_path):
     assert expected == pytest.approx(0.9344, abs=1e-4)
 
 
+def test_abutted_block_segment_matches_a_hand_calculation(tmp_path):
+    # The abutted and filled chain block that block/pnr.tcl wrote, with the fixture's 0.8 mA for cml_buf.
+    # On the second row's VEE rail at y = 56.70 um, the straps at 30.05 and 70.05 um hold stage11
+    # (centred at 29.76 + 9.60 = 39.36 um) and stage10 (58.56 um). Fill cells draw nothing.
+    result = run_rails(CASES / "rails_abutted.def", CASES / "char", tmp_path / "size")
+    assert result.returncode == 0, result.stdout
+    to_left = 0.8 * (70.05 - 39.36) / 40 + 0.8 * (70.05 - 58.56) / 40
+    expected = max(to_left, abs(to_left - 0.8), abs(to_left - 1.6))
+    print(f"hand calculation: {to_left:.4f} mA to the strap at 30.05 um, worst {expected:.4f} mA")
+    found = [row for row in segments(result.stdout) if row[:4] == ("VEE", 56.7, 30.05, 70.05)]
+    assert len(found) == 1
+    assert found[0][4] == pytest.approx(expected, abs=1e-4)
+    assert expected == pytest.approx(0.8436, abs=1e-4)
+
+
 @pytest.mark.parametrize("current, passes", [(1.3875, False), (1.3825, True)])
 def test_segment_near_the_rating(tmp_path, current, passes):
     # Two cml_buf, one in each row, both left of the first VCC strap, load the shared rail with twice their current

@@ -8,9 +8,9 @@ module cml_buf (A, A_N, Y, Y_N, VBN, VCC, VEE);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (7.329, 8.025);
-    (A_N => Y) = (7.329, 8.025);
-    (A => Y_N) = (6.834, 8.529);
-    (A_N => Y_N) = (6.834, 8.529);
+    (A => Y) = (7.360, 8.102);
+    (A_N => Y) = (7.360, 8.102);
+    (A => Y_N) = (6.893, 8.644);
+    (A_N => Y_N) = (6.893, 8.644);
   endspecify
 endmodule

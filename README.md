@@ -93,7 +93,16 @@ Each cell is a Make target (`make cml_buf`), and every Magic, xschem and ngspice
 
 ## Routing a block
 
-The cells are row cells on the site `weft_cml`. To place and route them with OpenROAD, read the kit's technology LEF, lef/weft_cml_site.lef and the cell LEFs, and make the tracks from the technology LEF's layer pitches (Metal2 at 0.48 µm), not from the flow scripts' platform track file. Flip every second row so that rows share a rail. Build VCC and VEE with followpins on Metal1 and Metal3 over every row, and straps that land on Metal3, close enough that no stacked rail segment carries more than 2.77 mA. Route VBN as a signal; it runs as a Metal2 rail through every cell, and the router joins it across gaps. Each cell keeps one free site on each side, because detailed routing did not complete VBN between abutting cells. block/pnr.tcl does all of this for the chain block, and `make block`, `make rails` and `make links` build it and check its rail current and link balance. The Routed block note gives the floorplan and the figures.
+The cells are row cells on the site `weft_cml`, and they abut. To place and route them with OpenROAD:
+
+1. Read the kit's technology LEF, lef/weft_cml_site.lef and the cell LEFs, the fill cells among them.
+2. Make the tracks from the technology LEF's layer pitches (Metal2 and Metal4 at 0.48 µm), not from the flow scripts' platform track file, which puts the pins off track.
+3. Flip every second row so that rows share a rail. Place the cells, abutted where you can, and fill every gap with `filler_placement cml_fill_1 cml_fill_2 cml_fill_4 cml_fill_8`, so that each row's rails and VBN run unbroken.
+4. Build VCC and VEE with pdngen: followpins on Metal1 and Metal3 over every row, and straps that land on Metal3, close enough that no stacked rail segment carries more than 2.77 mA.
+5. Build VBN with pdngen as a special net, not as a signal: make it a secondary power net of the voltage domain, draw a 0.48 µm Metal2 stripe over each row's VBN rail (2.64 µm inside the row's VEE edge), at least one Metal4 stripe across the rows, and a Metal2 to Metal4 connect. pdngen draws stripes in the layer's preferred direction only, so turn Metal2 horizontal while it runs, and give `pdngen -skip_trim`, or it removes the VBN stripes as floating. A detailed router does not complete VBN as a signal between abutting cells (DRT-0206).
+6. Route the signals on Metal3 and Metal4, so that each leg of a link reaches its Metal2 pin through one Via2, and fix each block port of a pair straight below or above its pin.
+
+block/pnr.tcl does all of this for the chain block, and `make block`, `make rails` and `make links` build it and check its rail current and link balance. The Routed block note gives the floorplan and the figures.
 
 ## Timing views
 
