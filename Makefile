@@ -15,7 +15,7 @@ SITE := weft_cml
 BUILD := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-GENERATOR := gen/weft.tcl gen/template.tcl gen/device.tcl gen/sizing.tcl gen/schematic.tcl
+GENERATOR := gen/weft.tcl gen/template.tcl gen/device.tcl gen/sizing.tcl gen/schematic.tcl gen/cells/fill.tcl
 LAYOUT_LIB := $(wildcard layout/lib/*.tcl)
 
 # the size file of a cell, of which a fill cell has none

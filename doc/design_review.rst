@@ -170,7 +170,7 @@ This review routed the first cells and read their views. Figures in the failing 
    * - R4
      - Gaps in a row cut VCC and VEE, which OpenROAD does not route.
      - high
-     - pdngen draws followpins on Metal1 and Metal3 over every row, and VBN is routed as a signal across gaps.
+     - pdngen draws followpins on Metal1 and Metal3 over every row. VBN was first routed as a signal across gaps, and is now a special net with stripes of its own (R7), and fill cells close every gap (R10).
      - signoff's routed LVS of the block, placed at a utilisation of 0.80 with a free site beside every cell, in the CI run of commit 5bfb34e. A trial on a copy of the block found that LVS catches a VCC strap removed but not the VEE followpins removed, which the extraction joins through the substrate, so R4 holds for VCC only. The rail-current check reads the followpins of every row edge and fails on a row edge without them.
    * - R5
      - The simple reference leaves the tail 20 % low at ss.
@@ -186,7 +186,7 @@ This review routed the first cells and read their views. Figures in the failing 
 Review of the second landing and of the changed plan
 ----------------------------------------------------
 
-These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. Only the cases that bear on cml_bias are in this table so far. The cases R7 to R16, R19 and R23 to R25 stand in the plan and are not in this table yet.
+These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. The cases that bear on cml_bias and on the routed block are in this table so far. The cases R11 to R16, R19 and R23 to R25 stand in the plan and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,26 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - Severity
      - Fix
      - Covered by
+   * - R7
+     - With every cell of the chain abutted, detailed routing stopped with DRT-0206 on VBN, because the router took the rails of abutting cells as joined and its closing check did not. The block therefore kept a free site beside every cell.
+     - high
+     - VBN is a special net, built by pdngen as a Metal2 stripe over each row's VBN rail and a Metal4 stripe across the rows, and block/pnr.tcl places the chain abutted, in netlist order, with the second row flipped.
+     - signoff's routed check on the abutted and filled chain block, which passed with no router marker, no violation in the kit's DRC and 103 devices matched in LVS in the CI run of commit 1b0e697.
+   * - R8
+     - A cml_buf whose VBN rail stopped 0.30 µm short of its side edge passed signoff's lef and abutment checks, and the block's LVS under a VBN stripe.
+     - medium
+     - Every cell's VBN pin runs on Metal2 from x = 0 to the cell's width, between 2.40 µm and 2.88 µm.
+     - tests/test_lef.py, on every committed LEF, with rails 0.01 µm and 0.30 µm short at either edge, a rail 0.01 µm off its height and garbled LEFs, all of which fail.
+   * - R9
+     - cml_buf's Metal2 emitter bar and drain bus crossed the pin columns, its emitter jog crossed one column only, and its Metal3 output crossings lay over Y and Y_N at different heights. With cells abutted, 1 of 13 links met the balance rule.
+     - medium
+     - The pin-access rule (Cell template, Pin access). cml_buf is redrawn to it: the emitter bar runs straight to RD, the tail drains cross the input columns on a 2.00 µm Metal1 bar, and the output legs cross on Metal2. The block routes signals on Metal3 and Metal4 and fixes each port over its pin.
+     - tests/test_lef.py, which reads the rule off the committed LEFs and fails an obstruction 0.005 µm into one column, a crossing of one column only, crossings 0.01 µm apart in height and garbled LEFs. In the CI run of commit 1b0e697, 10 of the 13 links of the abutted block met the balance rule. The other three stay pending as plan:check:link_balance.
+   * - R10
+     - A gap in a row opened VBN, and the library had no fill cell to close it.
+     - medium
+     - The fill cells cml_fill_1, cml_fill_2, cml_fill_4 and cml_fill_8 carry the rails, the ptap1 strip and VBN, and the block fills every gap with them.
+     - signoff's drc, abutment, lvs, lef and routed checks, which passed for every fill cell, with all four in the block, in the CI run of commit 1b0e697. The rail check passed on the abutted block with the worst segment at 2.502 mA of 2.77 mA, and tests/test_rails.py compares one segment of that block with a hand calculation.
    * - R17
      - A 125 mV VCC step in 100 ps moved the mean tail by up to 34 % for 6 ns to 8 ns, and a cml_buf on that VBN fell to 209.0 mV of swing for 2.10 ns, because the compensation device MC tied the loop's output to VCC.
      - medium
