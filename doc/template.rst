@@ -290,6 +290,6 @@ The fill cells cml_fill_1, cml_fill_2, cml_fill_4 and cml_fill_8 close the gaps 
 
 The Via1 and Via2 stacks keep their margin of 0.72 µm from the side edges, so the cells of one and two sites have none. Their Metal1 and Metal3 rails join through the stacks of the cells beside them. The ptap1 contacts keep 0.30 µm from the side edges wherever the width allows it. cml_fill_1 has room for one contact only, which sits at its centre, 0.16 µm from each edge, so two abutting cml_fill_1 leave 0.32 µm between their contacts, against the 0.18 µm of Cnt.b.
 
-The LEF views declare CLASS CORE SPACER and SYMMETRY X. In both Liberty corners each fill cell has its area from the LEF view, dont_use, no leakage, and VBN as an input whose capacitance is that of its rail, 0.0935 fF per µm of width as Magic extracts it. The Verilog model of each has the three ports and no behaviour.
+The LEF views declare CLASS CORE SPACER and SYMMETRY X. In both Liberty corners each fill cell has its area from the LEF view, dont_use, no leakage, and VBN as an input whose capacitance is that of its rail, 0.0935 fF per µm of width, from a Magic extraction of the four cells in the working tree before commit f6ff6ab (the flow extracts only cml_bias and cml_buf). The Verilog model of each has the three ports and no behaviour.
 
-signoff's drc check lays each fill cell between two cml_buf, and its abutment check lays every fill cell beside every other cell in every flip. With the fill cells in the library, the abutment array grows from 10 side-by-side junctions in 5 rows to 78 in 9 rows, and the check takes 14 s to 15 s on three cores instead of 11 s to 12 s.
+signoff's drc check lays each fill cell between two cml_buf, and its abutment check lays every fill cell beside every other cell in every flip. With the fill cells in the library, the abutment array grows from 10 side-by-side junctions in 5 rows to 78 in 9 rows, and in three runs each of the working tree before commit f6ff6ab, on three cores, the check took 14 s to 15 s instead of 11 s to 12 s.
