@@ -6,7 +6,7 @@ CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the f
 Measured time
 -------------
 
-The whole ``.ci/run`` of commit bc87f98 was timed on fresh clones on 2026-12-23, with CI=true and an empty HOME, on a machine with 8 cores, once on all of them and once pinned to two with ``taskset -c 0,1 bash .ci/run``. Both ended in SIGNOFF OPEN with 315 tests passed. The earlier steps were timed on their own on older clones, as the table names, on 8 cores. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The whole ``.ci/run`` of commit 1dfed60 was timed on fresh clones on 2026-12-23, with CI=true and an empty HOME, on a machine with 8 cores, once on all of them and once pinned to two with ``taskset -c 0,1 bash .ci/run``. Both ended in SIGNOFF OPEN with 371 tests passed. The earlier steps were timed on their own on older clones, as the table names, on 8 cores. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The whole ``.ci/run`` of commit bc87f98 was timed on fresh clones on 2026-12-23,
      - 5.2 s (d488cff)
      - not timed on its own
      - by corner
-   * - Size, schematic, netlist, layout and LEF of cml_bias and cml_buf (``make cells``)
+   * - Size, schematic, netlist, layout and LEF of cml_bias, cml_buf and the four fill cells (``make cells``)
      - 3 min
      - 0.8 s (d488cff)
      - not timed on its own
@@ -53,13 +53,13 @@ The whole ``.ci/run`` of commit bc87f98 was timed on fresh clones on 2026-12-23,
      - by cell
    * - Block place, route and GDS (``make block``), rail and link checks (``make rails links``)
      - 5 min
-     - 4.3 s and 0.3 s (5bfb34e)
+     - 1.9 s for ``make block`` in the working tree of 1b0e697, with the cells abutted and filled
      - not timed on its own
      - no
    * - pytest
      - 2 min
-     - 93 s (bc87f98)
-     - 94 s (bc87f98)
+     - 92 s (1dfed60)
+     - 90 s (1dfed60)
      - by test file
    * - ``signoff run``, whole
      - 24 min
@@ -68,11 +68,11 @@ The whole ``.ci/run`` of commit bc87f98 was timed on fresh clones on 2026-12-23,
      - signoff's own
    * - Total
      - 60 min
-     - 11 min 7 s (bc87f98)
-     - 26 min 7 s (bc87f98)
+     - 10 min 53 s (1dfed60)
+     - 24 min 45 s (1dfed60)
      -
 
-In the whole signoff run of commit bc87f98 the spec check took 281 s on 8 cores and 828 s on 2, the faults check 162 s and 511 s, logic 152 s and 445 s, arcs 136 s and 192 s, and routed 7 s and 82 s. On 8 cores spec, logic and arcs run side by side. The spec check runs the cml_bias bench at the eight points of the sweep, each with four decks and 32 unit tails, about 20 s a point on one core, and the cml_buf bench, whose runs solve their operating point at full VCC with three bandgap references and then the power-up deck, about 3 minutes a run at 125 °C. signoff runs the cml_buf bench 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. On 2 cores the run takes 2.3 times as long as on 8, within the 60 minutes, and well past the 20 minutes that the plan asks of today's cells. The benches were not made cheaper here.
+In the whole signoff run of commit 1dfed60 the spec check took 274 s on 8 cores and 767 s on 2, the faults check 163 s and 501 s, logic 152 s and 495 s, arcs 123 s and 132 s, abutment 124 s and 156 s, routed 70 s and 195 s, and drc 6 s and 110 s. The abutment check now lays the four fill cells beside every cell in every flip (78 junctions), and its own time is longer when it shares the cores with spec, logic and arcs; it took 31 s in the 8-core run of commit 1b0e697. On 8 cores spec, logic and arcs run side by side. The spec check runs the cml_bias bench at the eight points of the sweep, each with four decks and 32 unit tails, about 20 s a point on one core, and the cml_buf bench, whose runs solve their operating point at full VCC with three bandgap references and then the power-up deck, about 3 minutes a run at 125 °C. signoff runs the cml_buf bench 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. On 2 cores the run takes 2.3 times as long as on 8, within the 60 minutes, and past the 20 minutes that the plan asks of today's cells. The benches were not made cheaper here.
 
 Rebuilt views
 -------------
