@@ -1,5 +1,6 @@
 # Fill cells
 
+import os
 import re
 
 import pytest
@@ -96,3 +97,29 @@ def test_sizing_a_fill_cell_fails(tmp_path):
 def test_missing_pin_fails():
     with pytest.raises(ValueError):
         pin_spans("MACRO cml_fill_1\n  PIN VCC\n  END VCC\n", "VBN")
+
+
+# VBN capacitance against the technology LEF
+
+def lef_metal2_capacitance():
+    """Return Metal2's CPERSQDIST in pF per square um and EDGECAPACITANCE in pF per um from the kit's technology LEF."""
+    tech = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+    text = open(tech).read()
+    layer = re.search(r"^LAYER Metal2\n(.*?)^END Metal2", text, re.S | re.M).group(1)
+    area = float(re.search(r"CPERSQDIST\s+(\S+)\s*;", layer).group(1))
+    edge = float(re.search(r"EDGECAPACITANCE\s+(\S+)\s*;", layer).group(1))
+    return area, edge
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("cell", sorted(SITES))
+def test_bias_capacitance_matches_a_hand_calculation(corner, cell):
+    # A 0.48 um Metal2 rail: area capacitance over its width and the edge capacitance of both sides
+    area, edge = lef_metal2_capacitance()
+    width = SITES[cell] * PITCH
+    expected = width * (0.48 * area + 2 * edge)
+    text = (ROOT / "lib" / f"weft_cml_{corner}.lib").read_text()
+    group = re.search(rf"cell \({cell}\) \{{(.*?)\n  \}}", text, re.S).group(1)
+    found = float(re.search(r"pin \(VBN\) \{[^}]*capacitance : (\S+) ;", group).group(1))
+    print(f"{cell} {corner}: VBN {found * 1e3:.4f} fF in the Liberty, {expected * 1e3:.4f} fF from the technology LEF")
+    assert found == pytest.approx(expected, rel=0.10)
