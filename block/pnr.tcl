@@ -6,12 +6,12 @@ set strap_width 2.40
 set rows 2
 set margin 6.72
 set spare_sites 8
-set bias_stripe_width 0.48
 set bias_stripe_x 0.96
 set port_length 0.60
 set seed 1
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root gen template.tcl]
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
 set output [file join $root build block]
 file mkdir $output
@@ -84,14 +84,7 @@ while {$first + [width_of $block [lindex $chain $split]] <= $total / $rows + 1e-
     incr split
 }
 set row_cells [list [lrange $chain 0 $split-1] [lrange $chain $split end]]
-set widest 0.0
-foreach cells $row_cells {
-    set width 0.0
-    foreach name $cells {
-        set width [expr {$width + [width_of $block $name]}]
-    }
-    set widest [expr {max($widest, $width)}]
-}
+set widest [expr {max($first, $total - $first)}]
 
 # Leave spare sites at the end of the widest row, so that every fill cell closes a gap
 set sites [expr {int(ceil($widest / $site_width - 1e-6)) + $spare_sites}]
@@ -123,7 +116,9 @@ foreach layer [$tech getLayers] {
 }
 
 # Place the chain abutted, left to right in the first row and right to left in the second
-foreach cells $row_cells row [lsort -command {apply {{a b} {expr {[[$a getBBox] yMin] - [[$b getBBox] yMin]}}}} [$block getRows]] index {0 1} {
+set ordered [lsort -integer -index 0 [lmap row [$block getRows] {list [[$row getBBox] yMin] $row}]]
+foreach cells $row_cells entry $ordered index {0 1} {
+    set row [lindex $entry 1]
     set orient [$row getOrient]
     set y [ord::dbu_to_microns [[$row getBBox] yMin]]
     if {$index == 0} {
@@ -198,18 +193,18 @@ add_pdn_connect -grid rows -layers {Metal3 Metal5}
 # A detailed router takes the VBN pins of two abutting cells as joined, because their rails meet
 # edge to edge, but its closing check does not, and stops with DRT-0206. pdngen draws the stripes
 # in Metal2's preferred direction, so Metal2 is turned horizontal for pdngen alone. The rails
-# of a row pair sit 2.64 um inside its outer edges, and -skip_trim keeps stripes that pdngen
-# would otherwise remove as floating, since VBN has no block pin.
+# of a row pair sit at the template's VBN height inside its outer edges, and -skip_trim keeps
+# stripes that pdngen would otherwise remove as floating, since VBN has no block pin.
 set bias_layer [$tech findLayer Metal2]
 set bias_direction [$bias_layer getDirection]
 $bias_layer setDirection HORIZONTAL
-set rail_offset 2.64
+set rail_offset $template::vbn_centre
 set pair_pitch [expr {2 * $row_height}]
 foreach offset [list $rail_offset [expr {$pair_pitch - $rail_offset}]] {
-    add_pdn_stripe -grid rows -layer Metal2 -width $bias_stripe_width -pitch $pair_pitch \
+    add_pdn_stripe -grid rows -layer Metal2 -width $template::vbn_width -pitch $pair_pitch \
         -offset $offset -nets VBN
 }
-add_pdn_stripe -grid rows -layer Metal4 -width $bias_stripe_width -pitch $core_width \
+add_pdn_stripe -grid rows -layer Metal4 -width $template::vbn_width -pitch $core_width \
     -offset $bias_stripe_x -nets VBN -number_of_straps 1
 add_pdn_connect -grid rows -layers {Metal2 Metal4}
 pdngen -skip_trim

@@ -5,7 +5,7 @@ import re
 
 import pytest
 
-from conftest import ROOT, files_under, run_generator
+from conftest import ROOT, run_generator
 
 SITES = {"cml_fill_1": 1, "cml_fill_2": 2, "cml_fill_4": 4, "cml_fill_8": 8}
 PITCH = 0.48
@@ -84,14 +84,6 @@ def test_schematic_needs_no_size_file(tmp_path, cell):
         print(f"comparing {cell}.{suffix} with the committed copy")
         built = (tmp_path / "build" / "sch" / f"{cell}.{suffix}").read_text()
         assert built == (ROOT / "cells" / cell / f"{cell}.{suffix}").read_text()
-
-
-def test_sizing_a_fill_cell_fails(tmp_path):
-    result = run_generator(["size", "cml_fill_1"], tmp_path)
-    print(result.stderr.strip())
-    assert result.returncode != 0
-    assert "nothing to size" in result.stderr
-    assert files_under(tmp_path) == []
 
 
 def test_missing_pin_fails():

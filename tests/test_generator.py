@@ -9,11 +9,12 @@ import pytest
 from conftest import ROOT, files_under, kit_environment, run_generator
 
 
-def test_unknown_cell_fails(tmp_path):
-    result = run_generator(["size", "cml_nocell"], tmp_path)
+@pytest.mark.parametrize("cell, message", [("cml_nocell", "unknown cell"), ("cml_fill_1", "nothing to size")])
+def test_sizing_is_refused(tmp_path, cell, message):
+    result = run_generator(["size", cell], tmp_path)
     print(result.stderr.strip())
     assert result.returncode != 0
-    assert "unknown cell" in result.stderr
+    assert message in result.stderr
     assert files_under(tmp_path) == []
 
 

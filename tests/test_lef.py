@@ -15,15 +15,7 @@ def pin_rects(text, pin, layer):
     match = re.search(rf"^  PIN {pin}\n(.*?)^  END {pin}\n", text, re.S | re.M)
     if match is None:
         raise ValueError(f"no PIN {pin}")
-    rects = []
-    current = None
-    for line in match.group(1).splitlines():
-        words = line.split()
-        if words[:1] == ["LAYER"]:
-            current = words[1]
-        elif words[:1] == ["RECT"] and current == layer:
-            rects.append(tuple(round(float(word), 3) for word in words[1:5]))
-    return sorted(rects)
+    return sorted(rect[1:] for rect in lef_rects(match.group(1)) if rect[0] == layer)
 
 
 def mirrored(rects, centre):
