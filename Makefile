@@ -93,7 +93,7 @@ verilog: $(VERILOG)
 $(LIBS) &: gen/liberty.tcl $(CHAR) $(ALL_CELLS:%=$(BUILD)/lef/%.lef) $(ALL_CELLS:%=gen/cells/%.tcl)
 	tclsh gen/liberty.tcl $(ALL_CELLS)
 
-$(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(ALL_CELLS:%=gen/cells/%.tcl)
+$(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(CELLS:%=$(BUILD)/char/tt/%.tcl) $(ALL_CELLS:%=gen/cells/%.tcl)
 	tclsh gen/verilog.tcl $(ALL_CELLS)
 
 # copy the built views over the committed ones

@@ -8,8 +8,14 @@ set extracted [file join $root build extracted]
 set header "# Written by char/char.tcl from ngspice runs on build/extracted, for"
 
 # table grid, with room for points added where a table bends
-set slews_ps {10 20 40}
-set loads_ff {5 20 50}
+# The loads reach past a cml_buf's own FO4 input load plus 40 fF, and the slews past the
+# slowest output edge of any table and the divider clock's 60 ps bound.
+set slews_ps {10 30 70}
+set loads_ff {5 20 50 100}
+
+# point of the pin capacitance and the switching energy
+set nominal_slew_ps 20
+set nominal_load_ff 20
 set bend_share 0.02
 set bend_floor_ps 0.2
 
@@ -179,7 +185,9 @@ proc ramp {from to start duration} {
         [expr {($start + $duration) * 1e-12}] $to $to]
 }
 
-# Characterise every point of a grid in one deck, both edges of each
+# Characterise every point of a list, each edge its own transient from the operating point of its start state
+# An edge run shortly after another starts from a warmer npn13G2, whose self-heating settles over
+# about 4.9 ns, so no transient holds two edges.
 proc run_points {name settings cell description levels points} {
     set lines [deck_header $name $settings [list $cell [dict get $description fixture]]]
     lappend lines {*}[supplies $settings $description]
@@ -187,60 +195,56 @@ proc run_points {name settings cell description levels points} {
     lassign [lindex [dict get $description outputs] 0] out out_n
     lassign [dict get $levels $true] in_low in_high
     set in_mid [expr {($in_low + $in_high) / 2.0}]
-    set ports [dict get $description ports]
-    set nodes [string tolower $ports]
-    lappend lines "Va [string tolower $true] 0 pwl(0 $in_low 1 $in_low)" "Van [string tolower $complement] 0 pwl(0 $in_high 1 $in_high)"
-    lappend lines "xdut $nodes $cell" "Cy [string tolower $out] 0 1f" "Cyn [string tolower $out_n] 0 1f"
-    lappend lines ".control" "set num_threads=1"
-
-    # Run each point as one transient from the state with the true input low, rising and then falling
-    # A fresh operating point with the true input high failed to converge at ss on one layout.
-    set start 100.0
-    set index 0
+    set a [string tolower $true]
+    set a_n [string tolower $complement]
     set y [string tolower $out]
     set y_n [string tolower $out_n]
+    lappend lines "Va $a 0 pwl(0 $in_low 1 $in_low)" "Van $a_n 0 pwl(0 $in_high 1 $in_high)"
+    lappend lines "xdut [string tolower [dict get $description ports]] $cell" "Cy $y 0 1f" "Cyn $y_n 0 1f"
+    lappend lines ".control" "set num_threads=1"
+
+    # Cap the time step at 0.5 ps, which ngspice would otherwise hold at the 0.2 ps print step
+    set start 100.0
+    set index 0
     foreach point $points {
         lassign $point slew load
         set duration [expr {$slew / 0.6}]
         set settle [expr {$duration + 600.0 + 8.0 * $load}]
         set t0 [format %.6g [expr {$start * 1e-12}]]
         set t1 [format %.6g [expr {($start + $settle) * 1e-12}]]
-        set t2 [format %.6g [expr {($start + 2.0 * $settle) * 1e-12}]]
-        set a [format "0 %.6g %s %.6g %.6g %.6g %s %.6g %.6g %.6g 1 %.6g" $in_low $t0 $in_low \
-            [expr {($start + $duration) * 1e-12}] $in_high $t1 $in_high \
-            [expr {($start + $settle + $duration) * 1e-12}] $in_low $in_low]
-        set a_n [format "0 %.6g %s %.6g %.6g %.6g %s %.6g %.6g %.6g 1 %.6g" $in_high $t0 $in_high \
-            [expr {($start + $duration) * 1e-12}] $in_low $t1 $in_low \
-            [expr {($start + $settle + $duration) * 1e-12}] $in_high $in_high]
-        lappend lines "alter @va\[pwl\] = \[ $a \]" "alter @van\[pwl\] = \[ $a_n \]"
+        set settled [format %.6g [expr {($start + $settle - 1.0) * 1e-12}]]
         lappend lines "alter cy = [expr {$load * 1e-15}]" "alter cyn = [expr {$load * 1e-15}]"
-        lappend lines "tran 0.2p $t2"
-        lappend lines "meas tran static_low find i(vcc) at=$t0" "meas tran bias find v(vbn) at=$t0"
-        foreach {edge from to} [list rise $t0 $t1 fall $t1 $t2] {
-            set settled [format %.6g [expr {$to - 1e-12}]]
-            lappend lines "meas tran t_in when v([string tolower $true])=$in_mid cross=1 from=$from to=$to"
+        foreach {edge from to} [list rise $in_low $in_high fall $in_high $in_low] {
+            lappend lines "alter @va\[pwl\] = \[ [ramp $from $to $start $duration] \]"
+            lappend lines "alter @van\[pwl\] = \[ [ramp $to $from $start $duration] \]"
+            lappend lines "tran 0.2p $t1 0 0.5p"
+            lappend lines "meas tran t_in when v($a)=$in_mid cross=1 from=$t0 to=$t1"
 
             # Take delays at 50 % and slews between 20 % and 80 % of each leg's own settled swing
             foreach {pin node} [list y $y yn $y_n] {
-                lappend lines "meas tran s0_$pin find v($node) at=$from"
+                lappend lines "meas tran s0_$pin find v($node) at=$t0"
                 lappend lines "meas tran s1_$pin find v($node) at=$settled"
                 lappend lines "let th50 = s0_$pin + 0.5 * (s1_$pin - s0_$pin)"
-                lappend lines "meas tran t_$pin when v($node)=\$&th50 cross=1 from=$from to=$to"
+                lappend lines "meas tran t_$pin when v($node)=\$&th50 cross=1 from=$t0 to=$t1"
                 lappend lines "let th20 = s0_$pin + 0.2 * (s1_$pin - s0_$pin)"
                 lappend lines "let th80 = s0_$pin + 0.8 * (s1_$pin - s0_$pin)"
-                lappend lines "meas tran l_$pin when v($node)=\$&th20 cross=1 from=$from to=$to"
-                lappend lines "meas tran h_$pin when v($node)=\$&th80 cross=1 from=$from to=$to"
+                lappend lines "meas tran l_$pin when v($node)=\$&th20 cross=1 from=$t0 to=$t1"
+                lappend lines "meas tran h_$pin when v($node)=\$&th80 cross=1 from=$t0 to=$t1"
             }
 
-            # Take the input charge less the base current that flows once the pair has switched
-            lappend lines "meas tran q_in integ i(va) from=$from to=$to"
-            lappend lines "meas tran i_base find i(va) at=$settled"
-            lappend lines "meas tran i_supply find i(vcc) at=$settled"
-            lappend lines "meas tran q_vcc integ i(vcc) from=$from to=$to"
-            lappend lines "echo \"point $index $edge \$&t_in \$&t_y \$&l_y \$&h_y \$&t_yn \$&l_yn \$&h_yn \$&q_in \$&q_vcc \$&i_base \$&i_supply\""
+            # Take the charge of each input and of the supply with the settled currents before and after
+            foreach source {va van vcc} {
+                lappend lines "meas tran q_$source integ i($source) from=$t0 to=$t1"
+                lappend lines "meas tran i0_$source find i($source) at=$t0"
+                lappend lines "meas tran i1_$source find i($source) at=$settled"
+            }
+            lappend lines "meas tran bias find v(vbn) at=$t0"
+            set record "edge $index $edge \$&t_in"
+            foreach word {t_y l_y h_y t_yn l_yn h_yn q_va i0_va i1_va q_van i0_van i1_van q_vcc i0_vcc i1_vcc bias} {
+                append record " \$&$word"
+            }
+            lappend lines "echo \"$record\"" "destroy all"
         }
-        lappend lines "echo \"static 0 \$&static_low \$&bias\""
-        lappend lines "destroy all"
         incr index
     }
     lappend lines "echo done" ".endc" ".end"
@@ -248,38 +252,36 @@ proc run_points {name settings cell description levels points} {
 
     # Parse each point and edge
     set results {}
+    set swing [expr {$in_high - $in_low}]
+    set vdd [dict get $settings vdd]
     foreach line [split $output \n] {
         set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq "point"} {
-            if {[llength $words] != 14} {
-                fail "$name.log has a garbled point line: $line"
-            }
-            foreach word [lrange $words 3 end] {
-                if {![finite $word]} {
-                    fail "$name.log: a crossing or integral is missing or not a number: $line"
-                }
-            }
-            lassign $words tag index edge t_in t_y l_y h_y t_yn l_yn h_yn q_in q_vcc i_base i_supply
-            lassign [lindex $points $index] slew load
-            set window [expr {($slew / 0.6 + 600.0 + 8.0 * $load) * 1e-12}]
-            set swing [expr {$in_high - $in_low}]
-            dict set results $index $edge [dict create \
-                delay_y [expr {($t_y - $t_in) * 1e12}] slew_y [expr {abs($h_y - $l_y) * 1e12}] \
-                delay_yn [expr {($t_yn - $t_in) * 1e12}] slew_yn [expr {abs($h_yn - $l_yn) * 1e12}] \
-                charge_ff [expr {abs($q_in - $i_base * $window) / $swing * 1e15}] \
-                supply_fc [expr {-($q_vcc - $i_supply * $window) * 1e15}] settled_a [expr {-$i_supply}]]
-        } elseif {[lindex $words 0] eq "static"} {
-            if {[llength $words] != 4 || ![finite [lindex $words 3]]} {
-                fail "$name.log has a garbled static line: $line"
-            }
-            if {[lindex $words 1] eq "0"} {
-                if {![finite [lindex $words 2]]} {
-                    fail "$name.log has a garbled static line: $line"
-                }
-                dict set results static 0 [expr {-[lindex $words 2] * 1e3}]
-            }
-            dict set results vbn [lindex $words 3]
+        if {[lindex $words 0] ne "edge"} {
+            continue
         }
+        if {[llength $words] != 20} {
+            fail "$name.log has a garbled edge line: $line"
+        }
+        foreach word [lrange $words 3 end] {
+            if {![finite $word]} {
+                fail "$name.log: a crossing or integral is missing or not a number: $line"
+            }
+        }
+        lassign $words tag index edge t_in t_y l_y h_y t_yn l_yn h_yn q_va i0_va i1_va q_van i0_van i1_van \
+            q_vcc i0_vcc i1_vcc bias
+        lassign [lindex $points $index] slew load
+        set t0 [expr {$start * 1e-12}]
+        set t1 [expr {($start + $slew / 0.6 + 600.0 + 8.0 * $load) * 1e-12}]
+        set before [expr {$t_in - $t0}]
+        set after [expr {$t1 - $t_in}]
+        set result [dict create \
+            delay_y [expr {($t_y - $t_in) * 1e12}] slew_y [expr {abs($h_y - $l_y) * 1e12}] \
+            delay_yn [expr {($t_yn - $t_in) * 1e12}] slew_yn [expr {abs($h_yn - $l_yn) * 1e12}] \
+            charge_true_ff [expr {abs($q_va - $i0_va * $before - $i1_va * $after) / $swing * 1e15}] \
+            charge_complement_ff [expr {abs($q_van - $i0_van * $before - $i1_van * $after) / $swing * 1e15}] \
+            energy_fj [expr {-$vdd * ($q_vcc - $i0_vcc * $before - $i1_vcc * $after) * 1e15}] \
+            start_uw [expr {-$vdd * $i0_vcc * 1e6}] bias $bias]
+        dict set results $index $edge $result
     }
     for {set i 0} {$i < [llength $points]} {incr i} {
         foreach edge {rise fall} {
@@ -288,12 +290,6 @@ proc run_points {name settings cell description levels points} {
             }
         }
     }
-
-    # Take the true-input-high state's current where the rising edge of the first point settled
-    if {![dict exists $results static 0]} {
-        fail "$name.log has no static current"
-    }
-    dict set results static 1 [expr {[dict get $results 0 rise settled_a] * 1e3}]
     return $results
 }
 
@@ -355,7 +351,7 @@ proc bends {probe low high x x0 x1} {
 
 # Characterise a cell at a corner
 proc characterise {cell corner} {
-    global cells slews_ps loads_ff root header
+    global cells slews_ps loads_ff nominal_slew_ps nominal_load_ff root header
     if {![dict exists $cells $cell]} {
         fail "unknown cell '$cell' (known: [join [dict keys $cells] {, }])"
     }
@@ -390,7 +386,7 @@ proc characterise {cell corner} {
         }
     }
 
-    # Run the grid and one probe in each interval of each axis, through the middle of the other
+    # Run the grid, one probe in each interval of each axis through the middle of the other, and the nominal point
     set points {}
     foreach slew $slews_ps {
         foreach load $loads_ff {
@@ -411,6 +407,10 @@ proc characterise {cell corner} {
         set x1 [lindex $slews_ps $i]
         lappend probes [list slew [expr {($x0 + $x1) / 2.0}] $x0 $x1]
         lappend points [list [expr {($x0 + $x1) / 2.0}] $middle_load]
+    }
+    set nominal [list $nominal_slew_ps $nominal_load_ff]
+    if {[lsearch -exact $points $nominal] < 0} {
+        lappend points $nominal
     }
     set results [run_points grid $settings $cell $description $levels $points]
     set found {}
@@ -457,7 +457,6 @@ proc characterise {cell corner} {
             dict set found $point [dict get $more $i]
             incr i
         }
-        dict set results static [dict get $more static]
     }
 
     # Collect the tables, slews by rows and loads by columns
@@ -484,22 +483,21 @@ proc characterise {cell corner} {
         }
     }
 
-    # Take the pin capacitance, static power and switching energy at the middle point
-    set middle [dict get $found [list $middle_slew $middle_load]]
-    set capacitance [expr {([dict get $middle rise charge_ff] + [dict get $middle fall charge_ff]) / 2.0}]
-    set static_state {}
-    foreach state {1 0} {
-        dict set static_state $state [expr {$vdd * [dict get $results static $state] * 1000.0}]
-    }
-    set leakage [expr {([dict get $static_state 1] + [dict get $static_state 0]) / 2.0}]
-    # Take the switching energy as the supply charge above the settled current, times VCC
-    set energy {}
-    foreach edge {rise fall} {
-        dict set energy $edge [format %.3f [expr {$vdd * [dict get $middle $edge supply_fc]}]]
-    }
+    # Take the pin capacitance, static power and switching energy at the nominal point
+    # The pair's rising edge raises the true pin and lowers its complement, and its falling edge the reverse.
+    set middle [dict get $found $nominal]
+    lassign [lindex [dict get $description pairs] 0] true complement
+    set rising [dict get $middle rise]
+    set falling [dict get $middle fall]
+    set rise_capacitance [dict create $true [dict get $rising charge_true_ff] $complement [dict get $falling charge_complement_ff]]
+    set fall_capacitance [dict create $true [dict get $falling charge_true_ff] $complement [dict get $rising charge_complement_ff]]
+    set energy [dict create \
+        $true [list rise [format %.3f [dict get $rising energy_fj]] fall [format %.3f [dict get $falling energy_fj]]] \
+        $complement [list rise [format %.3f [dict get $falling energy_fj]] fall [format %.3f [dict get $rising energy_fj]]]]
 
     # Write the characterisation
     append text "    slews_ps [list $slews]\n    loads_ff [list $loads]\n"
+    append text "    nominal {slew_ps $nominal_slew_ps load_ff $nominal_load_ff}\n"
     append text "    pairs [list [dict get $description pairs]]\n    function [list [dict get $description function]]\n"
     dict for {pin entry} $tables {
         append text "    table_$pin {\n"
@@ -508,11 +506,17 @@ proc characterise {cell corner} {
         }
         append text "    }\n"
     }
-    lassign [lindex [dict get $description pairs] 0] true complement
-    append text [format "    capacitance_ff {%s %.3f %s %.3f VBN %.3f}\n" $true $capacitance $complement \
-        $capacitance [bias_capacitance $settings $cell $description $levels [dict get $results vbn]]]
-    append text [format "    static_uw {%s %.1f %s %.1f}\n" "$true&!$complement" [dict get $static_state 1] \
-        "!$true&$complement" [dict get $static_state 0]]
+    set vbn_ff [bias_capacitance $settings $cell $description $levels [dict get $rising bias]]
+    set means {}
+    foreach pin [list $true $complement] {
+        lappend means $pin [format %.3f [expr {([dict get $rise_capacitance $pin] + [dict get $fall_capacitance $pin]) / 2.0}]]
+    }
+    append text "    capacitance_ff {$means VBN [format %.3f $vbn_ff]}\n"
+    foreach {key values} [list rise_capacitance_ff $rise_capacitance fall_capacitance_ff $fall_capacitance] {
+        append text "    $key {[join [lmap {pin value} $values {format "%s %.3f" $pin $value}]]}\n"
+    }
+    append text [format "    static_uw {%s %.1f %s %.1f}\n" "$true&!$complement" [dict get $falling start_uw] \
+        "!$true&$complement" [dict get $rising start_uw]]
     append text "    energy_fj [list $energy]\n"
     write_char $cell $corner "$text\}\n"
 }

@@ -186,7 +186,7 @@ This review routed the first cells and read their views. Figures in the failing 
 Review of the second landing and of the changed plan
 ----------------------------------------------------
 
-These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. The cases that bear on cml_bias and on the routed block are in this table so far. The cases R11 to R16, R19 and R23 to R25 stand in the plan and are not in this table yet.
+These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. The cases that bear on cml_bias and on the routed block are in this table so far. The cases R15, R16, R23 and R25 stand in the plan and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,26 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - medium
      - The fill cells cml_fill_1, cml_fill_2, cml_fill_4 and cml_fill_8 carry the rails, the ptap1 strip and VBN, and the block fills every gap with them.
      - signoff's drc, abutment, lvs, lef and routed checks, which passed for every fill cell, with all four in the block, in the CI run of commit 1b0e697. The rail check passed on the abutted block with the worst segment at 2.502 mA of 2.77 mA, and tests/test_rails.py compares one segment of that block with a hand calculation.
+   * - R11
+     - Every falling-edge entry of the tables read short, by up to 1.0 ps (22 %), because the characteriser ran the falling edge 0.7 ns to 1.1 ns after the rising one, within the npn13G2 thermal time constant of about 4.9 ns. The default bar of 5 % or 2 ps passed it.
+     - medium
+     - Each edge of each table point is its own transient from the operating point of its start state. char/points.tcl simulates the four corners and the specify point of every table again, and signoff/weft_cml.toml tightens arc_error_ps to 0.5 ps.
+     - The points check and signoff's arcs check, which passed 42 of 42 items at 0.5 ps, in {RUN}. tests/test_char.py compares Y's fall delay at 30 ps and 20 fF with a second simulation (9.376 ps against 9.382 ps in the tables).
+   * - R12
+     - The pending row on signoff's leakage items blamed the tool, but the fixture's cml_bias hung on the cell's own VCC source, which signoff sums.
+     - medium
+     - The fixture in signoff/weft_cml.toml has a VCC source of its own, as the characteriser's has, and the row is gone from signoff/pending.
+     - signoff's arcs check, whose leakage items passed at both corners (2.133 mW in the Liberty against 2.136 mW in ngspice at tt), in {RUN}.
+   * - R13
+     - Both fall_power values came from the second edge of the sequence run, and A_N carried A's values where the swapped ones belong.
+     - medium
+     - Energy comes from each edge's own run, and the complementary pin carries the swapped rise and fall values.
+     - tests/test_char.py compares A's fall energy with a second simulation (-0.843 fJ against -0.845 fJ at tt), and tests/test_liberty.py checks the swap in the Liberty.
+   * - R14
+     - gen/verilog.tcl took the entry at the middle index of each table, which moves with the grid.
+     - low
+     - The specify delay is the tt table's value at the nominal slew of 20 ps and the load of the cell's delay row, interpolated, and the first line of the Verilog file states the point.
+     - tests/test_liberty.py on the built grid and on a grid with a load added, where the middle entry differs, and with a load index that stops short of the point, which fails.
    * - R17
      - A 125 mV VCC step in 100 ps moved the mean tail by up to 34 % for 6 ns to 8 ns, and a cml_buf on that VBN fell to 209.0 mV of swing for 2.10 ns, because the compensation device MC tied the loop's output to VCC.
      - medium
@@ -227,6 +247,11 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - medium
      - The loop is broken at QF's base, where every loop passes, with the stated fan-out of 32 unit tails on VBN.
      - The cml_bias_loop row, at least 78.2° over the sweep in the CI run of commit bc87f98, where the master's gates read 94.5° on the same layout with 16 tails. tests/test_bias_bench.py checks that the loop deck injects at the base of the npn13G2 whose emitter is on F, returned from O1, and refuses a copy opened at the master's gate.
+   * - R19
+     - A cml_buf driving four cml_buf inputs and 40 fF on each leg (70.8 fF) read its legs 8 % to 20 % off the tables, whose load index stopped at 50 fF.
+     - medium
+     - The load index runs to 100 fF, each input of a pair has a rise and a fall capacitance, and the points check runs that chain case against the tables.
+     - The chain case of the points check, in {RUN}. {CHAIN}
    * - R20
      - A 100 ps VCC ramp from 0 V put 1.913 V across a cml_buf tail, and no document stated the fastest ramp.
      - high
@@ -242,3 +267,8 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - high
      - No capacitor sits at O1. MV has its gate on VBN and every other terminal on VEE. The bench writes the terminal voltages of every npn13G2 and sg13_lv_nmos that it reads from the netlist.
      - tests/test_bias_bench.py checks that the stress vectors of every transient deck cover every terminal pair of the committed cml_bias netlist, and reports a netlist with one device more as not covered. The cml_bias_mos row, at most 1.397 V, in the CI run of commit bc87f98.
+   * - R24
+     - The slew index stopped at 40 ps, short of cml_buf's own rise slew at large loads and of the divider clock's 60 ps.
+     - medium
+     - The slew index runs to 70 ps, past the slowest output slew of any table (64.4 ps at ss) and every maximum transition.
+     - The points check at the new table corners, in {RUN}.

@@ -59,7 +59,7 @@ proc liberty::read_char {corner cell} {
 
 # Check the tables of a gate: every output, both edges, one row a slew and one column a load
 proc liberty::check_gate {path data} {
-    foreach key {slews_ps loads_ff pairs function capacitance_ff energy_fj} {
+    foreach key {slews_ps loads_ff pairs function capacitance_ff rise_capacitance_ff fall_capacitance_ff energy_fj} {
         if {![dict exists $data $key]} {
             error "$path has no '$key'"
         }
@@ -109,6 +109,20 @@ proc liberty::check_gate {path data} {
     }
     dict for {pin value} [dict get $data capacitance_ff] {
         number $value "the capacitance of $pin in $path"
+    }
+    foreach pin [concat {*}[dict get $data pairs]] {
+        foreach key {rise_capacitance_ff fall_capacitance_ff} {
+            if {![dict exists $data $key $pin]} {
+                error "$path has no $key for $pin"
+            }
+            number [dict get $data $key $pin] "the $key of $pin in $path"
+        }
+        foreach edge {rise fall} {
+            if {![dict exists $data energy_fj $pin $edge]} {
+                error "$path has no $edge energy for $pin"
+            }
+            number [dict get $data energy_fj $pin $edge] "the $edge energy of $pin in $path"
+        }
     }
     dict for {state value} [dict get $data static_uw] {
         number $value "the static power in $path"
@@ -199,11 +213,17 @@ proc liberty::gate {data area} {
     dict for {pin value} [dict get $data capacitance_ff] {
         append text "    pin ($pin) {\n      direction : input ;\n"
         append text [format "      capacitance : %.6g ;\n" [expr {$value * 1e-3}]]
+        if {$pin in $pair_pins} {
+            foreach edge {rise fall} {
+                append text [format "      %s_capacitance : %.6g ;\n" $edge \
+                    [expr {[dict get $data ${edge}_capacitance_ff $pin] * 1e-3}]]
+            }
+        }
         append text "      related_power_pin : VCC ;\n      related_ground_pin : VEE ;\n"
         if {$pin in $pair_pins} {
             append text "      internal_power () {\n"
             foreach edge {rise fall} {
-                set energy [number [dict get $data energy_fj $edge] "the $edge energy of $pin"]
+                set energy [dict get $data energy_fj $pin $edge]
                 append text [format "        %s_power (scalar) {\n          values (\"%.6g\") ;\n        }\n" \
                     $edge [expr {$energy * 1e-3}]]
             }

@@ -93,24 +93,66 @@ proc verilog::attribute {nodes name} {
     return {}
 }
 
-# Return the middle value of a delay table, in ps
-proc verilog::middle {table what} {
-    set values [attribute [lindex $table 3] values]
-    set rows [lmap row [split [string map {", " ","} $values] " "] {split $row ,}]
-    set rows [lsearch -all -inline -not $rows {}]
-    if {[llength $rows] == 0} {
-        error "$what has no values"
+# Return the numbers of a Liberty list attribute
+proc verilog::numbers {nodes name what} {
+    set values {}
+    foreach value [lmap item [split [join [attribute $nodes $name] ,] ,] {string trim $item}] {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "$what holds '$value' in $name"
+        }
+        lappend values $value
     }
-    set row [lindex $rows [expr {[llength $rows] / 2}]]
-    set value [lindex $row [expr {[llength $row] / 2}]]
-    if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-        error "$what holds '$value'"
+    if {[llength $values] == 0} {
+        error "$what has no $name"
+    }
+    return $values
+}
+
+# Return the interval of an index that holds a value, with the value's share of it
+proc verilog::interval {index value what} {
+    for {set i 0} {$i < [llength $index] - 1} {incr i} {
+        set low [lindex $index $i]
+        set high [lindex $index $i+1]
+        if {$value >= $low && $value <= $high} {
+            return [list $i [expr {($value - $low) / ($high - $low)}]]
+        }
+    }
+    error "$what has the index $index, which does not hold $value"
+}
+
+# Return a delay table's value at an input slew and a load, interpolated between its points, in ps
+proc verilog::lookup {table slew_ps load_ff what} {
+    set children [lindex $table 3]
+    set slews [numbers $children index_1 $what]
+    set loads [numbers $children index_2 $what]
+    set rows [lmap row [attribute $children values] {lmap value [split $row ,] {string trim $value}}]
+    if {[llength $rows] != [llength $slews]} {
+        error "$what has [llength $rows] rows for [llength $slews] slews"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $loads]} {
+            error "$what has a row of [llength $row] values for [llength $loads] loads"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "$what holds '$value'"
+            }
+        }
+    }
+    lassign [interval $slews [expr {$slew_ps * 1e-3}] $what] i u
+    lassign [interval $loads [expr {$load_ff * 1e-3}] $what] j v
+    set value 0.0
+    foreach {di dj weight} [list 0 0 [expr {(1 - $u) * (1 - $v)}] 0 1 [expr {(1 - $u) * $v}] \
+            1 0 [expr {$u * (1 - $v)}] 1 1 [expr {$u * $v}]] {
+        if {$weight != 0} {
+            set value [expr {$value + $weight * [lindex $rows $i+$di $j+$dj]}]
+        }
     }
     return [format %.3f [expr {$value * 1000.0}]]
 }
 
 # Return the Verilog module of a cell from its Liberty group and its ports
-proc verilog::module {cell group ports} {
+proc verilog::module {cell group ports point} {
     set children [lindex $group 3]
     set text "module $cell ([join [dict keys $ports] {, }]);\n"
     foreach {direction keyword} {in input out output inout inout} {
@@ -132,8 +174,15 @@ proc verilog::module {cell group ports} {
         append text "  assign $name = [string map {! ~} $function];\n"
         foreach timing [groups [lindex $pin 3] timing] {
             set related [attribute [lindex $timing 3] related_pin]
-            set rise [middle [lindex [groups [lindex $timing 3] cell_rise] 0] "$cell $related to $name cell_rise"]
-            set fall [middle [lindex [groups [lindex $timing 3] cell_fall] 0] "$cell $related to $name cell_fall"]
+            set delays {}
+            foreach kind {cell_rise cell_fall} {
+                set table [lindex [groups [lindex $timing 3] $kind] 0]
+                if {$table eq {}} {
+                    error "$cell $related to $name has no $kind"
+                }
+                lappend delays [lookup $table {*}$point "$cell $related to $name $kind"]
+            }
+            lassign $delays rise fall
             lappend paths "    ($related => $name) = ($rise, $fall);"
         }
     }
@@ -142,6 +191,42 @@ proc verilog::module {cell group ports} {
     }
     append text "endmodule\n"
     return $text
+}
+
+# Return the input slew and the load of a cell's specify delays, or nothing for a cell with no arcs
+# The load is the delay row's, its fan-out of the cell's own first input plus the stated capacitance,
+# and the slew is the characteriser's nominal slew.
+proc verilog::specify_point {cell group} {
+    variable build
+    set arcs 0
+    foreach pin [groups [lindex $group 3] pin] {
+        incr arcs [llength [groups [lindex $pin 3] timing]]
+    }
+    if {$arcs == 0} {
+        return {}
+    }
+    if {![info exists ::cells::${cell}::target]} {
+        error "$cell has timing arcs but states no delay row target"
+    }
+    set target [set ::cells::${cell}::target]
+    set path [file join $build char tt $cell.tcl]
+    if {![file readable $path]} {
+        error "no characterisation $path, which states the nominal slew"
+    }
+    namespace eval ::verilog::reading [list source $path]
+    set data [set ::verilog::reading::char]
+    namespace delete ::verilog::reading
+    if {![dict exists $data nominal slew_ps]} {
+        error "$path states no nominal slew"
+    }
+    set first [lindex [dict get $data pairs] 0 0]
+    set pin [lsearch -inline -index 2 [groups [lindex $group 3] pin] $first]
+    set capacitance [attribute [lindex $pin 3] capacitance]
+    if {![string is double -strict $capacitance]} {
+        error "$cell $first has no capacitance in the Liberty"
+    }
+    set load [expr {[dict get $target load_ff] + [dict get $target fanout] * $capacitance * 1e3}]
+    return [list [dict get $data nominal slew_ps] [format %.2f $load]]
 }
 
 # Write the model of each cell
@@ -179,10 +264,18 @@ proc verilog::main {cells} {
         if {$group eq {}} {
             fail "$library has no cell $cell"
         }
-        if {[catch {module $cell $group [set ::cells::${cell}::ports]} module]} {
-            fail $module
+        if {[catch {
+            set point [specify_point $cell $group]
+            set module [module $cell $group [set ::cells::${cell}::ports] $point]
+        } message]} {
+            fail $message
         }
-        dict set texts $cell "// Written by gen/verilog.tcl from $library\n`timescale 1ps / 1fs\n\n$module"
+        set title "// Written by gen/verilog.tcl from $library"
+        if {$point ne {}} {
+            lassign $point slew load
+            append title ", specify delays at $slew ps input slew and $load fF load"
+        }
+        dict set texts $cell "$title\n`timescale 1ps / 1fs\n\n$module"
     }
     file mkdir [file join $build verilog]
     dict for {cell text} $texts {

@@ -28,7 +28,7 @@ library (weft_cml_ss) {
   default_operating_conditions : ss ;
   voltage_map (VCC, 2.375) ;
   voltage_map (VEE, 0) ;
-  lu_table_template (delay_4x4) {
+  lu_table_template (delay_4x5) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
   }
@@ -51,10 +51,10 @@ library (weft_cml_ss) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 1833.1 ;
+    cell_leakage_power : 1833.4 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 1832.8 ;
+      value : 1833.4 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
@@ -70,29 +70,33 @@ library (weft_cml_ss) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.008828 ;
+      capacitance : 0.008993 ;
+      rise_capacitance : 0.009006 ;
+      fall_capacitance : 0.008979 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000801") ;
+          values ("-0.00081") ;
         }
         fall_power (scalar) {
-          values ("-0.000329") ;
+          values ("-0.000734") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.008828 ;
+      capacitance : 0.008994 ;
+      rise_capacitance : 0.009008 ;
+      fall_capacitance : 0.00898 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000801") ;
+          values ("-0.000734") ;
         }
         fall_power (scalar) {
-          values ("-0.000329") ;
+          values ("-0.00081") ;
         }
       }
     }
@@ -111,82 +115,82 @@ library (weft_cml_ss) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_rise (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004401, 0.008209, 0.011953, 0.015794", \
-            "0.004642, 0.008383, 0.012185, 0.015952", \
-            "0.004832, 0.008656, 0.012372, 0.016181", \
-            "0.005295, 0.009645, 0.013553, 0.017294" ) ;
+            "0.004405, 0.008217, 0.011959, 0.015798, 0.028884", \
+            "0.004834, 0.008661, 0.012378, 0.016186, 0.028951", \
+            "0.005103, 0.009195, 0.012957, 0.016662, 0.029297", \
+            "0.005721, 0.010623, 0.015007, 0.019079, 0.031716" ) ;
         }
-        cell_fall (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_fall (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005085, 0.00831, 0.01163, 0.01551", \
-            "0.005476, 0.00904, 0.01231, 0.01566", \
-            "0.005731, 0.00955, 0.01298, 0.01629", \
-            "0.006172, 0.010675, 0.0146, 0.01826" ) ;
+            "0.005303, 0.008523, 0.011913, 0.015825, 0.028848", \
+            "0.006147, 0.009969, 0.0134, 0.016704, 0.028945", \
+            "0.006644, 0.010854, 0.014545, 0.01804, 0.029444", \
+            "0.00764, 0.012666, 0.017141, 0.02125, 0.033676" ) ;
         }
-        rise_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        rise_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.009799, 0.015566, 0.022879, 0.030575", \
-            "0.011509, 0.016768, 0.023578, 0.031003", \
-            "0.013207, 0.018224, 0.024523, 0.031635", \
-            "0.020623, 0.024526, 0.029771, 0.035779" ) ;
+            "0.009833, 0.015586, 0.022887, 0.030578, 0.056827", \
+            "0.013232, 0.018242, 0.024533, 0.031641, 0.057172", \
+            "0.016869, 0.021243, 0.026989, 0.033439, 0.057855", \
+            "0.032167, 0.035273, 0.039365, 0.044244, 0.064353" ) ;
         }
-        fall_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        fall_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.00583, 0.012251, 0.02003, 0.02797", \
-            "0.007674, 0.012403, 0.01972, 0.02734", \
-            "0.009476, 0.013603, 0.01984, 0.0271", \
-            "0.016686, 0.020166, 0.02452, 0.02928" ) ;
+            "0.005836, 0.012438, 0.020252, 0.028223, 0.055403", \
+            "0.009481, 0.013592, 0.020026, 0.027325, 0.05352", \
+            "0.013061, 0.016876, 0.021421, 0.02777, 0.052673", \
+            "0.027721, 0.030473, 0.034162, 0.038441, 0.055742" ) ;
         }
       }
       timing () {
         related_pin : "A_N" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_rise (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004401, 0.008209, 0.011953, 0.015794", \
-            "0.004642, 0.008383, 0.012185, 0.015952", \
-            "0.004832, 0.008656, 0.012372, 0.016181", \
-            "0.005295, 0.009645, 0.013553, 0.017294" ) ;
+            "0.004405, 0.008217, 0.011959, 0.015798, 0.028884", \
+            "0.004834, 0.008661, 0.012378, 0.016186, 0.028951", \
+            "0.005103, 0.009195, 0.012957, 0.016662, 0.029297", \
+            "0.005721, 0.010623, 0.015007, 0.019079, 0.031716" ) ;
         }
-        cell_fall (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_fall (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005085, 0.00831, 0.01163, 0.01551", \
-            "0.005476, 0.00904, 0.01231, 0.01566", \
-            "0.005731, 0.00955, 0.01298, 0.01629", \
-            "0.006172, 0.010675, 0.0146, 0.01826" ) ;
+            "0.005303, 0.008523, 0.011913, 0.015825, 0.028848", \
+            "0.006147, 0.009969, 0.0134, 0.016704, 0.028945", \
+            "0.006644, 0.010854, 0.014545, 0.01804, 0.029444", \
+            "0.00764, 0.012666, 0.017141, 0.02125, 0.033676" ) ;
         }
-        rise_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        rise_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.009799, 0.015566, 0.022879, 0.030575", \
-            "0.011509, 0.016768, 0.023578, 0.031003", \
-            "0.013207, 0.018224, 0.024523, 0.031635", \
-            "0.020623, 0.024526, 0.029771, 0.035779" ) ;
+            "0.009833, 0.015586, 0.022887, 0.030578, 0.056827", \
+            "0.013232, 0.018242, 0.024533, 0.031641, 0.057172", \
+            "0.016869, 0.021243, 0.026989, 0.033439, 0.057855", \
+            "0.032167, 0.035273, 0.039365, 0.044244, 0.064353" ) ;
         }
-        fall_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        fall_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.00583, 0.012251, 0.02003, 0.02797", \
-            "0.007674, 0.012403, 0.01972, 0.02734", \
-            "0.009476, 0.013603, 0.01984, 0.0271", \
-            "0.016686, 0.020166, 0.02452, 0.02928" ) ;
+            "0.005836, 0.012438, 0.020252, 0.028223, 0.055403", \
+            "0.009481, 0.013592, 0.020026, 0.027325, 0.05352", \
+            "0.013061, 0.016876, 0.021421, 0.02777, 0.052673", \
+            "0.027721, 0.030473, 0.034162, 0.038441, 0.055742" ) ;
         }
       }
     }
@@ -199,82 +203,82 @@ library (weft_cml_ss) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_rise (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004224, 0.008047, 0.0118, 0.01565", \
-            "0.004367, 0.008113, 0.01193, 0.01572", \
-            "0.004458, 0.008285, 0.01201, 0.01584", \
-            "0.004521, 0.008873, 0.01279, 0.01654" ) ;
+            "0.004419, 0.008234, 0.011971, 0.015804, 0.028883", \
+            "0.004859, 0.008676, 0.012392, 0.016204, 0.028959", \
+            "0.005135, 0.009214, 0.012971, 0.016676, 0.029313", \
+            "0.005764, 0.010656, 0.015033, 0.0191, 0.031731" ) ;
         }
-        cell_fall (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_fall (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005322, 0.008543, 0.011958, 0.01587", \
-            "0.005818, 0.009385, 0.012647, 0.016082", \
-            "0.006177, 0.009997, 0.013428, 0.016731", \
-            "0.007024, 0.01152, 0.015443, 0.019095" ) ;
+            "0.005332, 0.008548, 0.011954, 0.015874, 0.028907", \
+            "0.006182, 0.010003, 0.013433, 0.016734, 0.028994", \
+            "0.006682, 0.010891, 0.014582, 0.018076, 0.029483", \
+            "0.007682, 0.012706, 0.01718, 0.021289, 0.033716" ) ;
         }
-        rise_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        rise_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.009843, 0.015587, 0.02289, 0.03059", \
-            "0.011497, 0.016798, 0.0236, 0.03102", \
-            "0.013179, 0.018264, 0.02455, 0.03165", \
-            "0.020586, 0.024488, 0.02975, 0.03581" ) ;
+            "0.009918, 0.015618, 0.0229, 0.030582, 0.056812", \
+            "0.013295, 0.018304, 0.02457, 0.031665, 0.057177", \
+            "0.016913, 0.0213, 0.027044, 0.033478, 0.057871", \
+            "0.032178, 0.0353, 0.039401, 0.044289, 0.064402" ) ;
         }
-        fall_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        fall_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005848, 0.012537, 0.020372, 0.028355", \
-            "0.007704, 0.012627, 0.020017, 0.027687", \
-            "0.009506, 0.013613, 0.020102, 0.027424", \
-            "0.016701, 0.02019, 0.024536, 0.029355" ) ;
+            "0.005861, 0.012546, 0.020374, 0.028356, 0.055553", \
+            "0.009514, 0.013626, 0.020108, 0.027427, 0.053652", \
+            "0.013097, 0.016913, 0.021459, 0.027843, 0.052788", \
+            "0.027757, 0.030513, 0.034203, 0.038482, 0.0558" ) ;
         }
       }
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_rise (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004224, 0.008047, 0.0118, 0.01565", \
-            "0.004367, 0.008113, 0.01193, 0.01572", \
-            "0.004458, 0.008285, 0.01201, 0.01584", \
-            "0.004521, 0.008873, 0.01279, 0.01654" ) ;
+            "0.004419, 0.008234, 0.011971, 0.015804, 0.028883", \
+            "0.004859, 0.008676, 0.012392, 0.016204, 0.028959", \
+            "0.005135, 0.009214, 0.012971, 0.016676, 0.029313", \
+            "0.005764, 0.010656, 0.015033, 0.0191, 0.031731" ) ;
         }
-        cell_fall (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        cell_fall (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005322, 0.008543, 0.011958, 0.01587", \
-            "0.005818, 0.009385, 0.012647, 0.016082", \
-            "0.006177, 0.009997, 0.013428, 0.016731", \
-            "0.007024, 0.01152, 0.015443, 0.019095" ) ;
+            "0.005332, 0.008548, 0.011954, 0.015874, 0.028907", \
+            "0.006182, 0.010003, 0.013433, 0.016734, 0.028994", \
+            "0.006682, 0.010891, 0.014582, 0.018076, 0.029483", \
+            "0.007682, 0.012706, 0.01718, 0.021289, 0.033716" ) ;
         }
-        rise_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        rise_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.009843, 0.015587, 0.02289, 0.03059", \
-            "0.011497, 0.016798, 0.0236, 0.03102", \
-            "0.013179, 0.018264, 0.02455, 0.03165", \
-            "0.020586, 0.024488, 0.02975, 0.03581" ) ;
+            "0.009918, 0.015618, 0.0229, 0.030582, 0.056812", \
+            "0.013295, 0.018304, 0.02457, 0.031665, 0.057177", \
+            "0.016913, 0.0213, 0.027044, 0.033478, 0.057871", \
+            "0.032178, 0.0353, 0.039401, 0.044289, 0.064402" ) ;
         }
-        fall_transition (delay_4x4) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05") ;
+        fall_transition (delay_4x5) {
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005848, 0.012537, 0.020372, 0.028355", \
-            "0.007704, 0.012627, 0.020017, 0.027687", \
-            "0.009506, 0.013613, 0.020102, 0.027424", \
-            "0.016701, 0.02019, 0.024536, 0.029355" ) ;
+            "0.005861, 0.012546, 0.020374, 0.028356, 0.055553", \
+            "0.009514, 0.013626, 0.020108, 0.027427, 0.053652", \
+            "0.013097, 0.016913, 0.021459, 0.027843, 0.052788", \
+            "0.027757, 0.030513, 0.034203, 0.038482, 0.0558" ) ;
         }
       }
     }

@@ -51,10 +51,10 @@ library (weft_cml_tt) {
   }
   cell (cml_buf) {
     area : 362.8800 ;
-    cell_leakage_power : 2132.3 ;
+    cell_leakage_power : 2132.7 ;
     leakage_power () {
       when : "A&!A_N" ;
-      value : 2131.9 ;
+      value : 2132.7 ;
     }
     leakage_power () {
       when : "!A&A_N" ;
@@ -70,29 +70,33 @@ library (weft_cml_tt) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.007707 ;
+      capacitance : 0.007742 ;
+      rise_capacitance : 0.007775 ;
+      fall_capacitance : 0.007708 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000912") ;
+          values ("-0.000925") ;
         }
         fall_power (scalar) {
-          values ("-0.000296") ;
+          values ("-0.000845") ;
         }
       }
     }
     pin (A_N) {
       direction : input ;
-      capacitance : 0.007707 ;
+      capacitance : 0.007742 ;
+      rise_capacitance : 0.007776 ;
+      fall_capacitance : 0.007709 ;
       related_power_pin : VCC ;
       related_ground_pin : VEE ;
       internal_power () {
         rise_power (scalar) {
-          values ("-0.000912") ;
+          values ("-0.000845") ;
         }
         fall_power (scalar) {
-          values ("-0.000296") ;
+          values ("-0.000925") ;
         }
       }
     }
@@ -112,40 +116,40 @@ library (weft_cml_tt) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.003566, 0.005185, 0.006892, 0.010358, 0.013838", \
-            "0.003835, 0.005455, 0.007082, 0.01048, 0.013969", \
-            "0.004048, 0.005733, 0.00736, 0.010659, 0.014091", \
-            "0.004611, 0.006599, 0.008423, 0.011832, 0.015134" ) ;
+            "0.003572, 0.0069, 0.010365, 0.013843, 0.025717", \
+            "0.004051, 0.007367, 0.010666, 0.014095, 0.025762", \
+            "0.00437, 0.00793, 0.011226, 0.014533, 0.026048", \
+            "0.005168, 0.009533, 0.013381, 0.016944, 0.028137" ) ;
         }
         cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004146, 0.005684, 0.007156, 0.01009, 0.01357", \
-            "0.004459, 0.006138, 0.007717, 0.01077, 0.01374", \
-            "0.004657, 0.006447, 0.008102, 0.01127, 0.01435", \
-            "0.004945, 0.007044, 0.008957, 0.01247, 0.01577" ) ;
+            "0.004415, 0.007426, 0.010413, 0.013936, 0.025712", \
+            "0.005168, 0.008617, 0.011784, 0.014861, 0.025777", \
+            "0.005623, 0.009382, 0.012718, 0.015923, 0.026278", \
+            "0.006589, 0.01109, 0.015062, 0.018706, 0.029879" ) ;
         }
         rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.008629, 0.010905, 0.013866, 0.020551, 0.027583", \
-            "0.009644, 0.012119, 0.014801, 0.021067, 0.027877", \
-            "0.010873, 0.013121, 0.015897, 0.021775, 0.028329", \
-            "0.016495, 0.018271, 0.020385, 0.025477, 0.031365" ) ;
+            "0.008674, 0.01389, 0.020561, 0.027584, 0.051441", \
+            "0.01091, 0.015914, 0.021788, 0.028336, 0.051702", \
+            "0.013627, 0.017959, 0.023618, 0.029651, 0.052141", \
+            "0.025458, 0.028523, 0.032557, 0.037331, 0.056701" ) ;
         }
         fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005072, 0.007164, 0.010622, 0.01765, 0.02483", \
-            "0.006525, 0.008546, 0.010735, 0.01726, 0.02416", \
-            "0.007927, 0.009871, 0.012022, 0.01729, 0.02385", \
-            "0.013574, 0.015132, 0.016994, 0.02127, 0.02593" ) ;
+            "0.0051, 0.01083, 0.017893, 0.025113, 0.049802", \
+            "0.007947, 0.012035, 0.01748, 0.024093, 0.04797", \
+            "0.010735, 0.014501, 0.018954, 0.024301, 0.047023", \
+            "0.022317, 0.025012, 0.028622, 0.032824, 0.049125" ) ;
         }
       }
       timing () {
@@ -153,40 +157,40 @@ library (weft_cml_tt) {
         timing_sense : negative_unate ;
         timing_type : combinational ;
         cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.003566, 0.005185, 0.006892, 0.010358, 0.013838", \
-            "0.003835, 0.005455, 0.007082, 0.01048, 0.013969", \
-            "0.004048, 0.005733, 0.00736, 0.010659, 0.014091", \
-            "0.004611, 0.006599, 0.008423, 0.011832, 0.015134" ) ;
+            "0.003572, 0.0069, 0.010365, 0.013843, 0.025717", \
+            "0.004051, 0.007367, 0.010666, 0.014095, 0.025762", \
+            "0.00437, 0.00793, 0.011226, 0.014533, 0.026048", \
+            "0.005168, 0.009533, 0.013381, 0.016944, 0.028137" ) ;
         }
         cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004146, 0.005684, 0.007156, 0.01009, 0.01357", \
-            "0.004459, 0.006138, 0.007717, 0.01077, 0.01374", \
-            "0.004657, 0.006447, 0.008102, 0.01127, 0.01435", \
-            "0.004945, 0.007044, 0.008957, 0.01247, 0.01577" ) ;
+            "0.004415, 0.007426, 0.010413, 0.013936, 0.025712", \
+            "0.005168, 0.008617, 0.011784, 0.014861, 0.025777", \
+            "0.005623, 0.009382, 0.012718, 0.015923, 0.026278", \
+            "0.006589, 0.01109, 0.015062, 0.018706, 0.029879" ) ;
         }
         rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.008629, 0.010905, 0.013866, 0.020551, 0.027583", \
-            "0.009644, 0.012119, 0.014801, 0.021067, 0.027877", \
-            "0.010873, 0.013121, 0.015897, 0.021775, 0.028329", \
-            "0.016495, 0.018271, 0.020385, 0.025477, 0.031365" ) ;
+            "0.008674, 0.01389, 0.020561, 0.027584, 0.051441", \
+            "0.01091, 0.015914, 0.021788, 0.028336, 0.051702", \
+            "0.013627, 0.017959, 0.023618, 0.029651, 0.052141", \
+            "0.025458, 0.028523, 0.032557, 0.037331, 0.056701" ) ;
         }
         fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005072, 0.007164, 0.010622, 0.01765, 0.02483", \
-            "0.006525, 0.008546, 0.010735, 0.01726, 0.02416", \
-            "0.007927, 0.009871, 0.012022, 0.01729, 0.02385", \
-            "0.013574, 0.015132, 0.016994, 0.02127, 0.02593" ) ;
+            "0.0051, 0.01083, 0.017893, 0.025113, 0.049802", \
+            "0.007947, 0.012035, 0.01748, 0.024093, 0.04797", \
+            "0.010735, 0.014501, 0.018954, 0.024301, 0.047023", \
+            "0.022317, 0.025012, 0.028622, 0.032824, 0.049125" ) ;
         }
       }
     }
@@ -200,40 +204,40 @@ library (weft_cml_tt) {
         timing_sense : negative_unate ;
         timing_type : combinational ;
         cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.00334, 0.004966, 0.006683, 0.01017, 0.01365", \
-            "0.003486, 0.005108, 0.006741, 0.01016, 0.01367", \
-            "0.003576, 0.005262, 0.006893, 0.01021, 0.01365", \
-            "0.003647, 0.005633, 0.007459, 0.01088, 0.01419" ) ;
+            "0.003585, 0.006912, 0.010379, 0.01385, 0.025717", \
+            "0.004074, 0.007379, 0.010676, 0.014109, 0.02577", \
+            "0.004399, 0.007947, 0.011238, 0.014543, 0.026065", \
+            "0.005207, 0.009563, 0.013404, 0.016963, 0.028149" ) ;
         }
         cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004432, 0.005974, 0.007448, 0.010449, 0.013976", \
-            "0.004872, 0.006555, 0.008136, 0.011187, 0.014193", \
-            "0.005195, 0.006988, 0.008644, 0.011812, 0.014889", \
-            "0.005977, 0.008074, 0.009985, 0.01349, 0.016793" ) ;
+            "0.004444, 0.007455, 0.010448, 0.01398, 0.025766", \
+            "0.005202, 0.008652, 0.011818, 0.014893, 0.02582", \
+            "0.005658, 0.009417, 0.012754, 0.01596, 0.026311", \
+            "0.006627, 0.011127, 0.015097, 0.018742, 0.029918" ) ;
         }
         rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.008619, 0.010935, 0.013887, 0.02057, 0.02759", \
-            "0.009609, 0.01212, 0.014833, 0.02109, 0.02789", \
-            "0.010837, 0.013098, 0.015898, 0.0218, 0.02835", \
-            "0.016469, 0.018235, 0.020344, 0.02544, 0.03138" ) ;
+            "0.008763, 0.013923, 0.020576, 0.027591, 0.051431", \
+            "0.010961, 0.015977, 0.021825, 0.028361, 0.05171", \
+            "0.013659, 0.018004, 0.023675, 0.029691, 0.052157", \
+            "0.02546, 0.028542, 0.032584, 0.037365, 0.056749" ) ;
         }
         fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005112, 0.007341, 0.010908, 0.018, 0.02523", \
-            "0.006568, 0.008588, 0.010901, 0.01757, 0.024526", \
-            "0.00797, 0.009915, 0.01206, 0.017544, 0.024176", \
-            "0.013599, 0.015167, 0.017034, 0.02131, 0.025952" ) ;
+            "0.005133, 0.010918, 0.018001, 0.02523, 0.049938", \
+            "0.007987, 0.012071, 0.017551, 0.024179, 0.048087", \
+            "0.010775, 0.014545, 0.018991, 0.024362, 0.047125", \
+            "0.022353, 0.025053, 0.028667, 0.032871, 0.049167" ) ;
         }
       }
       timing () {
@@ -241,40 +245,40 @@ library (weft_cml_tt) {
         timing_sense : positive_unate ;
         timing_type : combinational ;
         cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.00334, 0.004966, 0.006683, 0.01017, 0.01365", \
-            "0.003486, 0.005108, 0.006741, 0.01016, 0.01367", \
-            "0.003576, 0.005262, 0.006893, 0.01021, 0.01365", \
-            "0.003647, 0.005633, 0.007459, 0.01088, 0.01419" ) ;
+            "0.003585, 0.006912, 0.010379, 0.01385, 0.025717", \
+            "0.004074, 0.007379, 0.010676, 0.014109, 0.02577", \
+            "0.004399, 0.007947, 0.011238, 0.014543, 0.026065", \
+            "0.005207, 0.009563, 0.013404, 0.016963, 0.028149" ) ;
         }
         cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.004432, 0.005974, 0.007448, 0.010449, 0.013976", \
-            "0.004872, 0.006555, 0.008136, 0.011187, 0.014193", \
-            "0.005195, 0.006988, 0.008644, 0.011812, 0.014889", \
-            "0.005977, 0.008074, 0.009985, 0.01349, 0.016793" ) ;
+            "0.004444, 0.007455, 0.010448, 0.01398, 0.025766", \
+            "0.005202, 0.008652, 0.011818, 0.014893, 0.02582", \
+            "0.005658, 0.009417, 0.012754, 0.01596, 0.026311", \
+            "0.006627, 0.011127, 0.015097, 0.018742, 0.029918" ) ;
         }
         rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.008619, 0.010935, 0.013887, 0.02057, 0.02759", \
-            "0.009609, 0.01212, 0.014833, 0.02109, 0.02789", \
-            "0.010837, 0.013098, 0.015898, 0.0218, 0.02835", \
-            "0.016469, 0.018235, 0.020344, 0.02544, 0.03138" ) ;
+            "0.008763, 0.013923, 0.020576, 0.027591, 0.051431", \
+            "0.010961, 0.015977, 0.021825, 0.028361, 0.05171", \
+            "0.013659, 0.018004, 0.023675, 0.029691, 0.052157", \
+            "0.02546, 0.028542, 0.032584, 0.037365, 0.056749" ) ;
         }
         fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.015, 0.02, 0.04") ;
-          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05") ;
+          index_1 ("0.01, 0.02, 0.03, 0.07") ;
+          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
           values ( \
-            "0.005112, 0.007341, 0.010908, 0.018, 0.02523", \
-            "0.006568, 0.008588, 0.010901, 0.01757, 0.024526", \
-            "0.00797, 0.009915, 0.01206, 0.017544, 0.024176", \
-            "0.013599, 0.015167, 0.017034, 0.02131, 0.025952" ) ;
+            "0.005133, 0.010918, 0.018001, 0.02523, 0.049938", \
+            "0.007987, 0.012071, 0.017551, 0.024179, 0.048087", \
+            "0.010775, 0.014545, 0.018991, 0.024362, 0.047125", \
+            "0.022353, 0.025053, 0.028667, 0.032871, 0.049167" ) ;
         }
       }
     }

@@ -87,6 +87,9 @@ def test_missing_corner_writes_no_liberty(built, tmp_path):
         ("two loads", r"loads_ff \{(\S+) (\S+) ", r"loads_ff {"),
         ("missing table", r"\n\s+fall_slew_ps [^\n]*", ""),
         ("missing energy", r"\n\s+energy_fj [^\n]*", ""),
+        ("missing fall energy of A_N", r"(energy_fj \{A \{[^}]*\} A_N \{rise \S+) fall \S+", r"\g<1>"),
+        ("missing rise capacitance", r"\n\s+rise_capacitance_ff [^\n]*", ""),
+        ("garbled fall capacitance", r"(fall_capacitance_ff \{A )(\S+)", r"\g<1>7.1q"),
         ("cut short", r"(?s)table_Y_N.*", "table_Y_N {"),
     ],
 )
@@ -112,24 +115,111 @@ def write_verilog(folder):
     return result
 
 
-def test_specify_delays_are_the_middle_of_the_tt_tables(built, tmp_path):
+def char_tables(text, table):
+    slews = [float(word) for word in re.search(r"slews_ps \{([^}]*)\}", text).group(1).split()]
+    loads = [float(word) for word in re.search(r"loads_ff \{([^}]*)\}", text).group(1).split()]
+    block = re.search(rf"table_{table} \{{(.*?)\n    \}}", text, re.S).group(1)
+    tables = {}
+    for key in ("rise_delay_ps", "fall_delay_ps"):
+        rows = re.findall(r"\{([^{}]*)\}", re.search(rf"{key} \{{(.*)\}}", block).group(1))
+        tables[key] = [[float(word) for word in row.split()] for row in rows]
+    return slews, loads, tables
+
+
+def bilinear(slews, loads, rows, slew, load):
+    i = next(k for k in range(len(slews) - 1) if slews[k] <= slew <= slews[k + 1])
+    j = next(k for k in range(len(loads) - 1) if loads[k] <= load <= loads[k + 1])
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * rows[i][j] + (1 - u) * v * rows[i][j + 1]
+            + u * (1 - v) * rows[i + 1][j] + u * v * rows[i + 1][j + 1])
+
+
+def edit_table_rows(text, edit):
+    """Apply an edit to every table row of a characterisation, and to nothing else."""
+    head, rest = text.split("    table_", 1)
+    tables, tail = rest.split("    capacitance_ff", 1)
+    tables = re.sub(r"\{([\d. ]+)\}", lambda match: "{" + " ".join(edit(match.group(1).split())) + "}", tables)
+    return head + "    table_" + tables + "    capacitance_ff" + tail
+
+
+def specify_against_tables(folder):
+    """Return the stated point, the specify delays of A to Y and the tables' values there and at the middle index."""
+    model = (folder / "build" / "verilog" / "cml_buf.v").read_text()
+    point = re.search(r"specify delays at (\S+) ps input slew and (\S+) fF load$", model.splitlines()[0])
+    assert point, f"the title line states no specify point: {model.splitlines()[0]}"
+    slew, load = float(point.group(1)), float(point.group(2))
+    slews, loads, tables = char_tables((folder / "build" / "char" / "tt" / "cml_buf.tcl").read_text(), "Y")
+    found = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", model)
+    specify = [float(found.group(1)), float(found.group(2))]
+    expected = [bilinear(slews, loads, tables[key], slew, load) for key in ("rise_delay_ps", "fall_delay_ps")]
+    middle = [tables[key][len(slews) // 2][len(loads) // 2] for key in ("rise_delay_ps", "fall_delay_ps")]
+    print(f"point {slew} ps, {load} fF on {slews} by {loads}: specify {specify}, tables {expected}, middle {middle}")
+    return (slew, load), specify, expected, middle
+
+
+def test_specify_delays_are_the_tables_at_the_stated_point(built, tmp_path):
     copy_inputs(built, tmp_path)
     assert write_liberty(tmp_path).returncode == 0
     assert write_verilog(tmp_path).returncode == 0
-    model = (tmp_path / "build" / "verilog" / "cml_buf.v").read_text()
+    (slew, load), specify, expected, middle = specify_against_tables(tmp_path)
+    capacitance = float(re.search(r"pin \(A\) \{\s+direction : input ;\s+capacitance : (\S+) ;",
+                                  (tmp_path / "build" / "lib" / "weft_cml_tt.lib").read_text()).group(1))
+    assert load == pytest.approx(20 + 2 * capacitance * 1000, abs=0.01)
+    assert slew == float(re.search(r"nominal \{slew_ps (\S+)", (built / "char" / "tt" / "cml_buf.tcl").read_text()).group(1))
+    assert specify == pytest.approx(expected, abs=0.0015)
+    assert "assign Y_N = ~A;" in (tmp_path / "build" / "verilog" / "cml_buf.v").read_text()
+
+
+def test_specify_point_holds_on_a_grid_of_another_length(built, tmp_path):
+    # Add a load column, so the middle index moves, and the middle entry is no longer the stated point's value
+    copy_inputs(built, tmp_path)
+    path = tmp_path / "build" / "char" / "tt" / "cml_buf.tcl"
+    text = path.read_text()
+    loads = re.search(r"loads_ff \{([^}]*)\}", text).group(1).split()
+    text = text.replace(f"loads_ff {{{' '.join(loads)}}}", f"loads_ff {{{' '.join(loads)} 400}}", 1)
+    text = edit_table_rows(text, lambda row: row + ["99.000"])
+    path.write_text(text)
+    assert write_liberty(tmp_path).returncode == 0
+    assert write_verilog(tmp_path).returncode == 0
+    _, specify, expected, middle = specify_against_tables(tmp_path)
+    assert specify == pytest.approx(expected, abs=0.0015)
+    assert abs(middle[0] - expected[0]) > 0.01 or abs(middle[1] - expected[1]) > 0.01
+
+
+def test_specify_point_outside_the_index_writes_no_verilog(built, tmp_path):
+    # Drop the loads from 35.4 fF up, so the delay row's load (20 fF and two inputs of about 7.7 fF) lies past the index
+    copy_inputs(built, tmp_path)
+    path = tmp_path / "build" / "char" / "tt" / "cml_buf.tcl"
+    text = path.read_text()
+    loads = re.search(r"loads_ff \{([^}]*)\}", text).group(1).split()
+    keep = [k for k, load in enumerate(loads) if float(load) < 35.4]
+    assert len(keep) >= 3, f"too few loads below 35.4 fF in {loads}"
+    text = text.replace(f"loads_ff {{{' '.join(loads)}}}", f"loads_ff {{{' '.join(loads[k] for k in keep)}}}", 1)
+    text = edit_table_rows(text, lambda row: [row[k] for k in keep])
+    path.write_text(text)
+    assert write_liberty(tmp_path).returncode == 0
+    result = write_verilog(tmp_path)
+    assert result.returncode != 0
+    assert "does not hold" in result.stderr
+    assert not (tmp_path / "build" / "verilog").exists()
+
+
+def test_complementary_pin_carries_the_swapped_energy(built, tmp_path):
+    copy_inputs(built, tmp_path)
+    assert write_liberty(tmp_path).returncode == 0
+    text = (tmp_path / "build" / "lib" / "weft_cml_tt.lib").read_text()
+    energy = {}
+    for pin in ("A", "A_N"):
+        block = re.search(rf"pin \({pin}\) \{{(.*?)\n    \}}", text, re.S).group(1)
+        energy[pin] = [float(value) for value in re.findall(r'_power \(scalar\) \{\s+values \("(\S+)"\)', block)]
+        assert re.search(r"rise_capacitance : \S+ ;", block) and re.search(r"fall_capacitance : \S+ ;", block)
     char = (built / "char" / "tt" / "cml_buf.tcl").read_text()
-    slews = re.search(r"slews_ps \{([^}]*)\}", char).group(1).split()
-    loads = re.search(r"loads_ff \{([^}]*)\}", char).group(1).split()
-    row, column = len(slews) // 2, len(loads) // 2
-    table = re.search(r"table_Y \{(.*?)\n    \}", char, re.S).group(1)
-    expected = []
-    for key in ("rise_delay_ps", "fall_delay_ps"):
-        rows = re.findall(r"\{([^{}]*)\}", re.search(rf"{key} \{{(.*)\}}", table).group(1))
-        expected.append(float(rows[row].split()[column]))
-    found = re.search(r"\(A => Y\) = \(([\d.]+), ([\d.]+)\);", model)
-    print(f"specify {found.group(0)}, tables at slew {slews[row]} ps and load {loads[column]} fF: {expected}")
-    assert [float(found.group(1)), float(found.group(2))] == pytest.approx(expected, abs=0.001)
-    assert "assign Y_N = ~A;" in model
+    rise, fall = (float(value) for value in re.search(r"energy_fj \{A \{rise (\S+) fall (\S+)\}", char).groups())
+    print(f"Liberty energy {energy}, characterised A rise {rise} fJ and fall {fall} fJ")
+    assert energy["A"] == pytest.approx([rise * 1e-3, fall * 1e-3])
+    assert energy["A_N"] == pytest.approx([fall * 1e-3, rise * 1e-3])
+    assert rise != fall
 
 
 @pytest.mark.parametrize("old, new", [("cell (cml_buf)", "cell (cml_nocell)"), ("library (", "library ( (")])

@@ -1,4 +1,4 @@
-// Written by gen/verilog.tcl from build/lib/weft_cml_tt.lib
+// Written by gen/verilog.tcl from build/lib/weft_cml_tt.lib, specify delays at 20 ps input slew and 35.48 fF load
 `timescale 1ps / 1fs
 
 module cml_buf (A, A_N, Y, Y_N, VBN, VCC, VEE);
@@ -8,9 +8,9 @@ module cml_buf (A, A_N, Y, Y_N, VBN, VCC, VEE);
   assign Y = A;
   assign Y_N = ~A;
   specify
-    (A => Y) = (7.360, 8.102);
-    (A_N => Y) = (7.360, 8.102);
-    (A => Y_N) = (6.893, 8.644);
-    (A_N => Y_N) = (6.893, 8.644);
+    (A => Y) = (10.776, 11.882);
+    (A_N => Y) = (10.776, 11.882);
+    (A => Y_N) = (10.786, 11.916);
+    (A_N => Y_N) = (10.786, 11.916);
   endspecify
 endmodule
