@@ -23,7 +23,7 @@ size_file = $(if $(filter $(1),$(FILL_CELLS)),,$(BUILD)/size/$(1).tcl)
 
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
-.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device block rails links $(ALL_CELLS)
+.PHONY: review all cells size schematic netlist layout lef site extract char lib verilog views cell-views check test signoff clean device block rails links points $(ALL_CELLS)
 
 all: cells lib verilog block
 
@@ -95,6 +95,19 @@ $(LIBS) &: gen/liberty.tcl $(CHAR) $(ALL_CELLS:%=$(BUILD)/lef/%.lef) $(ALL_CELLS
 
 $(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(ALL_CELLS:%=gen/cells/%.tcl)
 	tclsh gen/verilog.tcl $(ALL_CELLS)
+
+# points check, every delay and slew table simulated again at its corners and the specify point, one corner a job
+# A failing report is deleted by make, and its lines stay in build/points/CORNER.log.
+POINTS := $(CORNERS:%=$(BUILD)/points/%.rpt)
+
+points: $(POINTS)
+
+$(POINTS): $(BUILD)/points/%.rpt: char/points.tcl $(BUILD)/lib/weft_cml_%.lib $(VERILOG) \
+        $(CELLS:%=$(BUILD)/extracted/%.spice) signoff/weft_cml.toml signoff/weft_cml.limits.toml
+	rm -rf $(BUILD)/run/points_$* && mkdir -p $(BUILD)/points
+	tclsh char/points.tcl $* > $(BUILD)/points/$*.log; \
+	    status=$$?; grep -E '^(worst|points:)' $(BUILD)/points/$*.log; exit $$status
+	test -s $@
 
 # copy the built views over the committed ones
 # The schematics go first, because extraction and characterisation check the layout against them.
@@ -170,6 +183,7 @@ signoff: all
 
 check: all
 	$(MAKE) rails links
+	$(MAKE) points
 	$(MAKE) test
 	$(MAKE) signoff
 
