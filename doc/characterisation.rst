@@ -87,6 +87,39 @@ Points check
 
 char/points.tcl simulates the four corners of every delay and slew table and the specify point again, at tt and ss, with a deck of its own, and fails any entry more than 5 % or 0.5 ps off. It prints every entry that it compared, and ``make points`` runs it in ``make check``. It also runs one chain case, a cml_buf whose legs each drive four cml_buf inputs and 40 fF, against the tables at that load, with the driven pins' rise capacitance on the rising leg and fall capacitance on the falling leg. The chain case is printed and does not gate the check.
 
+The worst error of each kind of table, table less ngspice, is given below at both corners. The figures before this change come from the points check on the tables of commit 4be2b5c, whose Liberty had no rise or fall capacitance, so the pin capacitance stood in for both in a copy, and both corners failed (8 of 80 entries at tt, 4 of 80 at ss). The figures after come from ``make points`` on the working tree of this change, where both corners passed 80 of 80 entries.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - tt before
+     - tt after
+     - ss before
+     - ss after
+   * - cell_rise
+     - -0.998 ps (-21.5 %)
+     - +0.009 ps
+     - -0.812 ps (-15.2 %)
+     - +0.008 ps
+   * - cell_fall
+     - -0.994 ps (-16.7 %)
+     - +0.015 ps
+     - -0.810 ps (-11.6 %)
+     - +0.013 ps
+   * - rise_transition
+     - -0.094 ps
+     - +0.053 ps
+     - -0.033 ps
+     - +0.042 ps
+   * - fall_transition
+     - -0.283 ps
+     - +0.024 ps
+     - -0.252 ps
+     - +0.014 ps
+
+The chain case misses the tables. At tt its load is 71.1 fF on a rising leg and 70.8 fF on a falling one. The rising legs are 1.46 ps (7.1 %) slower than the tables, with slews 2.62 ps (6.4 %) longer. The falling legs are 3.42 ps (21.4 %) faster, with slews 4.24 ps (11.1 %) longer. At ss the rising delay is within 5 % (4.5 %), and the falling delay is 4.24 ps (22.5 %) faster. A CML input is not a linear capacitor, so one capacitance for each edge does not give the delay of a leg that drives real inputs. Timing between weft-cml cells at a fan-out of four must allow for these errors. The chain case stays in the check as a listed miss.
+
 Comparison with signoff
 -----------------------
 

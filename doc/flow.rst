@@ -43,9 +43,14 @@ The whole ``.ci/run`` of commit 1dfed60 was timed on fresh clones on 2026-12-23,
      - by layout
    * - Characterisation at tt and ss (``make char``), Liberty and Verilog
      - 10 min
-     - 67 s (5bfb34e)
+     - 89 s for ``make char`` in the working tree of 7058a72, with each edge its own transient
      - not timed on its own
      - by cell and corner
+   * - Points check at tt and ss (``make points``)
+     - not in the plan's budget
+     - 138 s in the working tree of eacbdd7
+     - not timed on its own
+     - by corner
    * - Layout QA
      - 1 min
      - not built yet
