@@ -3,7 +3,7 @@ Characterisation
 
 char/char.tcl characterises a cell at tt or ss on build/extracted/CELL.spice, the netlist that ``signoff extract`` writes and signoff simulates again. Each run places the cell in the fixture that signoff uses: an extracted cml_bias on VBN, ideal supplies at the corner's VCC, and each input pair driven by an ideal straight ramp between the L1 levels that signoff/weft_cml.toml states, with both legs switching together. The cml_bias of the fixture has a VCC source of its own, in the characteriser and in signoff's fixture, so the supply current of the cell is read alone. The corner's models, VCC and temperature are read from the specification's limits. Every ngspice run has one thread, its own folder under build/run/ and a fixed seed. The grid and the search for bends have a fixed number of points.
 
-Each edge of each table point is its own transient, which starts from the operating point of its start state, with the kit model's self-heating on. An edge that follows another within a few nanoseconds starts from a warmer npn13G2, because the model's thermal time constant (rth times cth) is about 4.9 ns, so no transient holds two edges. The time step is capped at 0.5 ps. On the tt grid of this change, a cap of 0.2 ps moved no delay by more than 0.012 ps and no slew by more than 0.045 ps, at 2.7 times the run time.
+Each edge of each table point is its own transient, which starts from the operating point of its start state, with the kit model's self-heating on. An edge that follows another within a few nanoseconds starts from a warmer npn13G2, because the model's thermal time constant (rth times cth) is about 4.9 ns, so no transient holds two edges. The time step is capped at 0.5 ps. On the tt grid deck of commit 7058a72, a cap of 0.2 ps moved no delay by more than 0.012 ps and no slew by more than 0.045 ps, at 2.7 times the run time.
 
 gen/liberty.tcl writes both corners into build/lib/weft_cml_tt.lib and weft_cml_ss.lib, or neither. gen/verilog.tcl writes build/verilog/CELL.v with the function of each output and a specify delay for each arc. The specify delay is the tt table's value at the nominal slew of 20 ps and the load of the cell's delay row, interpolated between the table's points. For cml_buf that load is 20 fF and two cml_buf inputs, 35.48 fF with the tt input capacitance. The first line of each Verilog file states the point.
 
@@ -41,7 +41,7 @@ A CML gate draws its tail current at all times, so its supply current hardly cha
 cml_buf
 -------
 
-The figures come from ``make char`` on the working tree of this change, on the layout of commit 4be2b5c, for cml_buf as sized at 0.863 mA. Both corners added a slew of 20 ps and a load of 35 fF, so the tables are 4 slews by 5 loads.
+The figures come from ``make char`` in the CI run of commit b5ce063, for cml_buf as sized at 0.863 mA. Both corners added a slew of 20 ps and a load of 35 fF, so the tables are 4 slews by 5 loads.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,7 @@ Points check
 
 char/points.tcl simulates the four corners of every delay and slew table and the specify point again, at tt and ss, with a deck of its own, and fails any entry more than 5 % or 0.5 ps off. It prints every entry that it compared, and ``make points`` runs it in ``make check``. It also runs one chain case, a cml_buf whose legs each drive four cml_buf inputs and 40 fF, against the tables at that load, with the driven pins' rise capacitance on the rising leg and fall capacitance on the falling leg. The chain case is printed and does not gate the check.
 
-The worst error of each kind of table, table less ngspice, is given below at both corners. The figures before this change come from the points check on the tables of commit 4be2b5c, whose Liberty had no rise or fall capacitance, so the pin capacitance stood in for both in a copy, and both corners failed (8 of 80 entries at tt, 4 of 80 at ss). The figures after come from ``make points`` on the working tree of this change, where both corners passed 80 of 80 entries.
+The worst error of each kind of table, table less ngspice, is given below at both corners. The figures before this change come from the points check on the tables of commit 4be2b5c, whose Liberty had no rise or fall capacitance, so the pin capacitance stood in for both in a copy, and both corners failed (8 of 80 entries at tt, 4 of 80 at ss). The figures after come from ``make points`` in the CI run of commit b5ce063, where both corners passed 80 of 80 entries.
 
 .. list-table::
    :header-rows: 1
@@ -128,4 +128,4 @@ signoff's arcs check simulates each delay and slew table again at one grid point
 Run time
 --------
 
-``make char`` runs one cell and corner a job. On the working tree of this change, after ``rm -rf build/char``, it took 89 s on 8 cores with both corners side by side. Each cml_buf run simulates 17 points in its first deck (the 3 by 4 grid, 4 probes and the nominal point, which is a probe) and then the 6 points that the added index values need, two edges each.
+``make char`` runs one cell and corner a job. In the working tree of commit 7058a72, after ``rm -rf build/char``, it took 89 s on 8 cores with both corners side by side. Each cml_buf run simulates 17 points in its first deck (the 3 by 4 grid, 4 probes and the nominal point, which is a probe) and then the 6 points that the added index values need, two edges each.

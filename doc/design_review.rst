@@ -221,12 +221,12 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - Every falling-edge entry of the tables read short, by up to 1.0 ps (22 %), because the characteriser ran the falling edge 0.7 ns to 1.1 ns after the rising one, within the npn13G2 thermal time constant of about 4.9 ns. The default bar of 5 % or 2 ps passed it.
      - medium
      - Each edge of each table point is its own transient from the operating point of its start state. char/points.tcl simulates the four corners and the specify point of every table again, and signoff/weft_cml.toml tightens arc_error_ps to 0.5 ps.
-     - The points check and signoff's arcs check, which passed 42 of 42 items at 0.5 ps, in {RUN}. tests/test_char.py compares Y's fall delay at 30 ps and 20 fF with a second simulation (9.376 ps against 9.382 ps in the tables).
+     - The points check and signoff's arcs check, which passed 42 of 42 items at 0.5 ps, in the CI run of commit b5ce063. tests/test_char.py compares Y's fall delay at 30 ps and 20 fF with a second simulation (9.376 ps against 9.382 ps in the tables).
    * - R12
      - The pending row on signoff's leakage items blamed the tool, but the fixture's cml_bias hung on the cell's own VCC source, which signoff sums.
      - medium
      - The fixture in signoff/weft_cml.toml has a VCC source of its own, as the characteriser's has, and the row is gone from signoff/pending.
-     - signoff's arcs check, whose leakage items passed at both corners (2.133 mW in the Liberty against 2.136 mW in ngspice at tt), in {RUN}.
+     - signoff's arcs check, whose leakage items passed at both corners (2.133 mW in the Liberty against 2.136 mW in ngspice at tt), in the CI run of commit b5ce063.
    * - R13
      - Both fall_power values came from the second edge of the sequence run, and A_N carried A's values where the swapped ones belong.
      - medium
@@ -251,7 +251,7 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - A cml_buf driving four cml_buf inputs and 40 fF on each leg (70.8 fF) read its legs 8 % to 20 % off the tables, whose load index stopped at 50 fF.
      - medium
      - The load index runs to 100 fF, each input of a pair has a rise and a fall capacitance, and the points check runs that chain case against the tables.
-     - The chain case of the points check, in {RUN}. {CHAIN}
+     - The chain case of the points check, in the CI run of commit b5ce063. At tt its rising legs were 1.46 ps (7.1 %) slower than the tables at 71.1 fF and its falling legs 3.42 ps (21.4 %) faster at 70.8 fF, and at ss 4.5 % slower and 22.5 % faster. The case stays in the check as a listed miss, because one capacitance for each edge does not describe a CML input (Characterisation, Points check).
    * - R20
      - A 100 ps VCC ramp from 0 V put 1.913 V across a cml_buf tail, and no document stated the fastest ramp.
      - high
@@ -271,4 +271,4 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - The slew index stopped at 40 ps, short of cml_buf's own rise slew at large loads and of the divider clock's 60 ps.
      - medium
      - The slew index runs to 70 ps, past the slowest output slew of any table (64.4 ps at ss) and every maximum transition.
-     - The points check at the new table corners, in {RUN}.
+     - The points check at the new table corners, in the CI run of commit b5ce063.
