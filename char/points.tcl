@@ -13,7 +13,7 @@ set bar_floor_ps 0.5
 
 # transient
 set ramp_start_ps 100.0
-set step_ps 0.1
+set step_ps 0.25
 set settle_ps 600.0
 set settle_ps_per_ff 8.0
 

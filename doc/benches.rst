@@ -6,12 +6,12 @@ The benches are ngspice benches under benches/, one for each cell, which signoff
 Stimulus
 --------
 
-The cml_buf deck runs one transient of 9 ns, with a 1 ps time step on the ``tran`` line, from the operating point at the corner's VCC, because the bandgap reference needs about 20 ns to settle after a fast power-up (Bias reference, Results). The power-up runs in a second deck, benches/cml_buf_powerup.sp, which benches/powerup.tcl runs after the first: the same cell under test, with its own cml_bias and the load of the delay row, on a supply that ramps from 0 V to the corner's VCC in 100 ns, the fastest ramp that the datasheet allows, for 130 ns with time steps of at most 5 ps. The script takes the models, temperature and parameters from the header of signoff's run deck, so both decks run at the same point, and it fails on any ngspice error. Each input leg is set as an offset below VCC, so that in the power-up deck it follows the supply through power-up as the output of an L1 driver does.
+The cml_buf bench has three decks, each one transient from the operating point at the corner's VCC, because the bandgap reference needs about 20 ns to settle after a fast power-up (Bias reference, Results). signoff runs the first, benches/cml_buf.sp, at every point. It holds the cell under test on its own cml_bias with the load of the delay row, and runs for 9 ns with a 1 ps time step on the ``tran`` line. benches/cml_buf.tcl runs after it and adds the other two decks where a row reads their figures. The power-up deck, benches/cml_buf_powerup.sp, holds the same cell under test, cml_bias and load on a supply that ramps from 0 V to the corner's VCC in 100 ns, the fastest ramp that the datasheet allows, and runs for 130 ns with time steps of at most 5 ps. The chain deck, benches/cml_buf_chains.sp, holds the five delay chains below and runs for 9 ns. The script takes the models, temperature and parameters from the header of signoff's run deck, so every deck runs at the same point, and it fails on any ngspice error. Each input leg is set as an offset below VCC, so that in the power-up deck it follows the supply through power-up as the output of an L1 driver does.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time in the first deck
+   * - Time in benches/cml_buf.sp
      - Time in the power-up deck
      - VCC in the power-up deck
      - A
@@ -37,9 +37,9 @@ The cml_buf deck runs one transient of 9 ns, with a 1 ps time step on the ``tran
      - VCC, then VCC - 0.3 V, toggled every 1 ns
      - the complement of A
 
-Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference. The operating points of the first deck need starting guesses (``.nodeset``) for the internal nodes of each cml_bias, at their values at 27 °C. Without them ngspice ended in gmin stepping in the loop pair of cml_bias and failed at ss and 125 °C. With the power-up copy in the same deck at 0 V, the operating point failed at -40 °C, which is why the power-up has a deck of its own.
+Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference. The operating points of benches/cml_buf.sp and of the chain deck need starting guesses (``.nodeset``) for the internal nodes of each cml_bias, at their values at 27 °C. Without them ngspice ended in gmin stepping in the loop pair of cml_bias and failed at ss and 125 °C. With the power-up copy in the same deck at 0 V, the operating point failed at -40 °C, which is why the power-up has a deck of its own.
 
-The cml_buf deck also holds five delay chains. Each chain has its own ideal input pair, which sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
+The chain deck holds five delay chains. Each chain has its own ideal input pair, which sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ The cml_buf deck also holds five delay chains. Each chain has its own ideal inpu
      - Supply
      - VBN
    * - nominal
-     - VCC, with the cell under test of the stress rows
+     - VCC
      - the cml_bias of the deck
    * - vcc_high, vcc_low
      - VCC + 5 % and VCC - 5 %
@@ -58,6 +58,29 @@ The cml_buf deck also holds five delay chains. Each chain has its own ideal inpu
      - the deck's VBN through a unity VCVS, plus the step that moves a tail current by +10 % or -10 %
 
 The VBN steps are found before the transient on a replica cml_buf whose inputs are held apart. One DC sweep of the replica's step from -100 mV to +100 mV in 1 mV is bisected in 8 steps for each ratio and interpolated, and an operating point then checks that the replica's supply current is within 0.1 % of 1.1 and 0.9 times its value at the nominal VBN. A step that the sweep does not bracket, or that misses its check, stops ngspice with an error, which voids the run. The unity VCVS keeps the load on the deck's cml_bias as it is without these chains.
+
+Decks at each point
+-------------------
+
+benches/cml_buf.tcl reads the rows of the cml_buf bench from signoff/weft_cml.toml and the limits file that it includes. A row with no sweep holds at the corner's own supply and temperature, and a swept row at each combination of its values. The script runs the power-up deck where a row reads ``vce_max_v`` or ``mos_max_v``, and the chain deck where a row reads a delay, skew, mismatch or sensitivity, and prints a line for each deck that it leaves out. A row that reads a figure which no deck gives fails the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Rows
+     - Decks
+   * - tt at 2.5 V and 27 °C
+     - cml_buf_swing, cml_buf_delay, cml_buf_skew, cml_buf_rf_mismatch, cml_buf_supply_sensitivity, cml_buf_bias_sensitivity
+     - benches/cml_buf.sp and the chain deck
+   * - ss at 2.375 V and 125 °C
+     - the rows above, and the rows below
+     - all three
+   * - 2.375 V and 2.625 V at -40 °C and 125 °C, within each corner
+     - cml_buf_vce, cml_buf_mos, cml_buf_swing_extremes
+     - benches/cml_buf.sp and the power-up deck
+
+signoff runs the bench at the corner's own point and at each point of the sweep, 10 runs in all, and the faults check runs it at the 8 points of cml_buf_mos. Before the split, every run held the chains and the power-up deck.
 
 Loads
 -----
@@ -115,7 +138,7 @@ For the stress rows, each cml_buf deck writes the terminal voltages of every npn
    * - ``mos_max_v``
      - ``vgs_DEVICE``, ``vds_DEVICE`` and ``vgd_DEVICE`` of each sg13_lv_nmos
 
-The script fails on a missing file, a header that is not ``time`` and vector names, a vector of no group, a group with no vector, a row with a missing value, a value that is not a finite number, and a file with no time points. tests/test_benches.py checks that both decks write every npn13G2 and sg13_lv_nmos of the committed schematic, across the right terminals. tests/test_powerup.py runs benches/powerup.tcl with a stand-in for ngspice: the largest magnitudes of a small vector file, the deck's header and body, an ngspice error line or exit status, a run deck without its cells, temperature or VCC, a body without a title and a garbled vector file, each of which must fail.
+The script fails on a missing file, a header that is not ``time`` and vector names, a vector of no group, a group with no vector, a row with a missing value, a value that is not a finite number, and a file with no time points. tests/test_benches.py checks that both decks write every npn13G2 and sg13_lv_nmos of the committed schematic, across the right terminals. tests/test_cml_buf_bench.py runs benches/cml_buf.tcl with a stand-in for ngspice and small row files. It checks the decks that run at a corner's own point, at a point of the sweep, at the ss point that is both, at a point that no row reads and for a row limited to another corner, and the largest magnitudes of a small vector file and the deck's header and body. A row that reads an unknown figure, a garbled sweep, an unknown corner or setting, an ngspice error line or exit status, a run deck without its cells, temperature or VCC, a body without a title and a garbled vector file must each fail.
 
 cml_bias bench
 --------------

@@ -112,7 +112,7 @@ Each table entry is its own edge, simulated from the settled state before it wit
 
 ## Benches
 
-The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from an idle input to switching at L1 at the corner's VCC, and a second deck, which benches/powerup.tcl runs after it, takes the same cell through a VCC ramp from 0 V. It prints the swing of each output leg, and, from delay chains in which a cml_buf drives the cell under test under the load of its delay row, the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. Both decks write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. The power-up deck ramps VCC in 100 ns, the fastest ramp allowed. benches/cml_bias.tcl writes and runs the decks of cml_bias with 32 unit tails on VBN: the start-up from VCC ramps of 1 µs and 100 ns, whose tail currents give the tail error, a 5 % VCC step in 100 ps with a cml_buf on the same VBN, which gives the swing through the step, and an AC run with the loop broken at the follower's base, which gives the phase margin. Every transient deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos that it reads from the netlist. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
+The specification benches are ngspice benches under benches/, one for each cell. signoff runs them on the extracted netlists at the tt and ss corners, and the stress and swing rows also at 2.375 V and 2.625 V and at -40 °C and 125 °C. The cml_buf deck takes the cells from an idle input to switching at L1 at the corner's VCC and prints the swing of each output leg. benches/cml_buf.tcl then runs two more decks, each only at the points whose rows read it. The power-up deck takes the same cell through a VCC ramp from 0 V. The chain deck, in which a cml_buf drives the cell under test under the load of its delay row, gives the delay, the crossing skew, the rise/fall mismatch and the delay change for a 5 % VCC step and for a VBN step that moves the tail current by 10 %. The first deck and the power-up deck write the terminal voltages of every npn13G2 and sg13_lv_nmos of the cell under test, from which benches/stress.tcl prints the largest VCE and the largest NMOS voltage. The power-up deck ramps VCC in 100 ns, the fastest ramp allowed. benches/cml_bias.tcl writes and runs the decks of cml_bias with 32 unit tails on VBN: the start-up from VCC ramps of 1 µs and 100 ns, whose tail currents give the tail error, a 5 % VCC step in 100 ps with a cml_buf on the same VBN, which gives the swing through the step, and an AC run with the loop broken at the follower's base, which gives the phase margin. Every transient deck writes the terminal voltages of every npn13G2 and sg13_lv_nmos that it reads from the netlist. The Bias reference note gives the circuit and its figures. To run one bench on the cells that `make` has built:
 
     signoff sim signoff/weft_cml.toml cml_buf
     signoff sim signoff/weft_cml.toml cml_buf --schematic
