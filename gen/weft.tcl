@@ -117,7 +117,11 @@ proc weft::schematic {cell} {
     }
     set ports [set cells::${cell}::ports]
     set devices [cells::${cell}::devices $size]
-    set sch [schematic::sch $cell $ports $devices]
+    set drawing {}
+    if {[info commands ::cells::${cell}::drawing] ne ""} {
+        set drawing [cells::${cell}::drawing $size]
+    }
+    set sch [schematic::sch $cell $ports $devices $drawing]
     set sym [schematic::sym $cell $ports]
     set folder [file join $build sch]
     write_file [file join $folder $cell.sym] $sym

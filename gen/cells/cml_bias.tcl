@@ -74,3 +74,67 @@ proc cells::cml_bias::devices {size} {
     lappend devices [list RX rppd {P X M C2 B VEE} $r(latch)]
     return $devices
 }
+
+# Return the drawing of cml_bias: the core on the left, the loop, follower and output on the right
+# The N devices of Q1 stand side by side, so the columns right of them follow the ratio.
+proc cells::cml_bias::drawing {size} {
+    set n [dict get $size ratio]
+    set step 0.75
+    set middle [expr {2 + $step * ($n - 1) / 2.0}]
+    set loop [expr {3.5 + $step * $n}]
+
+    # core: diode and R_ref, Q2 under its load, Q1 under its load, R1 and the master below
+    set place [list \
+        QD    {0 0} \
+        RREF  {0 2} \
+        QDUM1 {-1 2} \
+        QS2   {1 0} \
+        RC2   {1 1} \
+        Q2    {1 2} \
+        Q1_*  [list 2 2 step $step] \
+        QS1   [list $middle 0] \
+        RC1   [list $middle 1] \
+        R1    [list $middle 3] \
+        MM    {1 4} \
+        QDUM2 [list [expr {2.25 + $step * $n}] 2]]
+
+    # loop pair and tail, follower and bleed, output and start-up, latch guard
+    lappend place \
+        RL1 [list $loop 0] \
+        QL1 [list $loop 2] \
+        QL2 [list [expr {$loop + 2}] 2 flip] \
+        MT  [list [expr {$loop + 1}] 3] \
+        QF  [list [expr {$loop + 3}] 2] \
+        RF  [list [expr {$loop + 3}] 3] \
+        RB  [list [expr {$loop + 4}] 2] \
+        RV  [list [expr {$loop + 4}] 3] \
+        MV  [list [expr {$loop + 5}] 4] \
+        QX  [list [expr {$loop + 6}] 2] \
+        RX  [list [expr {$loop + 6}] 3] \
+        QST [list [expr {$loop + 7}] 2]
+
+    # wire groups, each named by one label where its net leaves the branch
+    set wires {
+        VCC {
+            {devices QD trunk {row -0.25} label up}
+            {devices QS1 trunk {row -0.25} label up}
+            {devices QS2 trunk {row -0.25} label up}
+        }
+        VEE {
+            {devices MM label down}
+            {devices MT label down}
+            {devices MV label down}
+        }
+        B {
+            {devices {QD RREF Q2 Q1_*} trunk {row 1.625} label left}
+            {devices QL2} {devices QF} {devices QX} {devices QST}
+        }
+        C1 {{devices {RC1 Q1_*} trunk {row 1.375} label right} {devices QL1}}
+        C2 {{devices {RC2 Q2} label right} {devices QL2} {devices RX}}
+        D {{devices {Q2 R1 RREF MM} trunk {row 3.5} label left} {devices QST}}
+        O1 {{devices {RL1 QL1 QF RB QX} trunk {row 1}}}
+        F {{devices {QF RF RB RV} trunk {row 2.5}}}
+        VBN {{devices {RV MV QST} trunk {row 3.625} label right}}
+    }
+    return [dict create place $place wires $wires]
+}

@@ -37,3 +37,22 @@ proc cells::cml_buf::devices {size} {
     lappend devices [list MT sg13_lv_nmos {D T G VBN S VEE B VEE} $tail]
     return $devices
 }
+
+# Return the drawing of cml_buf: loads over the pair, the drop resistor and the tail below
+proc cells::cml_buf::drawing {size} {
+    return {
+        place {
+            RL1 {0 0}
+            RL2 {2 0}
+            Q1  {0 1}
+            Q2  {2 1 flip}
+            RD  {1 2}
+            MT  {1 3}
+        }
+        wires {
+            Y_N {{devices {RL1 Q1} label left}}
+            Y   {{devices {RL2 Q2} label right}}
+            VEE {{devices MT label down}}
+        }
+    }
+}

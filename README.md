@@ -81,6 +81,10 @@ The flow for one cell is:
 7. `tclsh char/char.tcl CELL CORNER` characterises that netlist at tt or ss and writes build/char/CORNER/CELL.tcl.
 8. `tclsh gen/liberty.tcl CELL ...` writes build/lib/weft_cml_tt.lib and weft_cml_ss.lib, and `tclsh gen/verilog.tcl CELL ...` writes build/verilog/CELL.v with specify delays from the tt Liberty.
 
+The schematic is drawn as a designer reads it. The ports stand in a column on the left, the load resistors at the top, each differential pair below its loads with its right-hand transistor mirrored so that both emitters meet in the middle, the drop resistor and the tail below the pair, and the bias devices at the bottom. Wires join the devices of one branch. A net label stands only where a net leaves its branch, on a port, and on each VCC, VEE and VBN pin that the drawing does not wire, and every internal net is named once on its wire, so that the netlist keeps the names of the topology. The column, row and mirroring of each device and the wire groups of each net come from the `drawing` procedure in gen/cells/CELL.tcl. The generator refuses a drawing in which two symbols overlap, a wire runs over a pin, or the wires and labels join other pins than the topology does. To open a cell in xschem with the kit's symbols, set the kit as well, because the kit's xschemrc reads PDK:
+
+    PDK=ihp-sg13g2 xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc cells/cml_buf/cml_buf.sch
+
 ## Sizing
 
 A gate is sized for its load and delay target. The generator tries tail currents from 0.30 mA to 3.00 mA in steps of 0.05 mA, derives the load and drop resistors, Nx and the tail NMOS from each, and keeps the lowest current whose modelled delay meets the target at both tt and ss. cml_buf takes the load and target of its specification row by default, and you can size it for another with
