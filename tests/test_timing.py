@@ -8,7 +8,7 @@ import pytest
 from conftest import ROOT
 
 SCRIPT = ROOT / "benches" / "timing.tcl"
-DECK = ROOT / "benches" / "cml_buf.sp"
+DECK = ROOT / "benches" / "cml_buf_chains.sp"
 CHAINS = ["nominal", "vcc_high", "vcc_low", "vbn_high", "vbn_low"]
 NAMES = ["y_nominal", "y_n_nominal"] + [f"{kind}_{chain}" for chain in CHAINS for kind in ("in", "out")]
 PS = 1e-12
@@ -281,5 +281,5 @@ def test_time_going_back_fails(tmp_path):
 
 def test_bench_writes_the_vectors_the_script_reads():
     written = re.search(r"^wrdata\s+timing\.dat\s+(.+)$", DECK.read_text(), re.M).group(1).split()
-    print(f"cml_buf.sp writes {' '.join(written)}")
+    print(f"cml_buf_chains.sp writes {' '.join(written)}")
     assert sorted(written) == sorted(NAMES)
