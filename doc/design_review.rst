@@ -186,7 +186,7 @@ This review routed the first cells and read their views. Figures in the failing 
 Review of the second landing and of the changed plan
 ----------------------------------------------------
 
-These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. The cases that bear on cml_bias and on the routed block are in this table so far. The cases R15, R16, R23 and R25 stand in the plan and are not in this table yet.
+These reviews ran the landed cells of commit c48d445 under conditions that the benches did not use, and read the changed plan. Figures in the failing cases are the reviews' own, as they record them. Figures in the last column name the run that made them. The cases that bear on cml_bias and on the routed block are in this table so far. The case R23 stands in the plan and is not in this table yet, because cml_term is not built.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,16 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - low
      - The specify delay is the tt table's value at the nominal slew of 20 ps and the load of the cell's delay row, interpolated, and the first line of the Verilog file states the point.
      - tests/test_liberty.py on the built grid and on a grid with a load added, where the middle entry differs, and with a load index that stops short of the point, which fails.
+   * - R15
+     - ``.ci/run`` on a clean clone took 18 min 41 s on 8 cores and 50 min 6 s pinned to 2, with two cells. The cml_buf bench ran its five delay chains, its replica and its power-up deck at all ten points, though only the corner points judge timing and only the swept points judge stress.
+     - low
+     - benches/cml_buf.tcl runs the chain deck only where a timing row reads it and the power-up deck only where a stress row reads it, from the rows' own sweeps, and the chains end at 7 ns.
+     - The 2-core CI time in the flow note, {CI2}. Every cml_buf row's figure against that of the CI run of commit b5ce063 is in Flow and CI time, Bench cost.
+   * - R16
+     - The committed schematics were one row of symbols joined by labels alone.
+     - low
+     - gen/schematic.tcl draws each cell from a drawing procedure in its topology file: ports on the left, loads at the top, pairs mirrored, tails and bias below, wires within a branch and labels where a net leaves it.
+     - tests/test_schematic.py (a shared branch net gets a wire and one label, overlapping symbols and an unknown device kind are refused, and the committed cml_buf and cml_bias have wires on their branch nets, no overlapping symbols and a netlist equal to their topology). The xschem netlists of both cells are byte-identical to those of the previous schematics, and signoff's lvs and rebuilt checks pass, {CI2}.
    * - R17
      - A 125 mV VCC step in 100 ps moved the mean tail by up to 34 % for 6 ns to 8 ns, and a cml_buf on that VBN fell to 209.0 mV of swing for 2.10 ns, because the compensation device MC tied the loop's output to VCC.
      - medium
@@ -272,3 +282,8 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - medium
      - The slew index runs to 70 ps, past the slowest output slew of any table (64.4 ps at ss) and every maximum transition.
      - The points check at the new table corners, in the CI run of commit b5ce063.
+   * - R25
+     - The CI budget added up to 60 minutes on 8 cores, so the planned library would take about 140 minutes on 2.
+     - medium
+     - The budget is written for 2 cores: 20 minutes for today's cells and about 4 minutes for each later cell.
+     - Flow and CI time gives the time of every step on 8 and on 2 cores and the cost of each check for each cell, {CI2}.
