@@ -85,7 +85,7 @@ The single-ended delays differ from the differential delay of the cml_buf_delay 
 Points check
 ------------
 
-char/points.tcl simulates the four corners of every delay and slew table and the specify point again, at tt and ss, with a deck of its own, and fails any entry more than 5 % or 0.5 ps off. It prints every entry that it compared, and ``make points`` runs it in ``make check``. It also runs one chain case, a cml_buf whose legs each drive four cml_buf inputs and 40 fF, against the tables at that load, with the driven pins' rise capacitance on the rising leg and fall capacitance on the falling leg. The chain case is printed and does not gate the check.
+char/points.tcl simulates the four corners of every delay and slew table and the specify point again, at tt and ss, with a deck of its own, and fails any entry more than 5 % or 0.5 ps off. It prints every entry that it compared, and ``make points`` runs it in ``make check``. It also runs one chain case, a cml_buf whose legs each drive four cml_buf inputs and 40 fF, against the tables at that load, with the driven pins' rise capacitance on the rising leg and fall capacitance on the falling leg. The chain case is printed and does not gate the check. Each transient of the check takes time steps of at most 0.25 ps. Against steps of 0.1 ps, the worst entry of each kind of table moved by at most 0.013 ps in ``make points`` on the working tree of commit c355b0c.
 
 The worst error of each kind of table, table less ngspice, is given below at both corners. The figures before this change come from the points check on the tables of commit 4be2b5c, whose Liberty had no rise or fall capacitance, so the pin capacitance stood in for both in a copy, and both corners failed (8 of 80 entries at tt, 4 of 80 at ss). The figures after come from ``make points`` in the CI run of commit b5ce063, where both corners passed 80 of 80 entries.
 

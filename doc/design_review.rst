@@ -241,12 +241,12 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - ``.ci/run`` on a clean clone took 18 min 41 s on 8 cores and 50 min 6 s pinned to 2, with two cells. The cml_buf bench ran its five delay chains, its replica and its power-up deck at all ten points, though only the corner points judge timing and only the swept points judge stress.
      - low
      - benches/cml_buf.tcl runs the chain deck only where a timing row reads it and the power-up deck only where a stress row reads it, from the rows' own sweeps, and the chains end at 7 ns.
-     - The 2-core CI time in the flow note, {CI2}. Every cml_buf row's figure against that of the CI run of commit b5ce063 is in Flow and CI time, Bench cost.
+     - The 2-core CI time in the flow note, in the CI run of commit 6ac76e0 (18 min 8 s on 2 cores, 10 min 24 s on 8). Every cml_buf row's figure against that of the CI run of commit b5ce063 is in Flow and CI time, Bench cost.
    * - R16
      - The committed schematics were one row of symbols joined by labels alone.
      - low
      - gen/schematic.tcl draws each cell from a drawing procedure in its topology file: ports on the left, loads at the top, pairs mirrored, tails and bias below, wires within a branch and labels where a net leaves it.
-     - tests/test_schematic.py (a shared branch net gets a wire and one label, overlapping symbols and an unknown device kind are refused, and the committed cml_buf and cml_bias have wires on their branch nets, no overlapping symbols and a netlist equal to their topology). The xschem netlists of both cells are byte-identical to those of the previous schematics, and signoff's lvs and rebuilt checks pass, {CI2}.
+     - tests/test_schematic.py (a shared branch net gets a wire and one label, overlapping symbols and an unknown device kind are refused, and the committed cml_buf and cml_bias have wires on their branch nets, no overlapping symbols and a netlist equal to their topology). The xschem netlists of both cells are byte-identical to those of the previous schematics, and signoff's lvs and rebuilt checks pass, in the CI run of commit 6ac76e0 (18 min 8 s on 2 cores, 10 min 24 s on 8).
    * - R17
      - A 125 mV VCC step in 100 ps moved the mean tail by up to 34 % for 6 ns to 8 ns, and a cml_buf on that VBN fell to 209.0 mV of swing for 2.10 ns, because the compensation device MC tied the loop's output to VCC.
      - medium
@@ -286,4 +286,4 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - The CI budget added up to 60 minutes on 8 cores, so the planned library would take about 140 minutes on 2.
      - medium
      - The budget is written for 2 cores: 20 minutes for today's cells and about 4 minutes for each later cell.
-     - Flow and CI time gives the time of every step on 8 and on 2 cores and the cost of each check for each cell, {CI2}.
+     - Flow and CI time gives the time of every step on 8 and on 2 cores and the cost of each check for each cell, in the CI run of commit 6ac76e0 (18 min 8 s on 2 cores, 10 min 24 s on 8).

@@ -1,83 +1,157 @@
 Flow and CI time
 ================
 
-CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the flow's tools are on the path, and runs ``make check``, which builds every listed cell, runs the pytest tests and then runs ``signoff run signoff/weft_cml.toml`` whole. It prints signoff/pending however the run ends, and it fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR.
+CI runs ``bash .ci/run`` on a fresh clone. It installs pytest, checks that the flow's tools are on the path, and runs ``make check``, which builds every listed cell, checks the routed block's rails and links and the timing tables at their corners, runs the pytest tests and then runs ``signoff run signoff/weft_cml.toml`` whole. It prints signoff/pending however the run ends, and it fails when signoff ends in SIGNOFF FAIL or SIGNOFF ERROR.
+
+Budget
+------
+
+CI must end within 60 minutes on a machine with 2 cores. The cells of today (cml_bias, cml_buf and the four fill cells) are allowed 20 minutes there, and each cell still to come about 4 minutes, for its bench, characterisation and signoff checks together.
 
 Measured time
 -------------
 
-The whole ``.ci/run`` of commit 1dfed60 was timed on fresh clones on 2026-12-23, with CI=true and an empty HOME, on a machine with 8 cores, once on all of them and once pinned to two with ``taskset -c 0,1 bash .ci/run``. Both ended in SIGNOFF OPEN with 371 tests passed. The earlier steps were timed on their own on older clones, as the table names, on 8 cores. The install time is that of commit 0a56d30, where pytest was installed by itself. Steps that the plan budgets and that are not built yet have no measured time.
+The whole ``.ci/run`` of commit 6ac76e0 was timed on fresh clones on 2026-12-23, with CI=true and an empty HOME, on a machine with 8 cores, once pinned to two with ``taskset -c 0,1 bash .ci/run`` and once on all of them. Both ended in SIGNOFF OPEN with 454 tests passed. The steps were timed on their own in a second fresh clone of the same commit, running ``make`` on each step in turn, once pinned to two other cores (2 and 3, while the 2-core CI run held cores 0 and 1) and once on all 8 cores with nothing else running. ``make char`` and ``make points`` run two jobs, one for each corner, so more cores do not shorten them.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - Budget
      - 8 cores
      - 2 cores
      - Parallel
-   * - Install packages (pytest)
-     - 2 min
-     - 1.2 s (0a56d30)
-     - not timed on its own
-     - no
    * - Device table, tt and ss (``make device``)
-     - 2 min
-     - 5.2 s (d488cff)
-     - not timed on its own
+     - 7.6 s
+     - 7.5 s
      - by corner
-   * - Size, schematic, netlist, layout and LEF of cml_bias, cml_buf and the four fill cells (``make cells``)
-     - 3 min
-     - 0.8 s (d488cff)
-     - not timed on its own
+   * - Size, schematic, netlist, layout and LEF of every cell (``make cells``)
+     - 1.7 s
+     - 1.9 s
      - by cell
    * - ``signoff extract`` of every cell (``make extract``)
-     - 1 min
-     - 1.1 s (d488cff)
-     - not timed on its own
+     - 1.6 s
+     - 1.2 s
      - by cell
-   * - Follower fit and pick check
-     - 6 min
-     - not built yet
-     - not built yet
-     - by layout
-   * - Characterisation at tt and ss (``make char``), Liberty and Verilog
-     - 10 min
-     - 89 s for ``make char`` in the working tree of 7058a72, with each edge its own transient
-     - not timed on its own
+   * - Characterisation at tt and ss (``make char``)
+     - 110.1 s
+     - 113.5 s
      - by cell and corner
-   * - Points check at tt and ss (``make points``)
-     - not in the plan's budget
-     - 138 s in the working tree of eacbdd7
-     - not timed on its own
-     - by corner
-   * - Layout QA
-     - 1 min
-     - not built yet
-     - not built yet
-     - by cell
-   * - Block place, route and GDS (``make block``), rail and link checks (``make rails links``)
-     - 5 min
-     - 1.9 s for ``make block`` in the working tree of 1b0e697, with the cells abutted and filled
-     - not timed on its own
+   * - Liberty and Verilog (``make lib verilog``)
+     - under 0.1 s
+     - under 0.1 s
      - no
-   * - pytest
-     - 2 min
-     - 92 s (1dfed60)
-     - 90 s (1dfed60)
-     - by test file
+   * - Block place, route and GDS (``make block``)
+     - 2.2 s
+     - 2.0 s
+     - no
+   * - Rail and link checks (``make rails links``)
+     - 0.2 s
+     - 0.2 s
+     - no
+   * - Points check at tt and ss (``make points``)
+     - 70.0 s
+     - 57.7 s
+     - by corner
+   * - pytest (``make test``)
+     - 112.6 s
+     - 94.6 s
+     - no
    * - ``signoff run``, whole
-     - 24 min
-     - not timed on its own
-     - not timed on its own
+     - 376.2 s
+     - 822.9 s
      - signoff's own
-   * - Total
-     - 60 min
-     - 10 min 53 s (1dfed60)
-     - 24 min 45 s (1dfed60)
+   * - Whole ``.ci/run``
+     - 10 min 24 s
+     - 18 min 8 s
      -
 
-In the whole signoff run of commit 1dfed60 the spec check took 274 s on 8 cores and 767 s on 2, the faults check 163 s and 501 s, logic 152 s and 495 s, arcs 123 s and 132 s, abutment 124 s and 156 s, routed 70 s and 195 s, and drc 6 s and 110 s. The abutment check now lays the four fill cells beside every cell in every flip (78 junctions), and its own time is longer when it shares the cores with spec, logic and arcs; it took 31 s in the 8-core run of commit 1b0e697. On 8 cores spec, logic and arcs run side by side. The spec check runs the cml_bias bench at the eight points of the sweep, each with four decks and 32 unit tails, about 20 s a point on one core, and the cml_buf bench, whose runs solve their operating point at full VCC with three bandgap references and then the power-up deck, about 3 minutes a run at 125 °C. signoff runs the cml_buf bench 10 times, at each corner the four points of the supply and temperature sweep and the corner's own point. The faults check builds the patched cells with ``make cell-views && make cells`` and runs the cml_buf bench at the eight points of cml_buf_mos. On 2 cores the run takes 2.3 times as long as on 8, within the 60 minutes, and past the 20 minutes that the plan asks of today's cells. The benches were not made cheaper here.
+The signoff checks of the 2-core CI run took the times below. The checks run side by side, so their times add up to more than the whole run. The 8-core figures come from the 8-core CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - 8 cores
+     - 2 cores
+     - Cells that it simulates
+   * - spec
+     - 202 s
+     - 575 s
+     - the cml_buf bench at 10 points, the cml_bias bench at 8
+   * - logic
+     - 91 s
+     - 308 s
+     - cml_buf
+   * - faults
+     - 159 s
+     - 234 s
+     - one fault of cml_buf, at the 8 points of cml_buf_mos
+   * - routed
+     - 8 s
+     - 76 s
+     - the chain block
+   * - drc
+     - 8 s
+     - 69 s
+     - every cell
+   * - arcs
+     - 28 s
+     - 60 s
+     - cml_buf
+   * - abutment
+     - 29 s
+     - 39 s
+     - every cell beside every other, 78 junctions
+   * - lock, lvs, pex, lef, original, liberty, rebuilt
+     - under 3 s each
+     - under 3 s each
+     -
+
+Cost of a cell
+--------------
+
+On 2 cores the cml_buf bench ran 1035 s and the cml_bias bench 457 s, summed over their runs, which signoff runs side by side. Of the 575 s of spec, cml_buf therefore takes about 400 s and cml_bias about 175 s. With logic (308 s), faults (234 s), arcs (60 s), its characterisation (about 113 s) and the points check (58 s), the work on cml_buf adds up to about 19.5 minutes on 2 cores, part of it side by side within the 18 min 8 s of the run. That is far more than the allowance of about 4 minutes for a later cell. logic and arcs are signoff's own runs of the cell in its cml_bias fixture, and the fault reruns the stress rows. A later gate with a bench and checks like cml_buf's would take about as long, so the allowance does not hold for such a cell yet.
+
+Bench cost
+----------
+
+benches/cml_buf.tcl runs the chain deck only at the points whose rows read a delay, skew, mismatch or sensitivity, and the power-up deck only where a stress row reads it. The chains end at 7 ns in place of 9 ns, which gave the same timing figures to 0.0001 ps in a tt run of the chain deck with each end time, on the extracted cells of commit 8fb7fb0. On 2 cores, the spec check took 767 s and the faults check 501 s in the CI run of commit 1dfed60, and 575 s and 234 s in that of commit 6ac76e0. Every cml_buf row's figure, the worst over its points, is given below for the CI run of commit b5ce063, before the split, and of commit 6ac76e0, after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - b5ce063
+     - 6ac76e0
+   * - cml_buf_vce
+     - 1.04398 V
+     - 1.04397 V
+   * - cml_buf_mos
+     - 1.28527 V
+     - 1.28527 V
+   * - cml_buf_swing
+     - 292.764 mV
+     - 292.64 mV
+   * - cml_buf_swing_extremes
+     - 286.614 mV
+     - 286.575 mV
+   * - cml_buf_delay
+     - 14.6162 ps
+     - 14.6142 ps
+   * - cml_buf_skew
+     - 0.3003 ps
+     - 0.2924 ps
+   * - cml_buf_rf_mismatch
+     - 0.0706 ps
+     - 0.066 ps
+   * - cml_buf_supply_sensitivity
+     - 0.0783 ps
+     - 0.0803 ps
+   * - cml_buf_bias_sensitivity
+     - 0.2057 ps
+     - 0.2052 ps
+
+The cml_bias rows (vce 1.48315 V, mos 1.39662 V, tail 11.746 %, loop 78.17°, step swing 275.31 mV) are the same in both runs. The cml_buf figures moved by less than the 1 ps time step moves them. The swing now comes from a cell under test whose VBN carries 3 tails in place of 8, and the delay from a nominal chain that no longer shares its VBN with that cell. A 0.2 ps time step in place of 1 ps moved the delay by 0.01 ps (Specification benches, Measurements).
 
 Rebuilt views
 -------------
