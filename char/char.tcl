@@ -185,6 +185,11 @@ proc ramp {from to start duration} {
         [expr {($start + $duration) * 1e-12}] $to $to]
 }
 
+# Return the length of an edge's run after the ramp starts, in ps, for its input slew and load
+proc settle_ps {slew load} {
+    return [expr {$slew / 0.6 + 600.0 + 8.0 * $load}]
+}
+
 # Characterise every point of a list, each edge its own transient from the operating point of its start state
 # An edge run shortly after another starts from a warmer npn13G2, whose self-heating settles over
 # about 4.9 ns, so no transient holds two edges.
@@ -202,14 +207,12 @@ proc run_points {name settings cell description levels points} {
     lappend lines "Va $a 0 pwl(0 $in_low 1 $in_low)" "Van $a_n 0 pwl(0 $in_high 1 $in_high)"
     lappend lines "xdut [string tolower [dict get $description ports]] $cell" "Cy $y 0 1f" "Cyn $y_n 0 1f"
     lappend lines ".control" "set num_threads=1"
-
-    # Cap the time step at 0.5 ps, which ngspice would otherwise hold at the 0.2 ps print step
     set start 100.0
     set index 0
     foreach point $points {
         lassign $point slew load
         set duration [expr {$slew / 0.6}]
-        set settle [expr {$duration + 600.0 + 8.0 * $load}]
+        set settle [settle_ps $slew $load]
         set t0 [format %.6g [expr {$start * 1e-12}]]
         set t1 [format %.6g [expr {($start + $settle) * 1e-12}]]
         set settled [format %.6g [expr {($start + $settle - 1.0) * 1e-12}]]
@@ -217,6 +220,8 @@ proc run_points {name settings cell description levels points} {
         foreach {edge from to} [list rise $in_low $in_high fall $in_high $in_low] {
             lappend lines "alter @va\[pwl\] = \[ [ramp $from $to $start $duration] \]"
             lappend lines "alter @van\[pwl\] = \[ [ramp $to $from $start $duration] \]"
+
+            # Cap the time step at 0.5 ps, which ngspice would otherwise hold at the 0.2 ps print step
             lappend lines "tran 0.2p $t1 0 0.5p"
             lappend lines "meas tran t_in when v($a)=$in_mid cross=1 from=$t0 to=$t1"
 
@@ -271,7 +276,7 @@ proc run_points {name settings cell description levels points} {
             q_vcc i0_vcc i1_vcc bias
         lassign [lindex $points $index] slew load
         set t0 [expr {$start * 1e-12}]
-        set t1 [expr {($start + $slew / 0.6 + 600.0 + 8.0 * $load) * 1e-12}]
+        set t1 [expr {($start + [settle_ps $slew $load]) * 1e-12}]
         set before [expr {$t_in - $t0}]
         set after [expr {$t1 - $t_in}]
         set result [dict create \
