@@ -39,7 +39,7 @@ The cml_buf bench has three decks, each one transient from the operating point a
 
 Every input edge takes 20 ps. The first phase holds both legs high, as from a driver whose tail has no current yet. The idle phase holds both legs at mid-swing, as from a driver with no input difference. The operating points of benches/cml_buf.sp and of the chain deck need starting guesses (``.nodeset``) for the internal nodes of each cml_bias, at their values at 27 °C. Without them ngspice ended in gmin stepping in the loop pair of cml_bias and failed at ss and 125 °C. With the power-up copy in the same deck at 0 V, the operating point failed at -40 °C, which is why the power-up has a deck of its own.
 
-The chain deck holds five delay chains. Each chain has its own ideal input pair, which sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row.
+The chain deck holds five delay chains. Each chain has its own ideal input pair, which sits low from 2 ns, and switches at L1 at 4 ns and 6 ns with 20 ps edges. It drives a cml_buf, which in turn drives the chain's cell under test, one more cml_buf and 20 fF on each leg, so that the cell under test sees the edge of a cml_buf under the load of its own delay row. The delay, skew and rise/fall mismatch rows are met on single edges 2 ns apart. No toggle rate is stated for cml_buf yet, and with a continuous 20 Gb/s clock pattern in its delay-row load its skew fails the 2 ps row at ss.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +187,7 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - at most 1.65 V
      - 1.274 V
      - 1.285 V
-     - ss, 2.625 V, 125 °C, in the power-up deck
+     - ss, 2.625 V, 125 °C, in the power-up deck, with three cml_buf and no unit tails on VBN
    * - cml_bias_vce
      - at most 1.6 V
      - 1.482 V
@@ -249,7 +249,7 @@ The figures below come from the whole signoff run of ``.ci/run`` on a fresh clon
      - 0.21 ps
      - ss (2.375 V, 125 °C)
 
-In the measured deck, which starts from the operating point, the largest NMOS voltage of cml_buf is 1.05 V (tt, 2.625 V, 125 °C). The power-up deck now ramps VCC in 100 ns in place of 2 ns, and its largest NMOS voltage fell from 1.413 V (CI run of commit 1d0d2dc) to 1.285 V. The Bias reference note gives the cml_bias figures at every point, the supply step and the ramps that were tried.
+In the measured deck, which starts from the operating point, the largest NMOS voltage of cml_buf is 1.05 V (tt, 2.625 V, 125 °C). The power-up deck now ramps VCC in 100 ns in place of 2 ns, and its largest NMOS voltage fell from 1.413 V (CI run of commit 1d0d2dc) to 1.285 V, with three cml_buf and no unit tails on VBN. The stated fan-out on VBN raises it (Bias reference, Power-up ramp). The Bias reference note gives the cml_bias figures at every point, the supply step and the ramps that were tried.
 
 On the layout, at every point of the sweep (the delay is printed at every point, and its row judges tt and ss). The cml_buf stress figures are the larger of the two decks.
 

@@ -118,7 +118,7 @@ The worst error of each kind of table, table less ngspice, is given below at bot
      - -0.252 ps
      - +0.014 ps
 
-The chain case misses the tables. At tt its load is 71.1 fF on a rising leg and 70.8 fF on a falling one. The rising legs are 1.46 ps (7.1 %) slower than the tables, with slews 2.62 ps (6.4 %) longer. The falling legs are 3.42 ps (21.4 %) faster, with slews 4.24 ps (11.1 %) longer. At ss the rising delay is within 5 % (4.5 %), and the falling delay is 4.24 ps (22.5 %) faster. A CML input is not a linear capacitor, so one capacitance for each edge does not give the delay of a leg that drives real inputs. Timing between weft-cml cells at a fan-out of four must allow for these errors. The chain case stays in the check as a listed miss.
+The chain case misses the tables. At tt its load is 71.1 fF on a rising leg and 70.8 fF on a falling one. The rising legs are 1.46 ps (7.1 %) slower than the tables, with slews 2.62 ps (6.4 %) longer. The falling legs are 3.42 ps (21.4 %) faster, with slews 4.24 ps (11.1 %) longer. At ss the rising delay is within 5 % (4.5 %), and the falling delay is 4.24 ps (22.5 %) faster. A CML input is not a linear capacitor, so one capacitance for each edge does not give the delay of a leg that drives real inputs. Timing between weft-cml cells at a fan-out of four must allow for these errors. The tables are taken with straight input ramps. A cml_buf output edge is not straight, and a cml_buf that it drives falls later than its tables, by more at larger loads, so timing between weft-cml cells must allow for that as well. The chain case stays in the check as a listed miss.
 
 Comparison with signoff
 -----------------------

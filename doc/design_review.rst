@@ -266,7 +266,7 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - A 100 ps VCC ramp from 0 V put 1.913 V across a cml_buf tail, and no document stated the fastest ramp.
      - high
      - The README and the Bias reference note state 100 ns as the fastest ramp from 0 V, and the power-up decks of cml_bias and cml_buf run at it. With VBN held against VEE, faster ramps come nearer the limit (1.614 V in cml_buf at 10 ns on the schematic).
-     - The cml_buf_mos and cml_bias_mos rows, at most 1.285 V and 1.397 V over the sweep at 100 ns, and cml_bias_vce, in the CI run of commit bc87f98.
+     - The cml_buf_mos and cml_bias_mos rows, at most 1.285 V and 1.397 V over the sweep at 100 ns, and cml_bias_vce, in the CI run of commit bc87f98. The cml_buf figure holds for three cml_buf and no unit tails on VBN, and the stated fan-out raises it.
    * - R21
      - QF and QST had their collectors on VCC and their emitters on VBN, so their VCE was VCC - VBN, up to 1.87 V, and the bench wrote no VCE of cml_bias.
      - high

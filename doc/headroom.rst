@@ -61,4 +61,4 @@ The worst cases take the largest VBE at -40 °C (0.931 V), the smallest at 125 �
 
 VBE at -40 °C is 0.93 V, below the 0.95 V to 1.0 V that the plan assumed, because cml_buf runs below 1 mA. That raises the floor of the two-level tail from 0.38 V to 0.51 V for a cell at the same current. The single-level tail now spans 0.63 V to 1.05 V, close to the two-level tail's range, because its drop of about 0.8 V stands in for the second VBE. The follower and two-level rows take cml_buf's current in place of their own, which are not sized yet, so they are recomputed when those cells are sized. The row of the lower pair below an idle upper pair comes from a simulation, not from VBE, and is not recomputed here.
 
-The cml_buf bench measures the same stack on the extracted layout. In the CI run of commit 1d0d2dc, the largest VCE was 1.066 V, at ss, 2.625 V and -40 °C, as the off transistor crosses a switching edge in the power-up deck. The largest NMOS voltage was 1.413 V, the tail's VGS as VBN overshoots at the end of the 2 ns VCC ramp at tt, 2.625 V and 125 °C. In the deck that starts from the operating point, the tail's largest VDS was 1.05 V there, which is the table's steady figure. In the CI run of commit bc87f98, with cml_buf at 0.863 mA on the redrawn cml_bias and the power-up deck at the 100 ns ramp that the datasheet allows, the largest VCE was 1.044 V (ss, 2.625 V, -40 °C) and the largest NMOS voltage 1.285 V (ss, 2.625 V, 125 °C), both in the power-up deck.
+The cml_buf bench measures the same stack on the extracted layout. In the CI run of commit 1d0d2dc, the largest VCE was 1.066 V, at ss, 2.625 V and -40 °C, as the off transistor crosses a switching edge in the power-up deck. The largest NMOS voltage was 1.413 V, the tail's VGS as VBN overshoots at the end of the 2 ns VCC ramp at tt, 2.625 V and 125 °C. In the deck that starts from the operating point, the tail's largest VDS was 1.05 V there, which is the table's steady figure. In the CI run of commit bc87f98, with cml_buf at 0.863 mA on the redrawn cml_bias and the power-up deck at the 100 ns ramp that the datasheet allows, the largest VCE was 1.044 V (ss, 2.625 V, -40 °C) and the largest NMOS voltage 1.285 V (ss, 2.625 V, 125 °C), both in the power-up deck, whose VBN carries three cml_buf and no unit tails. The stated fan-out on VBN raises the NMOS figure (Bias reference, Power-up ramp).
