@@ -7,9 +7,14 @@ set config_file [file join $root signoff weft_cml.toml]
 set corners {tt ss}
 set usage "usage: points.tcl CORNER, or points.tcl -compare LIBERTY VERILOG MEASURED"
 
-# bar of every compared entry
+# bar of every index point and the specify point
 set bar_share 0.05
 set bar_floor_ps 0.5
+
+# bar of every cell centre, the specification's for a Liberty view
+# OpenSTA reads a table by bilinear interpolation, so the bar holds between index points too.
+set centre_share 0.05
+set centre_floor_ps 2.0
 
 # transient
 set ramp_start_ps 100.0
@@ -425,6 +430,29 @@ proc table_points {table slew load} {
     return [dict values $distinct]
 }
 
+# Return the centre of every slew-by-load cell of a table's index
+proc table_centres {table} {
+    set slews [dict get $table slews]
+    set loads [dict get $table loads]
+    set centres {}
+    for {set i 1} {$i < [llength $slews]} {incr i} {
+        for {set j 1} {$j < [llength $loads]} {incr j} {
+            lappend centres [list [expr {([lindex $slews $i-1] + [lindex $slews $i]) / 2.0}] \
+                [expr {([lindex $loads $j-1] + [lindex $loads $j]) / 2.0}]]
+        }
+    }
+    return $centres
+}
+
+# Return a list of points sorted by slew and then load, each once
+proc distinct_points {points} {
+    set distinct {}
+    foreach point $points {
+        dict set distinct "[key [lindex $point 0]] [key [lindex $point 1]]" $point
+    }
+    return [lsort -real -index 0 [lsort -real -index 1 [dict values $distinct]]]
+}
+
 # Return the range of an index, for messages
 proc span {index unit} {
     return "[key [lindex $index 0]] to [key [lindex $index end]] $unit"
@@ -460,6 +488,7 @@ proc plan {library verilog} {
         set file [verilog_file $verilog $cell]
         lassign [specify_point $file] slew load
         set points {}
+        set centres {}
         foreach group [dict get $entry groups] {
             dict for {kind table} [dict get $group tables] {
                 if {![inside $table $slew $load]} {
@@ -467,16 +496,14 @@ proc plan {library verilog} {
                         of $cell pin [dict get $group pin] related to [dict get $group related], $kind\
                         (slews [span [dict get $table slews] ps], loads [span [dict get $table loads] fF])"
                 }
-                foreach point [table_points $table $slew $load] {
-                    dict set points "[key [lindex $point 0]] [key [lindex $point 1]]" $point
-                }
+                lappend points {*}[table_points $table $slew $load]
+                lappend centres {*}[table_centres $table]
             }
         }
-        set points [lsort -real -index 1 [dict values $points]]
-        set points [lsort -real -index 0 $points]
         dict set timed $cell specify [list $slew $load]
         dict set timed $cell verilog $file
-        dict set timed $cell points $points
+        dict set timed $cell points [distinct_points $points]
+        dict set timed $cell centres [distinct_points $centres]
 
         # Take each chain leg's load from the load cell's input capacitance of the edge it drives
         set description [dict get $cells $cell]
@@ -578,11 +605,15 @@ proc read_measured {path} {
 
 # Comparison
 
-# Return the error of a table value, its limit and whether it lies beyond the bar
-proc judge {table measured} {
+# Return the error of a table value, its limit and whether it lies beyond a bar of a share or a floor
+proc judge {table measured {share ""} {floor ""}} {
     global bar_share bar_floor_ps
+    if {$share eq ""} {
+        set share $bar_share
+        set floor $bar_floor_ps
+    }
     set error [expr {$table - $measured}]
-    set limit [expr {max($bar_share * abs($measured), $bar_floor_ps)}]
+    set limit [expr {max($share * abs($measured), $floor)}]
     return [list $error $limit [expr {abs($error) > $limit}]]
 }
 
@@ -622,7 +653,7 @@ proc worst_line {label worst} {
         return "worst $label: no entries"
     }
     dict with worst {
-        set table_name [expr {$label eq $kind ? "" : " $kind"}]
+        set table_name [expr {[string match "*$kind" $label] ? "" : " $kind"}]
         return [format "worst %s: %s %s %s%s at %s ps and %s fF, table %.3f ps, ngspice %.3f ps, error %+.3f ps (%s %%), limit %.3f ps, %s" \
             $label $cell $pin $related $table_name [key $slew] [key $load] $table $measured $error \
             [string trim [percent $error $measured]] $limit [expr {$failed ? "FAIL" : "pass"}]]
@@ -631,7 +662,7 @@ proc worst_line {label worst} {
 
 # Compare a Liberty file with measured figures, print and write the report, and return the exit status
 proc compare {liberty_path verilog measured_path} {
-    global corners table_kinds
+    global corners table_kinds centre_share centre_floor_ps
     set measured [read_measured $measured_path]
     set corner [dict get $measured corner]
     if {$corner ni $corners} {
@@ -695,6 +726,49 @@ proc compare {liberty_path verilog measured_path} {
     }
     lappend lines [worst_line "of every table" [dict get $worst overall]]
 
+    # Compare every table at the centre of each cell of its index, against the specification's bar
+    set centres_compared 0
+    set centre_failures 0
+    set centre_worst {}
+    foreach kind $table_kinds {
+        dict set centre_worst $kind {}
+    }
+    dict for {cell entry} $plan {
+        foreach group [dict get $entry groups] {
+            set pin [dict get $group pin]
+            set related [dict get $group related]
+            foreach kind $table_kinds {
+                set table [dict get $group tables $kind]
+                set edge [expr {[string match *rise* $kind] ? "rise" : "fall"}]
+                set figure [expr {[string match cell_* $kind] ? "delay" : "transition"}]
+                foreach point [table_centres $table] {
+                    lassign $point slew load
+                    set key [list $cell $pin $edge [key $slew] [key $load]]
+                    if {![dict exists $measured points $key]} {
+                        fail "$measured_path has no record of $cell $pin $edge at the cell centre [key $slew] ps and [key $load] fF"
+                    }
+                    set value [interpolate $table $slew $load]
+                    set ngspice [dict get $measured points $key $figure]
+                    lassign [judge $value $ngspice $centre_share $centre_floor_ps] error limit failed
+                    incr centres_compared
+                    incr centre_failures $failed
+                    lappend lines [entry_line "centre " $cell $corner $pin $related $kind $slew $load $value $ngspice \
+                        $error [expr {$failed ? "FAIL" : "pass"}]]
+                    set candidate [dict create cell $cell pin $pin related $related kind $kind slew $slew load $load \
+                        table $value measured $ngspice error $error limit $limit failed $failed \
+                        share [expr {abs($error) / $limit}] \
+                        key [format "%s %s %s %s %012.4f %012.4f" $cell $pin $related $kind $slew $load]]
+                    if {[worse $candidate [dict get $centre_worst $kind]]} {
+                        dict set centre_worst $kind $candidate
+                    }
+                }
+            }
+        }
+    }
+    foreach kind $table_kinds {
+        lappend lines [worst_line "centre $kind" [dict get $centre_worst $kind]]
+    }
+
     # Compare the chain case, which is listed and does not gate
     dict for {cell entry} $plan {
         if {![dict exists $entry chain]} {
@@ -746,19 +820,26 @@ proc compare {liberty_path verilog measured_path} {
     }
 
     # Summarise
+    # A failure at the cell centres alone exits 3, so that make can tell it from the rest.
     set notes {}
+    if {$centre_failures > 0} {
+        lappend notes "$centre_failures of $centres_compared cell centres"
+    }
     if {$chain_outside > 0} {
         lappend notes "chain load outside the load index for $chain_outside figures"
     }
     if {$chain_misses > 0} {
         lappend notes "chain case $chain_misses of $chain_figures missed, not gating"
     }
-    if {$failures == 0 && $chain_outside == 0} {
+    if {$failures == 0 && $chain_outside == 0 && $centre_failures == 0} {
         set summary "points: $corner PASS"
         if {[llength $notes] > 0} {
             append summary " ([join $notes {, }])"
         }
         set status 0
+    } elseif {$failures == 0 && $chain_outside == 0} {
+        set summary "points: $corner FAIL ([join $notes {, }])"
+        set status 3
     } else {
         set summary "points: $corner FAIL ([join [concat [list "$failures of $compared entries"] $notes] {, }])"
         set status 1
@@ -1136,11 +1217,11 @@ proc simulate {corner} {
             }
         }
 
-        # Simulate each point of the tables once for each edge of the pair
+        # Simulate the index corners, the specify point and every cell centre once for each edge of the pair
         # Every edge is a transient of its own from the operating point of its start state, because the
         # npn13G2 self-heating time constant is about 4.9 ns and a second edge would start from a warmer device.
         set index 0
-        foreach point [dict get $entry points] {
+        foreach point [distinct_points [concat [dict get $entry points] [dict get $entry centres]]] {
             lassign $point slew load
             incr index
             foreach edge {rise fall} {

@@ -11,6 +11,7 @@ SCRIPT = ROOT / "char" / "points.tcl"
 SLEWS = (10.0, 40.0)
 LOADS = (5.0, 50.0)
 SPECIFY = (20.0, 35.42)
+CENTRE = (25.0, 27.5)
 KINDS = {
     "cell_rise": ("rise", "delay"),
     "cell_fall": ("fall", "delay"),
@@ -37,22 +38,23 @@ TITLE = ("// Written by gen/verilog.tcl from build/lib/weft_cml_tt.lib, "
          "specify delays at 20 ps input slew and 35.42 fF load")
 
 
-def figure(pin, edge, kind, slew, load):
+def figure(pin, edge, kind, slew, load, shift=None):
+    """Return a leg's figure, raised by shift[(pin, edge, kind)] ps where shift names it."""
     a, b, c, d = FIGURES[(pin, edge, kind)]
-    return a + b * slew + c * load + d * slew * load
+    return a + b * slew + c * load + d * slew * load + (shift or {}).get((pin, edge, kind), 0.0)
 
 
-def table_text(kind, values):
+def table_text(kind, values, slews=SLEWS, loads=LOADS):
     rows = ", \\\n".join('            "' + ", ".join(f"{value / 1000:.9g}" for value in row) + '"' for row in values)
     return (f"        {kind} (delay_2x2) {{\n"
-            f'          index_1 ("{SLEWS[0] / 1000:g}, {SLEWS[1] / 1000:g}") ;\n'
-            f'          index_2 ("{LOADS[0] / 1000:g}, {LOADS[1] / 1000:g}") ;\n'
+            f'          index_1 ("{", ".join(f"{slew / 1000:g}" for slew in slews)}") ;\n'
+            f'          index_2 ("{", ".join(f"{load / 1000:g}" for load in loads)}") ;\n'
             f"          values ( \\\n{rows} ) ;\n"
             f"        }}\n")
 
 
 def liberty(corner="tt", related_order=("A", "A_N"), changes=None, drop=None, garble=None,
-            capacitances=(2.0, 2.1), extra=""):
+            capacitances=(2.0, 2.1), extra="", shift=None, slews=SLEWS, loads=LOADS):
     """Return a Liberty file of cml_buf on a 2 by 2 grid.
 
     changes maps (pin, related, kind, slew, load) to a table value in ps; drop names a
@@ -77,9 +79,9 @@ def liberty(corner="tt", related_order=("A", "A_N"), changes=None, drop=None, ga
             for kind, (edge, name) in KINDS.items():
                 if drop == (pin, related, kind):
                     continue
-                values = [[changes.get((pin, related, kind, slew, load), figure(pin, edge, name, slew, load))
-                           for load in LOADS] for slew in SLEWS]
-                block = table_text(kind, values)
+                values = [[changes.get((pin, related, kind, slew, load), figure(pin, edge, name, slew, load, shift))
+                           for load in loads] for slew in slews]
+                block = table_text(kind, values, slews, loads)
                 if garble == (pin, related, kind):
                     block = re.sub(r'(values \( \\\n\s+")[^,]+', lambda found: found.group(1) + "abc", block)
                 text.append(block)
@@ -89,27 +91,31 @@ def liberty(corner="tt", related_order=("A", "A_N"), changes=None, drop=None, ga
     return "".join(text)
 
 
-def measured(corner="tt", changes=None, drop=None, chain_changes=None, capacitances=(2.0, 2.1)):
+def measured(corner="tt", changes=None, drop=None, chain_changes=None, capacitances=(2.0, 2.1), shift=None,
+             slews=SLEWS, loads=LOADS):
     """Return a measured file that agrees with the Liberty of the same arguments.
 
     changes maps (pin, edge, slew, load) to (delay, transition); drop names a record to leave out.
     """
     changes = changes or {}
     chain_changes = chain_changes or {}
-    points = [(slew, load) for slew in SLEWS for load in LOADS] + [SPECIFY]
+    centres = [((slews[i] + slews[i + 1]) / 2, (loads[j] + loads[j + 1]) / 2)
+               for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
+    points = [(slew, load) for slew in (slews[0], slews[-1]) for load in (loads[0], loads[-1])] + [SPECIFY] + centres
     lines = ["# measured figures written by the test", f"corner {corner}"]
     for pin in ("Y", "Y_N"):
         for edge in ("rise", "fall"):
             for slew, load in points:
                 key = (pin, edge, slew, load)
-                delay, transition = changes.get(key, (figure(pin, edge, "delay", slew, load),
-                                                      figure(pin, edge, "transition", slew, load)))
+                delay, transition = changes.get(key, (figure(pin, edge, "delay", slew, load, shift),
+                                                      figure(pin, edge, "transition", slew, load, shift)))
                 if drop != key:
                     lines.append(f"point cml_buf {pin} {edge} {slew:g} {load:g} {delay:.6f} {transition:.6f}")
             capacitance = capacitances[0] if edge == "rise" else capacitances[1]
             load = 4 * capacitance + 40
-            delay, transition = chain_changes.get((pin, edge), (figure(pin, edge, "delay", SPECIFY[0], load),
-                                                                figure(pin, edge, "transition", SPECIFY[0], load)))
+            delay, transition = chain_changes.get((pin, edge), (figure(pin, edge, "delay", SPECIFY[0], load, shift),
+                                                                figure(pin, edge, "transition", SPECIFY[0], load,
+                                                                       shift)))
             if drop != (pin, edge, "chain"):
                 lines.append(f"chain cml_buf {pin} {edge} {SPECIFY[0]:g} 4 40 {delay:.6f} {transition:.6f}")
     return "\n".join(lines) + "\n"
@@ -155,8 +161,9 @@ def test_consistent_case_passes(tmp_path):
     assert summary(result) == "points: tt PASS"
     assert len(re.findall(r"^cml_buf .* pass$", result.stdout, re.M)) == 80
     assert len(re.findall(r"^chain cml_buf .* pass$", result.stdout, re.M)) == 16
+    assert len(re.findall(r"^centre cml_buf .* pass$", result.stdout, re.M)) == 16
     assert (tmp_path / "case.rpt").read_text() == result.stdout
-    print("80 entries and 16 chain figures pass, and the report file holds the printed report")
+    print("80 entries, 16 cell centres and 16 chain figures pass, and the report file holds the printed report")
 
 
 @pytest.mark.parametrize("factor, fails", [(1.051, True), (1.049, False), (0.949, True), (0.951, False)])
@@ -353,3 +360,128 @@ def test_chain_load_outside_the_index_fails(tmp_path):
 def test_missing_pin_capacitance_fails(capacitances, missing, tmp_path):
     result = run_compare(tmp_path, liberty(capacitances=capacitances), measured())
     assert_fails(result, missing)
+
+
+# Cell centres, against the specification's 5 % or 2 ps
+
+
+def centre_record(pin, edge, delay=None, transition=None, shift=None):
+    """Return the changes that give the cell centre's record of one leg and edge other figures."""
+    slew, load = CENTRE
+    return {(pin, edge, slew, load): (figure(pin, edge, "delay", slew, load, shift) if delay is None else delay,
+                                      figure(pin, edge, "transition", slew, load, shift) if transition is None
+                                      else transition)}
+
+
+def test_every_centre_of_a_three_by_three_grid(tmp_path):
+    # An index of 10, 40, 70 ps by 5, 50, 95 fF has four cells, so each of the 16 tables has four centres
+    grid = {"slews": (10.0, 40.0, 70.0), "loads": (5.0, 50.0, 95.0)}
+    result = run_compare(tmp_path, liberty(**grid), measured(**grid))
+    assert result.returncode == 0
+    centres = set(re.findall(r"^centre cml_buf\s+tt\s+\S+\s+\S+\s+\S+\s+(\S+) ps\s+(\S+) fF .* pass$",
+                             result.stdout, re.M))
+    assert centres == {("25", "27.5"), ("25", "72.5"), ("55", "27.5"), ("55", "72.5")}
+    assert len(re.findall(r"^centre cml_buf .* pass$", result.stdout, re.M)) == 64
+    print("64 centre entries at 4 centres pass")
+    result = run_compare(tmp_path, liberty(**grid), measured(drop=("Y_N", "rise", 55.0, 72.5), **grid))
+    assert_fails(result, "no record", "cell centre 55 ps and 72.5 fF")
+
+
+def test_centre_interpolation_by_hand(tmp_path):
+    # Y rise delay corners set to 3.0 and 13.0 ps at 10 ps, 6.0 and 17.0 ps at 40 ps; the centre is their mean
+    corners = {(10.0, 5.0): 3.0, (10.0, 50.0): 13.0, (40.0, 5.0): 6.0, (40.0, 50.0): 17.0}
+    changes = {("Y", related, "cell_rise", slew, load): value for related in ("A", "A_N")
+               for (slew, load), value in corners.items()}
+    hand = (3.0 + 13.0 + 6.0 + 17.0) / 4
+    measured_centre = figure("Y", "rise", "delay", *CENTRE)
+    assert measured_centre == pytest.approx(9.2375)
+    result = run_compare(tmp_path, liberty(changes=changes), measured())
+    table, value, error, share, verdict = entry(result, "Y", "A", "cell_rise", *CENTRE, prefix="centre ")
+    print(f"hand {hand:.4f} ps, printed table {table} ps, ngspice {value} ps, error {error} ps")
+    assert float(table) == pytest.approx(hand, abs=0.0005)
+    assert float(error) == pytest.approx(hand - measured_centre, abs=0.0005)
+    assert verdict == "pass"
+
+
+@pytest.mark.parametrize("factor, fails", [(1.051, True), (1.049, False), (0.949, True), (0.951, False)])
+def test_centre_five_percent_bar_above_40_ps(factor, fails, tmp_path):
+    # Y fall slew raised by 30.4375 ps everywhere is 50 ps at the centre, where 5 % is 2.5 ps
+    shift = {("Y", "fall", "transition"): 30.4375}
+    table = figure("Y", "fall", "transition", *CENTRE, shift)
+    assert table == pytest.approx(50.0)
+    changes = centre_record("Y", "fall", transition=table / factor, shift=shift)
+    result = run_compare(tmp_path, liberty(shift=shift), measured(changes=changes, shift=shift))
+    printed, value, error, share, verdict = entry(result, "Y", "A", "fall_transition", *CENTRE, prefix="centre ")
+    print(f"centre table {printed} ps against {value} ps, {share} %: {verdict}")
+    assert float(share) == pytest.approx(100 * (factor - 1), abs=0.01)
+    assert len(re.findall(r"^cml_buf .* FAIL$", result.stdout, re.M)) == 0
+    if fails:
+        assert verdict == "FAIL"
+        assert result.returncode == 3
+        assert summary(result) == "points: tt FAIL (2 of 16 cell centres)"
+    else:
+        assert verdict == "pass"
+        assert result.returncode == 0
+        assert summary(result) == "points: tt PASS"
+
+
+@pytest.mark.parametrize("offset, fails", [(2.01, True), (1.99, False), (-2.01, True), (-1.99, False)])
+def test_centre_two_ps_floor(offset, fails, tmp_path):
+    # Y_N falls in 10.66 ps at the centre, where 5 % is 0.53 ps and the 2 ps floor holds
+    ngspice = figure("Y_N", "fall", "delay", *CENTRE)
+    assert ngspice == pytest.approx(10.65625)
+    changes = centre_record("Y_N", "fall", delay=ngspice - offset)
+    result = run_compare(tmp_path, liberty(), measured(changes=changes))
+    table, value, error, share, verdict = entry(result, "Y_N", "A_N", "cell_fall", *CENTRE, prefix="centre ")
+    print(f"centre error {error} ps: {verdict}")
+    assert float(error) == pytest.approx(offset, abs=1e-3)
+    assert verdict == ("FAIL" if fails else "pass")
+    assert result.returncode == (3 if fails else 0)
+
+
+@pytest.mark.parametrize("larger", ["A", "A_N"])
+def test_centre_worst_does_not_depend_on_table_order(larger, tmp_path):
+    # One timing group's Y fall slew is 2.4 ps high at every index point, the other's 2.2 ps
+    smaller = "A_N" if larger == "A" else "A"
+    changes = {}
+    for related, offset in ((larger, 2.4), (smaller, 2.2)):
+        for slew in SLEWS:
+            for load in LOADS:
+                changes[("Y", related, "fall_transition", slew, load)] = (
+                    figure("Y", "fall", "transition", slew, load) + offset)
+    worst = []
+    for order in (("A", "A_N"), ("A_N", "A")):
+        result = run_compare(tmp_path, liberty(related_order=order, changes=changes), measured())
+        lines = [line for line in result.stdout.splitlines() if line.startswith("worst centre ")]
+        print(f"timing groups in the order {order}:", *lines, sep="\n")
+        worst.append(lines)
+    assert worst[0] == worst[1]
+    fall = next(line for line in worst[0] if line.startswith("worst centre fall_transition:"))
+    assert f"cml_buf Y {larger} at 25 ps and 27.5 fF" in fall
+    assert "error +2.400 ps" in fall and fall.endswith("FAIL")
+
+
+def test_centre_and_point_failures_exit_1(tmp_path):
+    # The index corner at 10 ps and 5 fF is 0.6 ps off, and the centre of the same leg 2.1 ps
+    changes = {("Y", "rise", 10.0, 5.0): (figure("Y", "rise", "delay", 10.0, 5.0) - 0.6,
+                                          figure("Y", "rise", "transition", 10.0, 5.0))}
+    changes.update(centre_record("Y", "rise", delay=figure("Y", "rise", "delay", *CENTRE) - 2.1))
+    result = run_compare(tmp_path, liberty(), measured(changes=changes))
+    assert result.returncode == 1
+    assert summary(result) == "points: tt FAIL (2 of 80 entries, 2 of 16 cell centres)"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("point cml_buf Y fall 25 27.5 ", "point cml_buf Y fall 25 27.5 inf "),
+    ("point cml_buf Y_N rise 25 27.5 ", "point cml_buf Y_N rise 25 27,5 "),
+])
+def test_garbled_centre_record_fails(old, new, tmp_path):
+    text = measured()
+    assert old in text
+    result = run_compare(tmp_path, liberty(), text.replace(old, new, 1))
+    assert_fails(result)
+
+
+def test_missing_centre_record_fails(tmp_path):
+    result = run_compare(tmp_path, liberty(), measured(drop=("Y", "fall", *CENTRE)))
+    assert_fails(result, "no record", "cell centre 25 ps and 27.5 fF")
