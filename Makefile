@@ -98,8 +98,7 @@ $(VERILOG) &: gen/verilog.tcl $(BUILD)/lib/weft_cml_tt.lib $(CELLS:%=$(BUILD)/ch
 
 # points check, every delay and slew table simulated again at its corners, the specify point and the
 # centre of every cell of its index, one corner a job
-# A failing report is deleted by make, and its lines stay in build/points/CORNER.log. A miss at the
-# cell centres alone (exit 3) passes only while signoff/pending holds plan:check:liberty_between_points.
+# A failing report is deleted by make, and its lines stay in build/points/CORNER.log.
 POINTS := $(CORNERS:%=$(BUILD)/points/%.rpt)
 
 points: $(POINTS)
@@ -108,10 +107,7 @@ $(POINTS): $(BUILD)/points/%.rpt: char/points.tcl $(BUILD)/lib/weft_cml_%.lib $(
         $(CELLS:%=$(BUILD)/extracted/%.spice) signoff/weft_cml.toml signoff/weft_cml.limits.toml
 	rm -rf $(BUILD)/run/points_$* && mkdir -p $(BUILD)/points
 	tclsh char/points.tcl $* > $(BUILD)/points/$*.log; \
-	    status=$$?; grep -E '^(worst|points:)' $(BUILD)/points/$*.log; \
-	    if [ $$status -eq 3 ] && grep -q '^plan:check:liberty_between_points ' signoff/pending; then \
-	        echo "points: $* cell centres held as plan:check:liberty_between_points in signoff/pending"; exit 0; fi; \
-	    exit $$status
+	    status=$$?; grep -E '^(worst|points:)' $(BUILD)/points/$*.log; exit $$status
 	test -s $@
 
 # copy the built views over the committed ones

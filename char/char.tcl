@@ -334,17 +334,22 @@ proc characterise_bias {cell corner settings} {
         vbn_v [format %.4f [lindex $found 2]]]
 }
 
-# Return a linear interpolation at x between two points
-proc between {x x0 y0 x1 y1} {
-    return [expr {$y0 + ($x - $x0) / ($x1 - $x0) * ($y1 - $y0)}]
+# Return the middle of two index values, in the form that a key of the found points takes
+proc middle {x0 x1} {
+    return [format %g [expr {($x0 + $x1) / 2.0}]]
 }
 
-# Tell whether a probe lies off the straight line between its neighbours
-proc bends {probe low high x x0 x1} {
+# Tell whether a probe in the middle of its neighbours lies off the line or surface that they span
+# The neighbours are two ends of an interval or four corners of a cell, which weigh the same at the middle.
+proc bends {probe neighbours} {
     global bend_share bend_floor_ps
     foreach key {delay_y slew_y delay_yn slew_yn} {
         foreach edge {rise fall} {
-            set line [between $x $x0 [dict get $low $edge $key] $x1 [dict get $high $edge $key]]
+            set sum 0.0
+            foreach neighbour $neighbours {
+                set sum [expr {$sum + [dict get $neighbour $edge $key]}]
+            }
+            set line [expr {$sum / [llength $neighbours]}]
             set value [dict get $probe $edge $key]
             if {abs($value - $line) > max($bend_share * abs($value), $bend_floor_ps)} {
                 return 1
@@ -352,6 +357,65 @@ proc bends {probe low high x x0 x1} {
         }
     }
     return 0
+}
+
+# Return the probes of a grid, each its kind, its point and the points that it lies between
+# An axis probe lies in the middle of an interval of one axis, through the second value of the other.
+# A centre probe lies in the middle of a cell of the grid.
+proc grid_probes {slews loads} {
+    set middle_slew [lindex $slews 1]
+    set middle_load [lindex $loads 1]
+    set probes {}
+    for {set j 1} {$j < [llength $loads]} {incr j} {
+        set l0 [lindex $loads $j-1]
+        set l1 [lindex $loads $j]
+        lappend probes [list load [list $middle_slew [middle $l0 $l1]] [list [list $middle_slew $l0] [list $middle_slew $l1]]]
+    }
+    for {set i 1} {$i < [llength $slews]} {incr i} {
+        set s0 [lindex $slews $i-1]
+        set s1 [lindex $slews $i]
+        lappend probes [list slew [list [middle $s0 $s1] $middle_load] [list [list $s0 $middle_load] [list $s1 $middle_load]]]
+    }
+    for {set i 1} {$i < [llength $slews]} {incr i} {
+        for {set j 1} {$j < [llength $loads]} {incr j} {
+            set s0 [lindex $slews $i-1]
+            set s1 [lindex $slews $i]
+            set l0 [lindex $loads $j-1]
+            set l1 [lindex $loads $j]
+            lappend probes [list centre [list [middle $s0 $s1] [middle $l0 $l1]] \
+                [list [list $s0 $l0] [list $s0 $l1] [list $s1 $l0] [list $s1 $l1]]]
+        }
+    }
+    return $probes
+}
+
+# Return the slews and loads of a grid with the index values that its bending probes add
+# An axis probe that bends adds its own value, and a centre probe that bends adds both of its values.
+proc refine {slews loads probes found} {
+    foreach probe $probes {
+        lassign $probe kind here neighbours
+        set around [lmap point $neighbours {dict get $found $point}]
+        if {![bends [dict get $found $here] $around]} {
+            continue
+        }
+        lassign $here slew load
+        switch -- $kind {
+            load {
+                puts "  the load axis bends at $load fF; adding $load fF"
+                lappend loads $load
+            }
+            slew {
+                puts "  the slew axis bends at $slew ps; adding $slew ps"
+                lappend slews $slew
+            }
+            centre {
+                puts "  the cell around $slew ps and $load fF bends at its centre; adding $slew ps and $load fF"
+                lappend slews $slew
+                lappend loads $load
+            }
+        }
+    }
+    return [list [lsort -real -unique $slews] [lsort -real -unique $loads]]
 }
 
 # Characterise a cell at a corner
@@ -391,60 +455,32 @@ proc characterise {cell corner} {
         }
     }
 
-    # Run the grid, one probe in each interval of each axis through the middle of the other, and the nominal point
+    # Run the grid, its probes and the nominal point
     set points {}
     foreach slew $slews_ps {
         foreach load $loads_ff {
             lappend points [list $slew $load]
         }
     }
-    set middle_slew [lindex $slews_ps 1]
-    set middle_load [lindex $loads_ff 1]
-    set probes {}
-    for {set i 1} {$i < [llength $loads_ff]} {incr i} {
-        set x0 [lindex $loads_ff $i-1]
-        set x1 [lindex $loads_ff $i]
-        lappend probes [list load [expr {($x0 + $x1) / 2.0}] $x0 $x1]
-        lappend points [list $middle_slew [expr {($x0 + $x1) / 2.0}]]
-    }
-    for {set i 1} {$i < [llength $slews_ps]} {incr i} {
-        set x0 [lindex $slews_ps $i-1]
-        set x1 [lindex $slews_ps $i]
-        lappend probes [list slew [expr {($x0 + $x1) / 2.0}] $x0 $x1]
-        lappend points [list [expr {($x0 + $x1) / 2.0}] $middle_load]
+    set probes [grid_probes $slews_ps $loads_ff]
+    foreach probe $probes {
+        lappend points [lindex $probe 1]
     }
     set nominal [list $nominal_slew_ps $nominal_load_ff]
-    if {[lsearch -exact $points $nominal] < 0} {
-        lappend points $nominal
+    lappend points $nominal
+    set unique {}
+    foreach point $points {
+        dict set unique $point {}
     }
+    set points [lsort -real -index 0 [lsort -real -index 1 [dict keys $unique]]]
     set results [run_points grid $settings $cell $description $levels $points]
     set found {}
     foreach point $points {
-        dict set found $point [dict get $results [llength [dict keys $found]]]
+        dict set found $point [dict get $results [dict size $found]]
     }
 
-    # Add each probe that lies off the line as a new index point
-    set slews $slews_ps
-    set loads $loads_ff
-    foreach probe $probes {
-        lassign $probe axis x x0 x1
-        if {$axis eq "load"} {
-            set keys [list [list $middle_slew $x0] [list $middle_slew $x1] [list $middle_slew $x]]
-        } else {
-            set keys [list [list $x0 $middle_load] [list $x1 $middle_load] [list $x $middle_load]]
-        }
-        lassign $keys low high here
-        if {[bends [dict get $found $here] [dict get $found $low] [dict get $found $high] $x $x0 $x1]} {
-            puts "  the $axis axis bends between $x0 and $x1; adding $x"
-            if {$axis eq "load"} {
-                lappend loads $x
-            } else {
-                lappend slews $x
-            }
-        }
-    }
-    set slews [lsort -real $slews]
-    set loads [lsort -real $loads]
+    # Add the index values of the probes that bend
+    lassign [refine $slews_ps $loads_ff $probes $found] slews loads
 
     # Run the points that the added index values need
     set missing {}
@@ -538,11 +574,13 @@ proc write_char {cell corner text} {
     puts "char $cell $corner: wrote $path"
 }
 
-# Run one cell at one corner
-if {![info exists ::env(PDK)] || $::env(PDK) ne "ihp-sg13g2"} {
-    fail "PDK must be ihp-sg13g2"
+# Run one cell at one corner, unless the file is read by another script
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists ::env(PDK)] || $::env(PDK) ne "ihp-sg13g2"} {
+        fail "PDK must be ihp-sg13g2"
+    }
+    if {[llength $argv] != 2} {
+        fail "usage: char.tcl CELL CORNER"
+    }
+    characterise {*}$argv
 }
-if {[llength $argv] != 2} {
-    fail "usage: char.tcl CELL CORNER"
-}
-characterise {*}$argv

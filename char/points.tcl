@@ -820,7 +820,6 @@ proc compare {liberty_path verilog measured_path} {
     }
 
     # Summarise
-    # A failure at the cell centres alone exits 3, so that make can tell it from the rest.
     set notes {}
     if {$centre_failures > 0} {
         lappend notes "$centre_failures of $centres_compared cell centres"
@@ -837,11 +836,11 @@ proc compare {liberty_path verilog measured_path} {
             append summary " ([join $notes {, }])"
         }
         set status 0
-    } elseif {$failures == 0 && $chain_outside == 0} {
-        set summary "points: $corner FAIL ([join $notes {, }])"
-        set status 3
     } else {
-        set summary "points: $corner FAIL ([join [concat [list "$failures of $compared entries"] $notes] {, }])"
+        if {$failures > 0 || $chain_outside > 0} {
+            set notes [linsert $notes 0 "$failures of $compared entries"]
+        }
+        set summary "points: $corner FAIL ([join $notes {, }])"
         set status 1
     }
     lappend lines $summary

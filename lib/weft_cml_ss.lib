@@ -28,7 +28,7 @@ library (weft_cml_ss) {
   default_operating_conditions : ss ;
   voltage_map (VCC, 2.375) ;
   voltage_map (VEE, 0) ;
-  lu_table_template (delay_4x5) {
+  lu_table_template (delay_5x7) {
     variable_1 : input_net_transition ;
     variable_2 : total_output_net_capacitance ;
   }
@@ -115,82 +115,90 @@ library (weft_cml_ss) {
         related_pin : "A" ;
         timing_sense : positive_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_rise (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.004405, 0.008217, 0.011959, 0.015798, 0.028884", \
-            "0.004834, 0.008661, 0.012378, 0.016186, 0.028951", \
-            "0.005103, 0.009195, 0.012957, 0.016662, 0.029297", \
-            "0.005721, 0.010623, 0.015007, 0.019079, 0.031716" ) ;
+            "0.004405, 0.006288, 0.008217, 0.011959, 0.015798, 0.022313, 0.028884", \
+            "0.004834, 0.00679, 0.008661, 0.012378, 0.016186, 0.022508, 0.028951", \
+            "0.005103, 0.00722, 0.009195, 0.012957, 0.016662, 0.022951, 0.029297", \
+            "0.005453, 0.007825, 0.010024, 0.014099, 0.017935, 0.02414, 0.030346", \
+            "0.005721, 0.008254, 0.010623, 0.015007, 0.019079, 0.025495, 0.031716" ) ;
         }
-        cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_fall (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005303, 0.008523, 0.011913, 0.015825, 0.028848", \
-            "0.006147, 0.009969, 0.0134, 0.016704, 0.028945", \
-            "0.006644, 0.010854, 0.014545, 0.01804, 0.029444", \
-            "0.00764, 0.012666, 0.017141, 0.02125, 0.033676" ) ;
+            "0.005303, 0.006967, 0.008523, 0.011913, 0.015825, 0.022323, 0.028848", \
+            "0.006147, 0.008145, 0.009969, 0.0134, 0.016704, 0.022624, 0.028945", \
+            "0.006644, 0.008849, 0.010854, 0.014545, 0.01804, 0.023688, 0.029444", \
+            "0.007245, 0.0097, 0.011964, 0.016096, 0.019905, 0.025915, 0.03174", \
+            "0.00764, 0.010234, 0.012666, 0.017141, 0.02125, 0.027618, 0.033676" ) ;
         }
-        rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        rise_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.009833, 0.015586, 0.022887, 0.030578, 0.056827", \
-            "0.013232, 0.018242, 0.024533, 0.031641, 0.057172", \
-            "0.016869, 0.021243, 0.026989, 0.033439, 0.057855", \
-            "0.032167, 0.035273, 0.039365, 0.044244, 0.064353" ) ;
+            "0.009833, 0.012337, 0.015586, 0.022887, 0.030578, 0.043639, 0.056827", \
+            "0.013232, 0.015523, 0.018242, 0.024533, 0.031641, 0.044215, 0.057172", \
+            "0.016869, 0.01882, 0.021243, 0.026989, 0.033439, 0.045316, 0.057855", \
+            "0.024457, 0.02609, 0.028038, 0.032771, 0.03845, 0.04893, 0.060466", \
+            "0.032167, 0.033568, 0.035273, 0.039365, 0.044244, 0.053808, 0.064353" ) ;
         }
-        fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        fall_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005836, 0.012438, 0.020252, 0.028223, 0.055403", \
-            "0.009481, 0.013592, 0.020026, 0.027325, 0.05352", \
-            "0.013061, 0.016876, 0.021421, 0.02777, 0.052673", \
-            "0.027721, 0.030473, 0.034162, 0.038441, 0.055742" ) ;
+            "0.005836, 0.008496, 0.012438, 0.020252, 0.028223, 0.041755, 0.055403", \
+            "0.009481, 0.011436, 0.013592, 0.020026, 0.027325, 0.040187, 0.05352", \
+            "0.013061, 0.014822, 0.016876, 0.021421, 0.02777, 0.039787, 0.052673", \
+            "0.020318, 0.021766, 0.02352, 0.027634, 0.032262, 0.041487, 0.053044", \
+            "0.027721, 0.028943, 0.030473, 0.034162, 0.038441, 0.046444, 0.055742" ) ;
         }
       }
       timing () {
         related_pin : "A_N" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_rise (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.004405, 0.008217, 0.011959, 0.015798, 0.028884", \
-            "0.004834, 0.008661, 0.012378, 0.016186, 0.028951", \
-            "0.005103, 0.009195, 0.012957, 0.016662, 0.029297", \
-            "0.005721, 0.010623, 0.015007, 0.019079, 0.031716" ) ;
+            "0.004405, 0.006288, 0.008217, 0.011959, 0.015798, 0.022313, 0.028884", \
+            "0.004834, 0.00679, 0.008661, 0.012378, 0.016186, 0.022508, 0.028951", \
+            "0.005103, 0.00722, 0.009195, 0.012957, 0.016662, 0.022951, 0.029297", \
+            "0.005453, 0.007825, 0.010024, 0.014099, 0.017935, 0.02414, 0.030346", \
+            "0.005721, 0.008254, 0.010623, 0.015007, 0.019079, 0.025495, 0.031716" ) ;
         }
-        cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_fall (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005303, 0.008523, 0.011913, 0.015825, 0.028848", \
-            "0.006147, 0.009969, 0.0134, 0.016704, 0.028945", \
-            "0.006644, 0.010854, 0.014545, 0.01804, 0.029444", \
-            "0.00764, 0.012666, 0.017141, 0.02125, 0.033676" ) ;
+            "0.005303, 0.006967, 0.008523, 0.011913, 0.015825, 0.022323, 0.028848", \
+            "0.006147, 0.008145, 0.009969, 0.0134, 0.016704, 0.022624, 0.028945", \
+            "0.006644, 0.008849, 0.010854, 0.014545, 0.01804, 0.023688, 0.029444", \
+            "0.007245, 0.0097, 0.011964, 0.016096, 0.019905, 0.025915, 0.03174", \
+            "0.00764, 0.010234, 0.012666, 0.017141, 0.02125, 0.027618, 0.033676" ) ;
         }
-        rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        rise_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.009833, 0.015586, 0.022887, 0.030578, 0.056827", \
-            "0.013232, 0.018242, 0.024533, 0.031641, 0.057172", \
-            "0.016869, 0.021243, 0.026989, 0.033439, 0.057855", \
-            "0.032167, 0.035273, 0.039365, 0.044244, 0.064353" ) ;
+            "0.009833, 0.012337, 0.015586, 0.022887, 0.030578, 0.043639, 0.056827", \
+            "0.013232, 0.015523, 0.018242, 0.024533, 0.031641, 0.044215, 0.057172", \
+            "0.016869, 0.01882, 0.021243, 0.026989, 0.033439, 0.045316, 0.057855", \
+            "0.024457, 0.02609, 0.028038, 0.032771, 0.03845, 0.04893, 0.060466", \
+            "0.032167, 0.033568, 0.035273, 0.039365, 0.044244, 0.053808, 0.064353" ) ;
         }
-        fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        fall_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005836, 0.012438, 0.020252, 0.028223, 0.055403", \
-            "0.009481, 0.013592, 0.020026, 0.027325, 0.05352", \
-            "0.013061, 0.016876, 0.021421, 0.02777, 0.052673", \
-            "0.027721, 0.030473, 0.034162, 0.038441, 0.055742" ) ;
+            "0.005836, 0.008496, 0.012438, 0.020252, 0.028223, 0.041755, 0.055403", \
+            "0.009481, 0.011436, 0.013592, 0.020026, 0.027325, 0.040187, 0.05352", \
+            "0.013061, 0.014822, 0.016876, 0.021421, 0.02777, 0.039787, 0.052673", \
+            "0.020318, 0.021766, 0.02352, 0.027634, 0.032262, 0.041487, 0.053044", \
+            "0.027721, 0.028943, 0.030473, 0.034162, 0.038441, 0.046444, 0.055742" ) ;
         }
       }
     }
@@ -203,82 +211,90 @@ library (weft_cml_ss) {
         related_pin : "A" ;
         timing_sense : negative_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_rise (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.004419, 0.008234, 0.011971, 0.015804, 0.028883", \
-            "0.004859, 0.008676, 0.012392, 0.016204, 0.028959", \
-            "0.005135, 0.009214, 0.012971, 0.016676, 0.029313", \
-            "0.005764, 0.010656, 0.015033, 0.0191, 0.031731" ) ;
+            "0.004419, 0.006301, 0.008234, 0.011971, 0.015804, 0.022314, 0.028883", \
+            "0.004859, 0.006807, 0.008676, 0.012392, 0.016204, 0.022521, 0.028959", \
+            "0.005135, 0.007244, 0.009214, 0.012971, 0.016676, 0.022969, 0.029313", \
+            "0.005492, 0.007858, 0.010051, 0.014119, 0.017952, 0.024155, 0.030361", \
+            "0.005764, 0.008292, 0.010656, 0.015033, 0.0191, 0.025512, 0.031731" ) ;
         }
-        cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_fall (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005332, 0.008548, 0.011954, 0.015874, 0.028907", \
-            "0.006182, 0.010003, 0.013433, 0.016734, 0.028994", \
-            "0.006682, 0.010891, 0.014582, 0.018076, 0.029483", \
-            "0.007682, 0.012706, 0.01718, 0.021289, 0.033716" ) ;
+            "0.005332, 0.006995, 0.008548, 0.011954, 0.015874, 0.022378, 0.028907", \
+            "0.006182, 0.008179, 0.010003, 0.013433, 0.016734, 0.022666, 0.028994", \
+            "0.006682, 0.008886, 0.010891, 0.014582, 0.018076, 0.02372, 0.029483", \
+            "0.007286, 0.009739, 0.012003, 0.016134, 0.019944, 0.025953, 0.031778", \
+            "0.007682, 0.010274, 0.012706, 0.01718, 0.021289, 0.027657, 0.033716" ) ;
         }
-        rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        rise_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.009918, 0.015618, 0.0229, 0.030582, 0.056812", \
-            "0.013295, 0.018304, 0.02457, 0.031665, 0.057177", \
-            "0.016913, 0.0213, 0.027044, 0.033478, 0.057871", \
-            "0.032178, 0.0353, 0.039401, 0.044289, 0.064402" ) ;
+            "0.009918, 0.012385, 0.015618, 0.0229, 0.030582, 0.043632, 0.056812", \
+            "0.013295, 0.015591, 0.018304, 0.02457, 0.031665, 0.044227, 0.057177", \
+            "0.016913, 0.018869, 0.0213, 0.027044, 0.033478, 0.04534, 0.057871", \
+            "0.024481, 0.026122, 0.028076, 0.032819, 0.038509, 0.048975, 0.060499", \
+            "0.032178, 0.033588, 0.0353, 0.039401, 0.044289, 0.053865, 0.064402" ) ;
         }
-        fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        fall_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005861, 0.012546, 0.020374, 0.028356, 0.055553", \
-            "0.009514, 0.013626, 0.020108, 0.027427, 0.053652", \
-            "0.013097, 0.016913, 0.021459, 0.027843, 0.052788", \
-            "0.027757, 0.030513, 0.034203, 0.038482, 0.0558" ) ;
+            "0.005861, 0.008578, 0.012546, 0.020374, 0.028356, 0.0419, 0.055553", \
+            "0.009514, 0.011471, 0.013626, 0.020108, 0.027427, 0.040308, 0.053652", \
+            "0.013097, 0.01486, 0.016913, 0.021459, 0.027843, 0.039887, 0.052788", \
+            "0.020355, 0.021805, 0.023559, 0.027673, 0.032299, 0.041549, 0.053131", \
+            "0.027757, 0.028982, 0.030513, 0.034203, 0.038482, 0.046484, 0.0558" ) ;
         }
       }
       timing () {
         related_pin : "A_N" ;
         timing_sense : positive_unate ;
         timing_type : combinational ;
-        cell_rise (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_rise (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.004419, 0.008234, 0.011971, 0.015804, 0.028883", \
-            "0.004859, 0.008676, 0.012392, 0.016204, 0.028959", \
-            "0.005135, 0.009214, 0.012971, 0.016676, 0.029313", \
-            "0.005764, 0.010656, 0.015033, 0.0191, 0.031731" ) ;
+            "0.004419, 0.006301, 0.008234, 0.011971, 0.015804, 0.022314, 0.028883", \
+            "0.004859, 0.006807, 0.008676, 0.012392, 0.016204, 0.022521, 0.028959", \
+            "0.005135, 0.007244, 0.009214, 0.012971, 0.016676, 0.022969, 0.029313", \
+            "0.005492, 0.007858, 0.010051, 0.014119, 0.017952, 0.024155, 0.030361", \
+            "0.005764, 0.008292, 0.010656, 0.015033, 0.0191, 0.025512, 0.031731" ) ;
         }
-        cell_fall (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        cell_fall (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005332, 0.008548, 0.011954, 0.015874, 0.028907", \
-            "0.006182, 0.010003, 0.013433, 0.016734, 0.028994", \
-            "0.006682, 0.010891, 0.014582, 0.018076, 0.029483", \
-            "0.007682, 0.012706, 0.01718, 0.021289, 0.033716" ) ;
+            "0.005332, 0.006995, 0.008548, 0.011954, 0.015874, 0.022378, 0.028907", \
+            "0.006182, 0.008179, 0.010003, 0.013433, 0.016734, 0.022666, 0.028994", \
+            "0.006682, 0.008886, 0.010891, 0.014582, 0.018076, 0.02372, 0.029483", \
+            "0.007286, 0.009739, 0.012003, 0.016134, 0.019944, 0.025953, 0.031778", \
+            "0.007682, 0.010274, 0.012706, 0.01718, 0.021289, 0.027657, 0.033716" ) ;
         }
-        rise_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        rise_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.009918, 0.015618, 0.0229, 0.030582, 0.056812", \
-            "0.013295, 0.018304, 0.02457, 0.031665, 0.057177", \
-            "0.016913, 0.0213, 0.027044, 0.033478, 0.057871", \
-            "0.032178, 0.0353, 0.039401, 0.044289, 0.064402" ) ;
+            "0.009918, 0.012385, 0.015618, 0.0229, 0.030582, 0.043632, 0.056812", \
+            "0.013295, 0.015591, 0.018304, 0.02457, 0.031665, 0.044227, 0.057177", \
+            "0.016913, 0.018869, 0.0213, 0.027044, 0.033478, 0.04534, 0.057871", \
+            "0.024481, 0.026122, 0.028076, 0.032819, 0.038509, 0.048975, 0.060499", \
+            "0.032178, 0.033588, 0.0353, 0.039401, 0.044289, 0.053865, 0.064402" ) ;
         }
-        fall_transition (delay_4x5) {
-          index_1 ("0.01, 0.02, 0.03, 0.07") ;
-          index_2 ("0.005, 0.02, 0.035, 0.05, 0.1") ;
+        fall_transition (delay_5x7) {
+          index_1 ("0.01, 0.02, 0.03, 0.05, 0.07") ;
+          index_2 ("0.005, 0.0125, 0.02, 0.035, 0.05, 0.075, 0.1") ;
           values ( \
-            "0.005861, 0.012546, 0.020374, 0.028356, 0.055553", \
-            "0.009514, 0.013626, 0.020108, 0.027427, 0.053652", \
-            "0.013097, 0.016913, 0.021459, 0.027843, 0.052788", \
-            "0.027757, 0.030513, 0.034203, 0.038482, 0.0558" ) ;
+            "0.005861, 0.008578, 0.012546, 0.020374, 0.028356, 0.0419, 0.055553", \
+            "0.009514, 0.011471, 0.013626, 0.020108, 0.027427, 0.040308, 0.053652", \
+            "0.013097, 0.01486, 0.016913, 0.021459, 0.027843, 0.039887, 0.052788", \
+            "0.020355, 0.021805, 0.023559, 0.027673, 0.032299, 0.041549, 0.053131", \
+            "0.027757, 0.028982, 0.030513, 0.034203, 0.038482, 0.046484, 0.0558" ) ;
         }
       }
     }

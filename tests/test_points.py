@@ -417,7 +417,7 @@ def test_centre_five_percent_bar_above_40_ps(factor, fails, tmp_path):
     assert len(re.findall(r"^cml_buf .* FAIL$", result.stdout, re.M)) == 0
     if fails:
         assert verdict == "FAIL"
-        assert result.returncode == 3
+        assert result.returncode == 1
         assert summary(result) == "points: tt FAIL (2 of 16 cell centres)"
     else:
         assert verdict == "pass"
@@ -436,7 +436,7 @@ def test_centre_two_ps_floor(offset, fails, tmp_path):
     print(f"centre error {error} ps: {verdict}")
     assert float(error) == pytest.approx(offset, abs=1e-3)
     assert verdict == ("FAIL" if fails else "pass")
-    assert result.returncode == (3 if fails else 0)
+    assert result.returncode == (1 if fails else 0)
 
 
 @pytest.mark.parametrize("larger", ["A", "A_N"])
@@ -461,7 +461,7 @@ def test_centre_worst_does_not_depend_on_table_order(larger, tmp_path):
     assert "error +2.400 ps" in fall and fall.endswith("FAIL")
 
 
-def test_centre_and_point_failures_exit_1(tmp_path):
+def test_centre_and_point_failures_both_summarised(tmp_path):
     # The index corner at 10 ps and 5 fF is 0.6 ps off, and the centre of the same leg 2.1 ps
     changes = {("Y", "rise", 10.0, 5.0): (figure("Y", "rise", "delay", 10.0, 5.0) - 0.6,
                                           figure("Y", "rise", "transition", 10.0, 5.0))}
