@@ -34,14 +34,14 @@ Measurements
    * - Switching energy
      - VCC times the supply charge above the settled supply current before and after the input's midpoint, over one edge at the nominal point. A pin's rise energy is the edge that raises it, and the complementary pin of a pair carries the swapped values.
 
-The tables start on slews of 10, 30 and 70 ps and loads of 5, 20, 50 and 100 fF. The loads reach past a cml_buf's own FO4 input load plus 40 fF (76 fF at ss) and past 1.25 times the load of its delay row (44 fF). The slews reach past the slowest output edge of any table (Y_N rising at ss, 64.4 ps at 70 ps and 100 fF) and the divider clock's maximum transition of 60 ps. One probe is simulated in the middle of each interval of each axis, through the middle of the other. Where a probe lies more than 2 % or 0.2 ps off the straight line between its neighbours in any delay or slew, its value joins the index, and the whole row or column is simulated.
+The tables start on slews of 10, 30 and 70 ps and loads of 5, 20, 50 and 100 fF. The loads reach past a cml_buf's own FO4 input load plus 40 fF (76 fF at ss) and past 1.25 times the load of its delay row (44 fF). The slews reach past the slowest output edge of any table (Y_N rising at ss, 64.4 ps at 70 ps and 100 fF) and the divider clock's maximum transition of 60 ps. The first deck also holds a probe in the middle of each interval of each axis, through the second value of the other axis, and a probe at the centre of each cell of the grid. An axis probe is compared with the straight line between its two neighbours, and a centre probe with the mean of the cell's four corners, which is what a bilinear reading of the table gives there. Where a probe lies more than 2 % or 0.2 ps off in any delay or slew, its value joins the index, both of its values for a centre probe, and every point that the new rows and columns need is simulated.
 
 A CML gate draws its tail current at all times, so its supply current hardly changes as it switches. The switching energy is below 1 fJ and slightly negative at both corners, and the static power is the figure that matters in a power budget.
 
 cml_buf
 -------
 
-The figures come from ``make char`` in the CI run of commit b5ce063, for cml_buf as sized at 0.863 mA. Both corners added a slew of 20 ps and a load of 35 fF, so the tables are 4 slews by 5 loads.
+The figures come from ``make char`` in the CI run of commit ce73527, for cml_buf as sized at 0.863 mA. At both corners the slew probe at 20 ps, the load probe at 35 fF and all six centre probes bent, so the tables are 5 slews (10, 20, 30, 50 and 70 ps) by 7 loads (5, 12.5, 20, 35, 50, 75 and 100 fF).
 
 .. list-table::
    :header-rows: 1
@@ -85,40 +85,40 @@ The single-ended delays differ from the differential delay of the cml_buf_delay 
 Points check
 ------------
 
-char/points.tcl simulates the four corners of every delay and slew table and the specify point again, at tt and ss, with a deck of its own, and fails any entry more than 5 % or 0.5 ps off. It prints every entry that it compared, and ``make points`` runs it in ``make check``. It also runs one chain case, a cml_buf whose legs each drive four cml_buf inputs and 40 fF, against the tables at that load, with the driven pins' rise capacitance on the rising leg and fall capacitance on the falling leg. The chain case is printed and does not gate the check. Each transient of the check takes time steps of at most 0.25 ps. Against steps of 0.1 ps, the worst entry of each kind of table moved by at most 0.013 ps in ``make points`` on the working tree of commit c355b0c.
+char/points.tcl simulates every delay and slew table again, at tt and ss, with a deck of its own. It takes each table at the four corners of its index, at the specify point and at the centre of every slew-by-load cell of its index. The corners and the specify point must lie within 5 % or 0.5 ps, the bar to which signoff's arcs check is tightened. The cell centres must lie within the specification's 5 % or 2 ps for a Liberty view, because OpenSTA reads a table by bilinear interpolation, so the bar holds between the index points as well as on them. The check prints every entry that it compared, and ``make points`` runs it in ``make check``. It also runs one chain case, a cml_buf whose legs each drive four cml_buf inputs and 40 fF, against the tables at that load, with the driven pins' rise capacitance on the rising leg and fall capacitance on the falling leg. The chain case is printed and does not gate the check. Each transient of the check takes time steps of at most 0.25 ps. Against steps of 0.1 ps, the worst entry of each kind of table moved by at most 0.013 ps in ``make points`` on the working tree of commit c355b0c.
 
-The worst error of each kind of table, table less ngspice, is given below at both corners. The figures before this change come from the points check on the tables of commit 4be2b5c, whose Liberty had no rise or fall capacitance, so the pin capacitance stood in for both in a copy, and both corners failed (8 of 80 entries at tt, 4 of 80 at ss). The figures after come from ``make points`` in the CI run of commit b5ce063, where both corners passed 80 of 80 entries.
+The worst error of each kind of table, table less ngspice, is given below for the index corners with the specify point and for the cell centres. The figures come from ``make points`` in the CI run of commit ce73527, where both corners passed all 80 entries and all 384 centre entries.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - tt before
-     - tt after
-     - ss before
-     - ss after
+     - tt, index corners and specify point
+     - tt, cell centres
+     - ss, index corners and specify point
+     - ss, cell centres
    * - cell_rise
-     - -0.998 ps (-21.5 %)
-     - +0.009 ps
-     - -0.812 ps (-15.2 %)
      - +0.008 ps
+     - +0.093 ps (+0.39 %)
+     - +0.007 ps
+     - +0.072 ps (+0.27 %)
    * - cell_fall
-     - -0.994 ps (-16.7 %)
-     - +0.015 ps
-     - -0.810 ps (-11.6 %)
-     - +0.013 ps
+     - +0.011 ps
+     - +0.168 ps (+0.99 %)
+     - +0.010 ps
+     - +0.240 ps (+1.68 %)
    * - rise_transition
-     - -0.094 ps
-     - +0.053 ps
-     - -0.033 ps
-     - +0.042 ps
+     - +0.040 ps
+     - +0.264 ps (+1.16 %)
+     - +0.033 ps
+     - +0.348 ps (+0.84 %)
    * - fall_transition
-     - -0.283 ps
-     - +0.024 ps
-     - -0.252 ps
-     - +0.014 ps
+     - +0.020 ps
+     - +0.762 ps (+2.51 %)
+     - +0.012 ps
+     - +0.785 ps (+2.27 %)
 
-The chain case misses the tables. At tt its load is 71.1 fF on a rising leg and 70.8 fF on a falling one. The rising legs are 1.46 ps (7.1 %) slower than the tables, with slews 2.62 ps (6.4 %) longer. The falling legs are 3.42 ps (21.4 %) faster, with slews 4.24 ps (11.1 %) longer. At ss the rising delay is within 5 % (4.5 %), and the falling delay is 4.24 ps (22.5 %) faster. A CML input is not a linear capacitor, so one capacitance for each edge does not give the delay of a leg that drives real inputs. Timing between weft-cml cells at a fan-out of four must allow for these errors. The tables are taken with straight input ramps. A cml_buf output edge is not straight, and a cml_buf that it drives falls later than its tables, by more at larger loads, so timing between weft-cml cells must allow for that as well. The chain case stays in the check as a listed miss.
+The chain case misses the tables. At tt its load is 71.1 fF on a rising leg and 70.8 fF on a falling one. The rising legs are 1.49 ps to 1.52 ps (7.3 % to 7.4 %) slower than the tables, with slews 2.74 ps to 2.76 ps (6.8 %) longer. The falling legs are 3.22 ps (20.1 %) faster, with slews 4.43 ps (11.6 %) longer. At ss the rising delay is within 5 % (4.9 %), and the falling delay is 4.05 ps (21.5 %) faster. A CML input is not a linear capacitor, so one capacitance for each edge does not give the delay of a leg that drives real inputs. Timing between weft-cml cells at a fan-out of four must allow for these errors. The tables are taken with straight input ramps. A cml_buf output edge is not straight, and a cml_buf that it drives falls later than its tables, by more at larger loads, so timing between weft-cml cells must allow for that as well. The chain case stays in the check as a listed miss.
 
 Comparison with signoff
 -----------------------
@@ -128,4 +128,4 @@ signoff's arcs check simulates each delay and slew table again at one grid point
 Run time
 --------
 
-``make char`` runs one cell and corner a job. In the working tree of commit 7058a72, after ``rm -rf build/char``, it took 89 s on 8 cores with both corners side by side. Each cml_buf run simulates 17 points in its first deck (the 3 by 4 grid, 4 probes and the nominal point, which is a probe) and then the 6 points that the added index values need, two edges each.
+``make char`` runs one cell and corner a job. Each cml_buf run simulates 23 points in its first deck (the 3 by 4 grid, 5 axis probes, of which the nominal point is one, and 6 centre probes) and then the 12 points that the added index values need, two edges each. The Flow and CI time note gives its time.

@@ -287,3 +287,8 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - medium
      - The budget is written for 2 cores: 20 minutes for today's cells and about 4 minutes for each later cell.
      - Flow and CI time gives the time of every step on 8 and on 2 cores and the cost of each check for each cell, in the CI run of commit 6ac76e0 (18 min 8 s on 2 cores, 10 min 24 s on 8).
+   * - Between points
+     - Bilinear readings of the ss fall_transition tables between index points missed re-simulation by over 5 % and 2 ps.
+     - medium
+     - A centre probe in each grid cell adds index values.
+     - The points check at every cell centre, CI run of commit ce73527.

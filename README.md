@@ -68,7 +68,7 @@ Two commands set up and check the library on a fresh machine:
     make
     make check
 
-`make` builds the views of every listed cell under build/. `make check` builds whatever is out of date, checks the routed block's rails and links and the timing tables at their corners, runs the pytest tests, and then runs `signoff run signoff/weft_cml.toml` whole.
+`make` builds the views of every listed cell under build/. `make check` builds whatever is out of date, checks the routed block's rails and links and the timing tables at their corners and cell centres, runs the pytest tests, and then runs `signoff run signoff/weft_cml.toml` whole.
 
 The flow for one cell is:
 
@@ -112,7 +112,7 @@ block/pnr.tcl does all of this for the chain block, and `make block`, `make rail
 
 The Liberty views describe every pin of a pair as its own pin. Delays run from the 50 % point of the input's L1 swing to the 50 % point of the output's own swing, and slews from 20 % to 80 % of that swing, which the characteriser reads from the settled levels of each run. A tool that applies the Liberty thresholds between 0 V and VCC, as OpenSTA does, takes them at the wrong voltages, so the timing views serve paths between weft-cml cells within the errors that the Characterisation note gives. Each input pair must switch as a pair.
 
-Each table entry is its own edge, simulated from the settled state before it with the kit's self-heating model on. The load index runs to 100 fF and the slew index to 70 ps. Every input of a pair has a rise and a fall capacitance, because a CML input loads a rising and a falling leg differently. The static power of each input state is VCC times the cell's own supply current, the tail current and the base currents of its pair, and leaves out the cml_bias that sets VBN, which has a Liberty power figure of its own. The Verilog specify delays are the tt tables' values at the nominal slew of 20 ps and the load of the cell's delay row, interpolated, and the first line of each Verilog file states that point. `make points` simulates the four corners and the specify point of every table again with a deck of its own, at tt and ss, and fails any entry more than 5 % or 0.5 ps off. The Characterisation note gives the stimulus, the tables and their comparison with signoff's own runs.
+Each table entry is its own edge, simulated from the settled state before it with the kit's self-heating model on. The load index runs to 100 fF and the slew index to 70 ps. Every input of a pair has a rise and a fall capacitance, because a CML input loads a rising and a falling leg differently. The static power of each input state is VCC times the cell's own supply current, the tail current and the base currents of its pair, and leaves out the cml_bias that sets VBN, which has a Liberty power figure of its own. The Verilog specify delays are the tt tables' values at the nominal slew of 20 ps and the load of the cell's delay row, interpolated, and the first line of each Verilog file states that point. `make points` simulates every table again with a deck of its own, at tt and ss, and fails an entry at the four corners of the index or the specify point more than 5 % or 0.5 ps off, and an entry at the centre of any cell of the index more than 5 % or 2 ps off, since OpenSTA reads the tables between their points. The Characterisation note gives the stimulus, the tables and their comparison with signoff's own runs.
 
 ## Benches
 
