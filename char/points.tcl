@@ -606,12 +606,7 @@ proc read_measured {path} {
 # Comparison
 
 # Return the error of a table value, its limit and whether it lies beyond a bar of a share or a floor
-proc judge {table measured {share ""} {floor ""}} {
-    global bar_share bar_floor_ps
-    if {$share eq ""} {
-        set share $bar_share
-        set floor $bar_floor_ps
-    }
+proc judge {table measured share floor} {
     set error [expr {$table - $measured}]
     set limit [expr {max($share * abs($measured), $floor)}]
     return [list $error $limit [expr {abs($error) > $limit}]]
@@ -662,7 +657,7 @@ proc worst_line {label worst} {
 
 # Compare a Liberty file with measured figures, print and write the report, and return the exit status
 proc compare {liberty_path verilog measured_path} {
-    global corners table_kinds centre_share centre_floor_ps
+    global corners table_kinds bar_share bar_floor_ps centre_share centre_floor_ps
     set measured [read_measured $measured_path]
     set corner [dict get $measured corner]
     if {$corner ni $corners} {
@@ -674,99 +669,72 @@ proc compare {liberty_path verilog measured_path} {
     }
     set plan [plan $library $verilog]
     set lines [list "points $corner: $liberty_path against $measured_path"]
-    set compared 0
-    set failures 0
-    set worst [dict create overall {}]
-    foreach kind $table_kinds {
-        dict set worst $kind {}
-    }
+    array set count {index,compared 0 index,failures 0 centre,compared 0 centre,failures 0}
     set chain_figures 0
     set chain_misses 0
     set chain_outside 0
 
-    # Compare every table at its points
-    dict for {cell entry} $plan {
-        lassign [dict get $entry specify] specify_slew specify_load
-        lappend lines "$cell $corner: specify point at [key $specify_slew] ps and [key $specify_load] fF from [dict get $entry verilog]"
-        foreach group [dict get $entry groups] {
-            set pin [dict get $group pin]
-            set related [dict get $group related]
-            foreach kind $table_kinds {
-                set table [dict get $group tables $kind]
-                set edge [expr {[string match *rise* $kind] ? "rise" : "fall"}]
-                set figure [expr {[string match cell_* $kind] ? "delay" : "transition"}]
-                foreach point [table_points $table $specify_slew $specify_load] {
-                    lassign $point slew load
-                    set key [list $cell $pin $edge [key $slew] [key $load]]
-                    if {![dict exists $measured points $key]} {
-                        fail "$measured_path has no record of $cell $pin $edge at [key $slew] ps and [key $load] fF"
+    # Compare every table at its index corners and specify point against the check's own bar, and at the
+    # centre of each cell of its index against the specification's
+    foreach part {index centre} {
+        if {$part eq "index"} {
+            lassign [list "" "" $bar_share $bar_floor_ps] prefix where share floor
+        } else {
+            lassign [list "centre " "the cell centre " $centre_share $centre_floor_ps] prefix where share floor
+        }
+        set worst [dict create overall {}]
+        foreach kind $table_kinds {
+            dict set worst $kind {}
+        }
+        dict for {cell entry} $plan {
+            lassign [dict get $entry specify] specify_slew specify_load
+            if {$part eq "index"} {
+                lappend lines "$cell $corner: specify point at [key $specify_slew] ps and [key $specify_load] fF from [dict get $entry verilog]"
+            }
+            foreach group [dict get $entry groups] {
+                set pin [dict get $group pin]
+                set related [dict get $group related]
+                foreach kind $table_kinds {
+                    set table [dict get $group tables $kind]
+                    set edge [expr {[string match *rise* $kind] ? "rise" : "fall"}]
+                    set figure [expr {[string match cell_* $kind] ? "delay" : "transition"}]
+                    if {$part eq "index"} {
+                        set points [table_points $table $specify_slew $specify_load]
+                    } else {
+                        set points [table_centres $table]
                     }
-                    set value [interpolate $table $slew $load]
-                    set ngspice [dict get $measured points $key $figure]
-                    lassign [judge $value $ngspice] error limit failed
-                    incr compared
-                    incr failures $failed
-                    lappend lines [entry_line "" $cell $corner $pin $related $kind $slew $load $value $ngspice $error \
-                        [expr {$failed ? "FAIL" : "pass"}]]
-                    set candidate [dict create cell $cell pin $pin related $related kind $kind slew $slew load $load \
-                        table $value measured $ngspice error $error limit $limit failed $failed \
-                        share [expr {abs($error) / $limit}] \
-                        key [format "%s %s %s %s %012.4f %012.4f" $cell $pin $related $kind $slew $load]]
-                    foreach label [list $kind overall] {
-                        if {[worse $candidate [dict get $worst $label]]} {
-                            dict set worst $label $candidate
+                    foreach point $points {
+                        lassign $point slew load
+                        set key [list $cell $pin $edge [key $slew] [key $load]]
+                        if {![dict exists $measured points $key]} {
+                            fail "$measured_path has no record of $cell $pin $edge at $where[key $slew] ps and [key $load] fF"
+                        }
+                        set value [interpolate $table $slew $load]
+                        set ngspice [dict get $measured points $key $figure]
+                        lassign [judge $value $ngspice $share $floor] error limit failed
+                        incr count($part,compared)
+                        incr count($part,failures) $failed
+                        lappend lines [entry_line $prefix $cell $corner $pin $related $kind $slew $load $value $ngspice \
+                            $error [expr {$failed ? "FAIL" : "pass"}]]
+                        set candidate [dict create cell $cell pin $pin related $related kind $kind slew $slew \
+                            load $load table $value measured $ngspice error $error limit $limit failed $failed \
+                            share [expr {abs($error) / $limit}] \
+                            key [format "%s %s %s %s %012.4f %012.4f" $cell $pin $related $kind $slew $load]]
+                        foreach label [list $kind overall] {
+                            if {[worse $candidate [dict get $worst $label]]} {
+                                dict set worst $label $candidate
+                            }
                         }
                     }
                 }
             }
         }
-    }
-    foreach kind $table_kinds {
-        lappend lines [worst_line $kind [dict get $worst $kind]]
-    }
-    lappend lines [worst_line "of every table" [dict get $worst overall]]
-
-    # Compare every table at the centre of each cell of its index, against the specification's bar
-    set centres_compared 0
-    set centre_failures 0
-    set centre_worst {}
-    foreach kind $table_kinds {
-        dict set centre_worst $kind {}
-    }
-    dict for {cell entry} $plan {
-        foreach group [dict get $entry groups] {
-            set pin [dict get $group pin]
-            set related [dict get $group related]
-            foreach kind $table_kinds {
-                set table [dict get $group tables $kind]
-                set edge [expr {[string match *rise* $kind] ? "rise" : "fall"}]
-                set figure [expr {[string match cell_* $kind] ? "delay" : "transition"}]
-                foreach point [table_centres $table] {
-                    lassign $point slew load
-                    set key [list $cell $pin $edge [key $slew] [key $load]]
-                    if {![dict exists $measured points $key]} {
-                        fail "$measured_path has no record of $cell $pin $edge at the cell centre [key $slew] ps and [key $load] fF"
-                    }
-                    set value [interpolate $table $slew $load]
-                    set ngspice [dict get $measured points $key $figure]
-                    lassign [judge $value $ngspice $centre_share $centre_floor_ps] error limit failed
-                    incr centres_compared
-                    incr centre_failures $failed
-                    lappend lines [entry_line "centre " $cell $corner $pin $related $kind $slew $load $value $ngspice \
-                        $error [expr {$failed ? "FAIL" : "pass"}]]
-                    set candidate [dict create cell $cell pin $pin related $related kind $kind slew $slew load $load \
-                        table $value measured $ngspice error $error limit $limit failed $failed \
-                        share [expr {abs($error) / $limit}] \
-                        key [format "%s %s %s %s %012.4f %012.4f" $cell $pin $related $kind $slew $load]]
-                    if {[worse $candidate [dict get $centre_worst $kind]]} {
-                        dict set centre_worst $kind $candidate
-                    }
-                }
-            }
+        foreach kind $table_kinds {
+            lappend lines [worst_line "$prefix$kind" [dict get $worst $kind]]
         }
-    }
-    foreach kind $table_kinds {
-        lappend lines [worst_line "centre $kind" [dict get $centre_worst $kind]]
+        if {$part eq "index"} {
+            lappend lines [worst_line "of every table" [dict get $worst overall]]
+        }
     }
 
     # Compare the chain case, which is listed and does not gate
@@ -808,7 +776,7 @@ proc compare {liberty_path verilog measured_path} {
                             continue
                         }
                         set value [interpolate $table $specify_slew $load]
-                        lassign [judge $value $ngspice] error limit missed
+                        lassign [judge $value $ngspice $bar_share $bar_floor_ps] error limit missed
                         incr chain_misses $missed
                         lappend lines [entry_line "chain " $cell $corner $pin [dict get $group related] $kind \
                             $specify_slew $load $value $ngspice $error \
@@ -820,9 +788,11 @@ proc compare {liberty_path verilog measured_path} {
     }
 
     # Summarise
+    set failures $count(index,failures)
+    set centre_failures $count(centre,failures)
     set notes {}
     if {$centre_failures > 0} {
-        lappend notes "$centre_failures of $centres_compared cell centres"
+        lappend notes "$centre_failures of $count(centre,compared) cell centres"
     }
     if {$chain_outside > 0} {
         lappend notes "chain load outside the load index for $chain_outside figures"
@@ -838,7 +808,7 @@ proc compare {liberty_path verilog measured_path} {
         set status 0
     } else {
         if {$failures > 0 || $chain_outside > 0} {
-            set notes [linsert $notes 0 "$failures of $compared entries"]
+            set notes [linsert $notes 0 "$failures of $count(index,compared) entries"]
         }
         set summary "points: $corner FAIL ([join $notes {, }])"
         set status 1
