@@ -286,7 +286,7 @@ These reviews ran the landed cells of commit c48d445 under conditions that the b
      - The CI budget added up to 60 minutes on 8 cores, so the planned library would take about 140 minutes on 2.
      - medium
      - The budget is written for 2 cores: 20 minutes for today's cells and about 4 minutes for each later cell.
-     - Flow and CI time gives the time of every step on 8 and on 2 cores and the cost of each check for each cell, in the CI run of commit 6ac76e0 (18 min 8 s on 2 cores, 10 min 24 s on 8).
+     - Flow and CI time gives the time of every step on 8 and on 2 cores and the cost of each check for each cell, in the CI runs of commit ce73527 on 8 cores (15 min 34 s) and of commit 518c3d5 on 2 (23 min 3 s, past the 20 minutes allowed for today's cells).
    * - Between points
      - Bilinear readings of the ss fall_transition tables between index points missed re-simulation by over 5 % and 2 ps.
      - medium

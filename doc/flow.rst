@@ -11,7 +11,7 @@ CI must end within 60 minutes on a machine with 2 cores. The cells of today (cml
 Measured time
 -------------
 
-The whole ``.ci/run`` of commit 6ac76e0 was timed on fresh clones on 2026-12-23, with CI=true and an empty HOME, on a machine with 8 cores, once pinned to two with ``taskset -c 0,1 bash .ci/run`` and once on all of them. Both ended in SIGNOFF OPEN with 454 tests passed. The steps were timed on their own in a second fresh clone of the same commit, running ``make`` on each step in turn, once pinned to two other cores (2 and 3, while the 2-core CI run held cores 0 and 1) and once on all 8 cores with nothing else running. ``make char`` and ``make points`` run two jobs, one for each corner, so more cores do not shorten them.
+The whole ``.ci/run`` was timed on fresh clones on 2026-12-24, with CI=true and an empty HOME, on a machine with 8 cores: commit ce73527 on all of them, and commit 518c3d5, which changes only documents after it, pinned to two with ``taskset -c 0,1 bash .ci/run``. Both ended in SIGNOFF OPEN with 482 tests passed. The steps were timed on their own in two more fresh clones, running ``make`` on each step in turn: one of commit 518c3d5 pinned to two other cores (2 and 3, while the 2-core CI run held cores 0 and 1), and one of commit 3318805, whose points check gives the same reports, on all 8 cores with nothing else running. ``make char`` and ``make points`` run two jobs, one for each corner, so more cores do not shorten them.
 
 .. list-table::
    :header-rows: 1
@@ -21,49 +21,51 @@ The whole ``.ci/run`` of commit 6ac76e0 was timed on fresh clones on 2026-12-23,
      - 2 cores
      - Parallel
    * - Device table, tt and ss (``make device``)
-     - 7.6 s
+     - 7.1 s
      - 7.5 s
      - by corner
    * - Size, schematic, netlist, layout and LEF of every cell (``make cells``)
-     - 1.7 s
      - 1.9 s
+     - 2.4 s
      - by cell
    * - ``signoff extract`` of every cell (``make extract``)
      - 1.6 s
      - 1.2 s
      - by cell
    * - Characterisation at tt and ss (``make char``)
-     - 110.1 s
-     - 113.5 s
+     - 152.8 s
+     - 163.8 s
      - by cell and corner
    * - Liberty and Verilog (``make lib verilog``)
-     - under 0.1 s
-     - under 0.1 s
+     - 0.1 s
+     - 0.1 s
      - no
    * - Block place, route and GDS (``make block``)
-     - 2.2 s
-     - 2.0 s
+     - 2.5 s
+     - 2.9 s
      - no
    * - Rail and link checks (``make rails links``)
      - 0.2 s
      - 0.2 s
      - no
    * - Points check at tt and ss (``make points``)
-     - 70.0 s
-     - 57.7 s
+     - 271.5 s
+     - 275.1 s
      - by corner
    * - pytest (``make test``)
-     - 112.6 s
-     - 94.6 s
+     - 112.4 s
+     - 114.1 s
      - no
    * - ``signoff run``, whole
-     - 376.2 s
-     - 822.9 s
+     - 349.8 s
+     - 800.7 s
      - signoff's own
    * - Whole ``.ci/run``
-     - 10 min 24 s
-     - 18 min 8 s
+     - 15 min 34 s
+     - 23 min 3 s
      -
+
+The cells of today take 23 min 3 s on 2 cores, past their allowance of 20 minutes. The characteriser's centre probes and the points check at every cell centre added about 5 minutes to the 18 min 8 s of commit 6ac76e0, most of it in ``make points``, which simulates 29 points of each corner in place of 5.
 
 The signoff checks of the 2-core CI run took the times below. The checks run side by side, so their times add up to more than the whole run. The 8-core figures come from the 8-core CI run.
 
@@ -75,42 +77,42 @@ The signoff checks of the 2-core CI run took the times below. The checks run sid
      - 2 cores
      - Cells that it simulates
    * - spec
-     - 202 s
-     - 575 s
+     - 203 s
+     - 540 s
      - the cml_buf bench at 10 points, the cml_bias bench at 8
    * - logic
-     - 91 s
-     - 308 s
+     - 99 s
+     - 302 s
      - cml_buf
    * - faults
-     - 159 s
-     - 234 s
+     - 174 s
+     - 260 s
      - one fault of cml_buf, at the 8 points of cml_buf_mos
    * - routed
-     - 8 s
-     - 76 s
+     - 9 s
+     - 54 s
      - the chain block
    * - drc
-     - 8 s
-     - 69 s
+     - 9 s
+     - 36 s
      - every cell
    * - arcs
-     - 28 s
-     - 60 s
+     - 71 s
+     - 57 s
      - cml_buf
    * - abutment
-     - 29 s
-     - 39 s
+     - 30 s
+     - 53 s
      - every cell beside every other, 78 junctions
    * - lock, lvs, pex, lef, original, liberty, rebuilt
-     - under 3 s each
-     - under 3 s each
+     - under 4 s each
+     - under 4 s each
      -
 
 Cost of a cell
 --------------
 
-On 2 cores the cml_buf bench ran 1035 s and the cml_bias bench 457 s, summed over their runs, which signoff runs side by side. Of the 575 s of spec, cml_buf therefore takes about 400 s and cml_bias about 175 s. With logic (308 s), faults (234 s), arcs (60 s), its characterisation (about 113 s) and the points check (58 s), the work on cml_buf adds up to about 19.5 minutes on 2 cores, part of it side by side within the 18 min 8 s of the run. That is far more than the allowance of about 4 minutes for a later cell. logic and arcs are signoff's own runs of the cell in its cml_bias fixture, and the fault reruns the stress rows. A later gate with a bench and checks like cml_buf's would take about as long, so the allowance does not hold for such a cell yet.
+In the 2-core CI run of commit 6ac76e0, the cml_buf bench ran 1035 s and the cml_bias bench 457 s, summed over their runs, which signoff runs side by side. At that share, cml_buf takes about 375 s of the 540 s of spec and cml_bias about 165 s. With logic (302 s), faults (260 s), arcs (57 s), its characterisation (about 164 s) and the points check (275 s), the work on cml_buf adds up to about 24 minutes on 2 cores, part of it side by side within the 23 min 3 s of the run. That is far more than the allowance of about 4 minutes for a later cell. logic and arcs are signoff's own runs of the cell in its cml_bias fixture, and the fault reruns the stress rows. A later gate with a bench and checks like cml_buf's would take about as long, so the allowance does not hold for such a cell yet.
 
 Bench cost
 ----------
