@@ -423,11 +423,7 @@ proc table_points {table slew load} {
         }
     }
     lappend points [list $slew $load]
-    set distinct {}
-    foreach point $points {
-        dict set distinct "[key [lindex $point 0]] [key [lindex $point 1]]" $point
-    }
-    return [dict values $distinct]
+    return [distinct_points $points]
 }
 
 # Return the centre of every slew-by-load cell of a table's index
